@@ -1,0 +1,128 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  review findings of the plan and their status
+   ------------------------------------------------------------------------------
+
+=======================
+karlatch design review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed once before design work. Each finding is listed in the
+table below with the case that fails, the fix taken into the plan and the test
+or run that covers it. The status column says whether that test or run exists
+in the project now or waits for a later part, and which pending row holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 1
+     - critical
+     - Eq. 16 as printed requires V_CM above the input threshold, so
+       ``karlatch size`` would stop at 0.45 V for every size and nothing
+       downstream would be built.
+     - An unmet constraint is printed with its margin and best value, and the
+       sizes are still written. The low end is judged as a decision time, the
+       high end as a plateau margin.
+     - Waits for the sizer (``karlatch:sizing:common_mode_model``,
+       ``karlatch:sizing:sizer``). The first cut is measured at 0.45 V by the
+       decide bench at all five corners now. It misses at ss_cold (row
+       ``common_mode`` pending).
+   * - 2
+     - critical
+     - At Vcm 1.1 V, fn and fp fall to a plateau below the threshold of MRP and
+       MRN, the latch resolves its own mismatch and the first stage overrides
+       it late.
+     - The plateau is kept above the MRP and MRN threshold, and a losing output
+       that dips counts as a wrong decision.
+     - Covered now by ``benches/decide.sp`` at 1.1 V at every corner, which
+       counts a dip of the loser below VDD/2. The first cut still fails at
+       ss_cold (row ``common_mode`` pending, see doc/first_cut.md, section 5).
+       The crossing run at ff_cold waits (``karlatch:comparator:crossings``).
+   * - 3
+     - major
+     - With one input at half width the mean offset leaves a +/-50 mV
+       bisection window, every sample ends at the edge and the fault is not
+       caught.
+     - Bisection over +/-250 mV in 16 steps. A search ending at an edge prints
+       no value.
+     - Waits for the offset bench (rows ``offset_sigma`` and ``offset_spread``
+       pending, ``karlatch:fault:input_half_width``).
+   * - 4
+     - major
+     - With a true sigma near 8 mV, a 40-sample estimate fails the offset rows
+       in 30 to 50 % of seed sets.
+     - The sizing targets a true sigma of at most 6.5 mV at the worst corner.
+     - The first cut meets it by hand calculation (doc/first_cut.md,
+       section 3). The Monte Carlo rows wait for the offset bench.
+   * - 5
+     - major
+     - trnoise does not repeat, so tight comparisons of noise figures fail at
+       random.
+     - The probit fit reports its standard error, comparisons use three
+       standard errors, the datasheet is made from a committed copy of a named
+       run.
+     - Waits for the noise bench (row ``noise_rms`` pending).
+   * - 6
+     - major
+     - A fault whose target row is pending cannot be caught, and the
+       out-of-reach record of a row lives in a locked file.
+     - The locked pending list holds fault rows the project may keep, and rows
+       are relocked as out of reach after three attempts.
+     - Covered now. ``signoff run`` checks the lock on every CI run, and
+       ``make test`` runs ``signoff lock`` as well.
+   * - 7
+     - major
+     - A 3-bit converter at 250 MHz misses setup at ss_cold and 1.2 V.
+     - The converter samples at 100 MHz through an SR latch and two flip-flop
+       ranks.
+     - Waits for the converter (``karlatch:flash_adc:*``).
+   * - 8
+     - major
+     - Each comparator draws about 9 fC from its tap, about 2 LSB on a 70 fF
+       tap.
+     - The ladder is sized from the input charge, or each tap is decoupled.
+     - Waits for the converter (``karlatch:flash_adc:ladder``,
+       ``karlatch:flash_adc:ramp_test``).
+   * - 9
+     - major
+     - Swapping C_outp and C_Lfp can leave the total delay within 1.5x, so the
+       fault is not caught.
+     - Discharge time, latch time and their sum are each held within 1.5x.
+     - Waits for the model agreement (``karlatch:sizing:agreement``). The delay
+       bench already prints ``discharge_ns`` and ``latch_ns`` apart.
+   * - 10
+     - minor
+     - The ideal clock source charges the clocked gates, which VDD never sees.
+     - The energy bench adds the energy delivered by the clock source.
+     - Covered now by ``benches/energy.sp`` (``clk_energy_pj``) and by
+       ``tests/handcalc.test`` (energy-clock), which holds it between 0.5 and
+       1.0 of the full gate charge of the clocked devices times VDD squared.
+   * - 11
+     - minor
+     - With nf = 6 the kit's symbol takes total W while Magic takes W per
+       finger, so one size file would draw six times the width.
+     - sizes.tcl holds total W and nf, and the generator draws W/nf a finger.
+     - Covered now by ``tests/layout_nf.tcl``, which extracts MTAIL1 at nf 1,
+       3 and 6 and holds its width to the size file within 1 %.
+   * - 12
+     - minor
+     - At VDD 0.6 V no output falls within a 2 ns evaluation phase, so the
+       delay_0v6 row is never measured.
+     - The row runs with a 40 ns clock period.
+     - The delay bench takes ``period_ns`` and the row runs, but the first cut
+       gives no output edge at 0.6 V (``karlatch:comparator:delay_0v6``).
+
+2 Second review
+===============
+
+The cases of the second review of the plan are entered here as the parts that
+they touch are built.

@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl  package index of the karlatch library
+# ------------------------------------------------------------------------------
+
+package ifneeded karlatch::schematic 0.1 [list source [file join $dir schematic.tcl]]
+package ifneeded karlatch::handcalc 0.1 [list source [file join $dir handcalc.tcl]]

@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------------
+# layout_nf.tcl  tail widths across finger counts, sizes checks
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+namespace eval comparator {
+    source layout/circuit.tcl
+}
+
+set failures 0
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc report {verdict message} {
+    puts "$verdict  $message"
+    if {$verdict eq "FAIL"} {
+        incr ::failures
+    }
+}
+
+# Runs the generator; returns its exit code and its output
+proc generate {sizes folder} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        return [list -1 "PDK_ROOT is not set"]
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set log [file join $folder generate.log]
+    set ::env(KARLATCH_SIZES)      $sizes
+    set ::env(KARLATCH_LAYOUT_DIR) $folder
+    set code 0
+    if {[catch {
+        exec magic -dnull -noconsole \
+            -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+            layout/comparator.tcl < /dev/null >& $log
+    } message]} {
+        set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+    }
+    unset ::env(KARLATCH_SIZES) ::env(KARLATCH_LAYOUT_DIR)
+    set output $message
+    if {[file exists $log]} {
+        set handle [open $log r]
+        set output [read $handle]
+        close $handle
+    }
+    list $code $output
+}
+
+proc read_sizes {path} {
+    set handle [open $path r]
+    set reader [interp create -safe]
+    $reader eval [read $handle]
+    close $handle
+    set sizes [$reader eval {set sizes}]
+    interp delete $reader
+    return $sizes
+}
+
+# Reference netlist of the circuit with the sizes of one file
+proc write_reference {sizes_path path} {
+    set sizes [read_sizes $sizes_path]
+    set names [dict create]
+    set ports {}
+    foreach {pin port class use edge} $comparator::pins {
+        dict set names [string tolower $pin] $pin
+        lappend ports $pin
+    }
+    set handle [open $path w]
+    puts $handle "* reference for [file tail $sizes_path]"
+    puts $handle ".subckt comparator $ports"
+    foreach {device type drain gate source} $comparator::circuit {
+        set terminals {}
+        foreach net [list $drain $gate $source [expr {$type eq "nfet" ? "vss" : "vdd"}]] {
+            lappend terminals [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+        }
+        set entry [dict get $sizes $device]
+        puts $handle "X$device $terminals sky130_fd_pr__[dict get $entry model]\
+            L=[dict get $entry l] W=[dict get $entry w] nf=[dict get $entry nf]"
+    }
+    puts $handle ".ends"
+    close $handle
+}
+
+# Summed width and count of the tail devices in an extracted netlist
+proc tail_width {path} {
+    set handle [open $path r]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set width 0.0
+    set count 0
+    foreach line [split $text \n] {
+        if {![string match -nocase x* $line]} {
+            continue
+        }
+        lassign $line name drain gate source bulk model
+        if {![string match *nfet_01v8_lvt $model] || $gate ne "CLK"} {
+            continue
+        }
+        if {[lsort [list $drain $source]] ne {VSS tail}} {
+            continue
+        }
+        foreach parameter [lrange $line 6 end] {
+            if {[regexp -nocase {^w=([0-9.eE+-]+)$} $parameter -> value]} {
+                set width [expr {$width + $value}]
+                incr count
+            }
+        }
+    }
+    list $width $count
+}
+
+# ==============================================================================
+# Tail widths
+# ==============================================================================
+
+foreach fingers {1 3 6} {
+    set case   tests/cases/sizes_tail_nf$fingers.tcl
+    set folder build/layout_nf/nf$fingers
+    if {![file exists $case]} {
+        report FAIL "nf $fingers: $case is missing"
+        continue
+    }
+    lassign [generate $case $folder] code output
+    if {$code != 0 || ![file exists $folder/comparator.mag]} {
+        report FAIL "nf $fingers: the generator failed: [string trim $output]"
+        continue
+    }
+
+    write_reference $case $folder/reference.spice
+    set handle [open $folder/extract.toml w]
+    puts $handle "kind = \"analog\""
+    puts $handle "kit = \"sky130\""
+    puts $handle "\[library\]"
+    puts $handle "cells = \[\"comparator\"\]"
+    puts $handle "layout = \"$folder/{cell}.mag\""
+    puts $handle "schematic = \"$folder/reference.spice\""
+    close $handle
+    if {[catch {
+        exec signoff extract $folder/extract.toml comparator \
+            --to $folder/extracted --out $folder/signoff >& $folder/extract.log
+    }]} {
+        report FAIL "nf $fingers: signoff extract failed, see $folder/extract.log"
+        continue
+    }
+    set extracted $folder/extracted/comparator.spice
+    if {![file exists $extracted]} {
+        report FAIL "nf $fingers: $extracted is missing"
+        continue
+    }
+
+    set expected [dict get [read_sizes $case] MTAIL1 w]
+    lassign [tail_width $extracted] width count
+    set deviation [expr {abs($width - $expected) / $expected}]
+    set summary "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected"
+    if {$count == 0 || $deviation > 0.01} {
+        report FAIL $summary
+    } else {
+        report PASS $summary
+    }
+}
+
+# ==============================================================================
+# Sizes file checks
+# ==============================================================================
+
+#   case                   device
+foreach {case device} {
+    sizes_missing_device   MINN
+    sizes_garbled          MCKP
+} {
+    set path tests/cases/$case.tcl
+    if {![file exists $path]} {
+        report FAIL "$case: $path is missing"
+        continue
+    }
+    lassign [generate $path build/layout_checks/$case] code output
+    set named [expr {[string first $path $output] >= 0 && [string first $device $output] >= 0}]
+    set summary "$case: exit $code, [lindex [split [string trim $output] \n] end]"
+    if {$code > 0 && $named} {
+        report PASS $summary
+    } else {
+        report FAIL $summary
+    }
+}
+
+if {$failures > 0} {
+    puts "$failures failed"
+    exit 1
+}
+puts "all passed"

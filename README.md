@@ -1,0 +1,51 @@
+# karlatch
+
+karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
+
+The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut (doc/first_cut.md). The sizing engine that will replace it is not written yet.
+
+## 1 Quick start
+
+Two commands set up and check a fresh machine. Both first run bin/setup-tools, which installs any missing tool from Debian's packages and stops where a tool cannot be installed.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds the netlist and the layout from source and runs `signoff run signoff/comparator.toml` |
+| `make test` | builds the same, runs the project's tests and then the same sign-off run (this is what .ci/run calls) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
+
+## 2 Tools
+
+The flow needs the tools in the table below.
+
+| Tool | Version | Used for |
+|---|---|---|
+| tclsh with tcllib | 8.6 | karlatch, tests |
+| ngspice | 45 | benches, hand-check runs |
+| xschem | 3.4 | schematic and netlist in batch mode |
+| Magic | 8.3 | layout generator |
+| netgen, KLayout | as installed | called by `signoff` for LVS and DRC |
+| `signoff` | as installed | sign-off: DRC, LVS, extraction, benches on the extracted netlist at every corner, limits |
+| GNU make, patch, python3 | any | build |
+
+Debian serves ngspice 44 and xschem 3.4.4 only, so bin/setup-tools installs those where ngspice 45 or xschem 3.4 are missing. Debian does not serve Magic, and the sign-off command comes with the machine, so setup stops with a message when either is missing. The PDK must be at $PDK_ROOT/sky130A (default /opt/pdk).
+
+## 3 Layout of the repository
+
+The folders of the project are listed in the table below.
+
+| Path | Contents |
+|---|---|
+| bin/ | `karlatch` (schematic size writer and checker), `xschem-netlist`, `setup-tools` |
+| lib/karlatch/ | Tcl package |
+| design/comparator/ | sizes.tcl, schematic, symbol and the script that draws them |
+| layout/ | Magic Tcl layout generator |
+| benches/ | ngspice decks that `signoff` runs on the extracted netlist |
+| signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
+| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
+| doc/ | first-cut sizing, design review table |
+
+## 4 Specification
+
+The limits are locked in signoff/comparator.limits.toml and are never edited in the project. Every binding row must hold on the extracted netlist at tt, ss and ff from -40 C to 125 C. The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with the best figure reached.

@@ -1,0 +1,58 @@
+# First-cut sizing of the comparator
+
+## 1 Design
+
+The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and one inverter on each latch node drives the active-low outputs.
+
+The sizes below are a hand-calculated first cut, tuned with schematic runs of the project's benches. They are held in design/comparator/sizes.tcl, which sets both the schematic and the layout. W is the total width of a device.
+
+| Device | Type | W (um) | L (um) | nf | Reason |
+|---|---|---|---|---|---|
+| MTAIL1 | nfet_01v8_lvt | 12.0 | 0.15 | 4 | tail drop below 10 mV at Vcm 0.6 V |
+| MSWN, MSWP | nfet_01v8_lvt | 8.0 | 0.15 | 2 | gate load on fn and fp against plateau height at 1.1 V |
+| MINP, MINN | nfet_01v8_lvt | 30.0 | 0.50 | 4 | offset, and current at the low common mode |
+| MRSTN, MRSTP | pfet_01v8_lvt | 4.0 | 0.35 | 1 | full reset of fn and fp within 2 ns at ss_cold |
+| MCN, MCP | pfet_01v8_lvt | 8.0 | 0.35 | 2 | plateau of fn and fp at high common mode |
+| MCKN | nfet_01v8_lvt | 1.0 | 0.15 | 1 | clock inverter |
+| MCKP | pfet_01v8_lvt | 2.0 | 0.35 | 1 | clock inverter |
+| MTAIL2 | pfet_01v8_lvt | 8.0 | 0.50 | 2 | latch current against standby leakage |
+| MLP1, MLP2 | pfet_01v8_lvt | 4.0 | 0.35 | 1 | latch |
+| MLN1, MLN2 | nfet_01v8_lvt | 1.0 | 0.15 | 1 | latch |
+| MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
+| MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
+| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset within the clock-low phase |
+
+## 2 Standby current
+
+With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The output NMOS, the clock inverter NMOS and MTAIL1 are off NMOS devices of 0.15 um length and add about 20 nA. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
+
+Note that the kit's models give very different results for fingered devices without `set ngbehavior=hsa` (the kit's spinit), so every ngspice run of the project starts from that file, as `signoff` does.
+
+## 3 Offset
+
+The kit's mismatch coefficients are 5.46 mV um for nfet_01v8_lvt and 10.9 mV um for pfet_01v8_lvt, so a pair has sigma of A_VT times the square root of 2/WL. Terms after the input pair are divided by the first-stage gain, taken as gm/ID of the input (about 20 per volt near threshold) times the 0.4 V drop of fn and fp that releases MRP and MRN, which gives 8. The budget is listed in the table below.
+
+| Pair | W/L (um) | Pair sigma | Divided by | Input-referred |
+|---|---|---|---|---|
+| MINP, MINN | 30/0.5 | 2.0 mV | 1 | 2.0 mV |
+| MCN, MCP | 8/0.35 | 9.2 mV | 8 | 1.2 mV |
+| MRP, MRN | 0.6/0.15 | 25.7 mV | 8 | 3.2 mV |
+| MLN1, MLN2 | 1/0.15 | 19.9 mV | 8 | 2.5 mV |
+| MLP1, MLP2 | 4/0.35 | 13.0 mV | 8 | 1.6 mV |
+| Sum of squares | | | | 4.9 mV |
+
+The sum meets the 6.5 mV target of the design review (finding 4). As a planning check outside CI, a slow input ramp (1 mV per clock cycle) was run on the schematic with the kit's mismatch models for 30 fixed seeds at tt and at ss_hot. It gave a sigma of 3.55 mV (mean 1.15 mV) at tt and 3.66 mV (mean 1.22 mV) at ss_hot. The ramp carries the decision of the previous cycle into the next one, so these figures are no substitute for the bisection bench, which is not built yet.
+
+## 4 Delay and energy
+
+The delay at dVin = 10 mV and Vcm = 0.6 V is set mostly by the first stage. fn and fp fall from VDD until the control pair and the switches take over, and the latch is released once the leading node has fallen far enough to weaken MRP. Widening the control pair or the switches adds gate capacitance on fn and fp as fast as it adds current, so the first stage has a broad optimum. Wider reset devices add drain capacitance on fn, and narrower ones leave fn short of VDD at the next rising edge, which shows up as wrong decisions in the decide bench.
+
+The energy is dominated by the charge of fn, fp and the latch nodes. The clock source is counted with the charge that it pushes into CLK on the rising edge, as a CMOS driver would draw it from its supply. That share is about 53 fJ at tt, within a band of 0.5 to 1.0 of the full gate charge of the clocked devices (tests/handcalc.test, energy-clock).
+
+## 5 Common-mode window
+
+Two points of the common-mode row are not met by the first cut.
+
+At Vcm = 0.45 V and ss_cold the input devices are in weak inversion, and the first stage needs several nanoseconds to decide against the 2 ns evaluation phase. A narrower MRP and MRN release the latch earlier, and 0.5/0.15 decided wrongly there, so 0.6/0.15 is used.
+
+At Vcm = 1.1 V and ss_cold the decision repeats the previous one. After a decision, the winning side's source node (sn or sp) has been pulled to ground, and in the 2 ns reset phase the input device recharges it only as a source follower, so it starts the next evaluation about 70 to 100 mV below the other side. That imbalance outweighs a 50 mV input at high common mode, where the input devices are strongly on. The switches, which equalise sn and sp through the tail node in reset, are then near threshold. The same mechanism makes some mismatch samples decide wrongly at 1.1 V and tt. A stronger control pair raised the plateau of fn and fp but did not remove the imbalance, and it slowed the low end.
