@@ -124,5 +124,50 @@ in the project now or waits for a later part, and which pending row holds it.
 2 Second review
 ===============
 
-The cases of the second review of the plan are entered here as the parts that
-they touch are built.
+A second review of the plan, by reading only, gave the four cases in the table
+below. Each was checked with the shortest run that shows it where the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 1
+     - If the offset bisection redraws the mismatch at every reset, each step
+       tests another comparator and the reported sigma reads low (about
+       6.4 mV for a true 10 mV).
+     - A run of ``signoff`` is one sample and keeps its mismatch across
+       ``alterparam`` and ``reset``. The bench must still show one device
+       threshold equal at its first and last step.
+     - Not built yet. The rule stands in the reasons of the pending rows
+       ``offset_sigma`` and ``offset_spread``.
+   * - 2
+     - One pending ``common_mode`` row hides a regression at any other common
+       mode or corner once the row is out of reach.
+     - The project's configuration adds the rows ``common_mode_low_ss_cold``,
+       ``common_mode_low``, ``common_mode_mid``, ``common_mode_high_ss_cold``
+       and ``common_mode_high``, and the pending list names each failing row
+       instead of ``common_mode*``.
+     - Fixed. ``common_mode_mid`` (0.6 and 0.8 V at every corner) passes and
+       gates CI. The other rows fail on the extracted layout and are listed.
+   * - 3
+     - Decisions at the common-mode ends were never run with mismatch, where
+       the first-stage gain is lower and the input-referred latch offset
+       larger.
+     - The row ``common_mode_mismatch`` runs the decide bench on 40 mismatch
+       samples at Vcm 0.45 V and 1.1 V at tt, and every sample must be right.
+     - The case holds. Two of 40 samples decide wrongly at 0.45 V and one at
+       1.1 V, so the row is listed. The sizing engine's budget at both ends is
+       not built yet (``karlatch:sizing:offset_model``).
+   * - 4
+     - A datasheet regenerated from a committed copy of old figures matches the
+       committed datasheet even after the design has moved.
+     - Every figure of the committed copy is held to the newest sign-off
+       report, within three standard errors for noise and a small numerical
+       tolerance elsewhere.
+     - Not built yet. The rule stands in the reason of
+       ``karlatch:view:datasheet``.

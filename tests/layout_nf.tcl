@@ -168,7 +168,7 @@ foreach fingers {1 3 6} {
 
 #   case                   device
 foreach {case device} {
-    sizes_missing_device   MINN
+    sizes_without_minn     MINN
     sizes_garbled          MCKP
 } {
     set path tests/cases/$case.tcl

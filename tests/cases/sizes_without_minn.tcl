@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------------
+# sizes_without_minn.tcl  comparator sizes without MINN
+# ------------------------------------------------------------------------------
+
+set sizes {
+    MTAIL1  {model nfet_01v8_lvt  w 12.00  l 0.15  nf 4}
+    MSWN    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
+    MSWP    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
+    MINP    {model nfet_01v8_lvt  w 24.00  l 0.50  nf 4}
+    MRSTN   {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+    MRSTP   {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+    MCN     {model pfet_01v8_lvt  w  4.00  l 0.50  nf 1}
+    MCP     {model pfet_01v8_lvt  w  4.00  l 0.50  nf 1}
+    MCKN    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
+    MCKP    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
+    MTAIL2  {model pfet_01v8_lvt  w  4.00  l 0.50  nf 1}
+    MLP1    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
+    MLP2    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
+    MLN1    {model nfet_01v8_lvt  w  2.00  l 0.50  nf 1}
+    MLN2    {model nfet_01v8_lvt  w  2.00  l 0.50  nf 1}
+    MRP     {model nfet_01v8_lvt  w  2.00  l 0.50  nf 1}
+    MRN     {model nfet_01v8_lvt  w  2.00  l 0.50  nf 1}
+    MOPN    {model nfet_01v8_lvt  w  2.00  l 0.15  nf 1}
+    MOPP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+    MONN    {model nfet_01v8_lvt  w  2.00  l 0.15  nf 1}
+    MONP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+}
