@@ -56,3 +56,39 @@ Two points of the common-mode row are not met by the first cut.
 At Vcm = 0.45 V and ss_cold the input devices are in weak inversion, and the first stage needs several nanoseconds to decide against the 2 ns evaluation phase. A narrower MRP and MRN release the latch earlier, and 0.5/0.15 decided wrongly there, so 0.6/0.15 is used.
 
 At Vcm = 1.1 V and ss_cold the decision repeats the previous one. After a decision, the winning side's source node (sn or sp) has been pulled to ground, and in the 2 ns reset phase the input device recharges it only as a source follower, so it starts the next evaluation about 70 to 100 mV below the other side. That imbalance outweighs a 50 mV input at high common mode, where the input devices are strongly on. The switches, which equalise sn and sp through the tail node in reset, are then near threshold. The same mechanism makes some mismatch samples decide wrongly at 1.1 V and tt. A stronger control pair raised the plateau of fn and fp but did not remove the imbalance, and it slowed the low end.
+
+## 6 Results
+
+The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 92.7 fF of wiring, cell 22.96 by 26.26 um).
+
+The delay at dVin = 10 mV and Vcm = 0.6 V is listed in the table below, with the discharge and latch parts of the extracted delay.
+
+| Corner | Schematic | Extracted | Discharge | Latch |
+|---|---|---|---|---|
+| tt | 0.554 ns | 0.686 ns | 0.457 ns | 0.229 ns |
+| ss_cold | 0.702 ns | 0.877 ns | 0.555 ns | 0.322 ns |
+| ss_hot | 0.678 ns | 0.841 ns | 0.611 ns | 0.231 ns |
+| ff_cold | 0.461 ns | 0.558 ns | 0.369 ns | 0.188 ns |
+| ff_hot | 0.480 ns | 0.570 ns | 0.443 ns | 0.127 ns |
+
+The energy per comparison and the standby current are listed in the table below. The energy includes the clock source.
+
+| Corner | Energy, schematic | Energy, extracted | Clock share, extracted | Standby, extracted |
+|---|---|---|---|---|
+| tt | 0.337 pJ | 0.421 pJ | 0.077 pJ | 0.0007 uA |
+| ss_cold | 0.277 pJ | 0.335 pJ | 0.069 pJ | 0.00003 uA |
+| ss_hot | 0.367 pJ | 0.453 pJ | 0.079 pJ | 0.020 uA |
+| ff_cold | 0.331 pJ | 0.416 pJ | 0.076 pJ | 0.00006 uA |
+| ff_hot | 0.455 pJ | 0.551 pJ | 0.086 pJ | 0.515 uA |
+
+The decide bench gives eight decisions at +50 mV and -50 mV in turn. The number of wrong, late or reversed decisions on the extracted netlist is listed in the table below.
+
+| Corner | 0.45 V | 0.6 V | 0.8 V | 1.1 V |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0 |
+| ss_cold | 8 | 0 | 0 | 4 |
+| ss_hot | 0 | 0 | 0 | 3 |
+| ff_cold | 8 | 0 | 0 | 0 |
+| ff_hot | 0 | 0 | 0 | 0 |
+
+On the schematic, ff_cold at 0.45 V and ss_hot at 1.1 V are right in all eight decisions, so the wiring capacitance moves both points over the edge. With 40 mismatch samples at tt, two samples give four wrong decisions at 0.45 V and one gives three at 1.1 V.
