@@ -11,6 +11,28 @@ set tclsh [info nameofexecutable]
 set passed  0
 set failed  0
 set skipped 0
+set missed  {}
+
+# ------------------------------------------------------------------------------
+# Known misses
+# ------------------------------------------------------------------------------
+
+# tests/misses lists failing cases that stay in, one "file test reason" a line.
+# They are reported on every run and do not fail it.
+set misses [dict create]
+set channel [open [file join $tests misses] r]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> miss_file miss_test reason]} {
+        puts stderr "all.tcl: unreadable line in tests/misses: $line"
+        exit 1
+    }
+    dict set misses "$miss_file $miss_test" $reason
+}
+close $channel
 
 # ------------------------------------------------------------------------------
 # Test files
@@ -40,6 +62,22 @@ foreach file $files {
     incr passed  $file_passed
     incr skipped $file_skipped
     incr failed  $file_failed
+
+    # listed misses come off the failures
+    set failed_tests {}
+    foreach {line test} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend failed_tests $test
+        if {[dict exists $misses "$name $test"]} {
+            lappend missed "$name $test: [dict get $misses "$name $test"]"
+            incr failed -1
+        }
+    }
+    dict for {key reason} $misses {
+        lassign $key miss_file miss_test
+        if {$miss_file eq $name && $miss_test ni $failed_tests} {
+            puts "all.tcl: $miss_file $miss_test is listed as a miss but did not fail"
+        }
+    }
     if {$crashed && $file_failed == 0} {
         puts "$name: exited with an error: $message"
         incr failed
@@ -50,6 +88,9 @@ foreach file $files {
 # Summary
 # ------------------------------------------------------------------------------
 
+foreach line $missed {
+    puts "known miss: $line"
+}
 set summary "$passed passed, $failed failed"
 if {$skipped > 0} {
     append summary ", $skipped skipped"

@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# layout.test  layout generator at sizes other than the design's
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set tests [file dirname [file normalize [info script]]]
+set root [file dirname $tests]
+set cases [file join $tests cases]
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+# Draws the comparator from a sizes file into a build folder of its own.
+proc draw {sizes folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(KARLATCH_SIZES)      $sizes
+    set ::env(KARLATCH_LAYOUT_DIR) $folder
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set failed [catch {
+        exec magic -dnull -noconsole -rcfile $rc [file join $root layout comparator.tcl] \
+            < /dev/null 2>@1
+    } output]
+    unset ::env(KARLATCH_SIZES) ::env(KARLATCH_LAYOUT_DIR)
+    if {$failed} {
+        error "layout generator failed on $sizes: $output"
+    }
+}
+
+# The DRC verdict of the sign-off command on a drawn layout.
+proc drc {config} {
+    global root
+    set here [pwd]
+    cd $root
+    catch {exec signoff run $config --only drc 2>@1} output
+    cd $here
+    if {![regexp -line {^(PASS|FAIL)\s+drc\s} $output -> verdict]} {
+        error "no drc verdict from signoff: $output"
+    }
+    if {$verdict eq "FAIL"} {
+        set found [regexp -all -inline -line {^\s+fail .*$} $output]
+        return "FAIL [string trim [lindex $found 0]]"
+    }
+    return PASS
+}
+
+# ==============================================================================
+# Other sizes
+# ==============================================================================
+
+test base-drc {sizes_base.tcl draws a DRC-clean layout} -body {
+    draw [file join $cases sizes_base.tcl] [file join $root build layout_base]
+    drc tests/cases/layout_base.toml
+} -result PASS
+
+cleanupTests

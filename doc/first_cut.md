@@ -57,6 +57,16 @@ At Vcm = 0.45 V and ss_cold the input devices are in weak inversion, and the fir
 
 At Vcm = 1.1 V and ss_cold the decision repeats the previous one. After a decision, the winning side's source node (sn or sp) has been pulled to ground, and in the 2 ns reset phase the input device recharges it only as a source follower, so it starts the next evaluation about 70 to 100 mV below the other side. That imbalance outweighs a 50 mV input at high common mode, where the input devices are strongly on. The switches, which equalise sn and sp through the tail node in reset, are then near threshold. The same mechanism makes some mismatch samples decide wrongly at 1.1 V and tt. A stronger control pair raised the plateau of fn and fp but did not remove the imbalance, and it slowed the low end.
 
+The release devices were varied on the extracted layout, with every other size as in section 1, to see how far the low end moves. The number of wrong decisions in eight is listed in the table below (`signoff sim signoff/comparator.toml decide` on a copy of the project with the changed sizes).
+
+| MRP, MRN | ss_cold 0.45 V | ff_cold 0.45 V | ss_cold 1.1 V | ss_hot 1.1 V | Worst delay |
+|---|---|---|---|---|---|
+| 0.60/0.15 | 8 | 8 | 4 | 3 | 0.877 ns |
+| 0.50/0.15 | 8 | 0 | 4 | 4 | 0.875 ns |
+| 0.42/0.15 | 1 | 0 | 4 | 4 | 0.891 ns |
+
+The narrowest release devices free the latch before the first stage has decided. At ss_cold and 0.45 V the first decision from the operating point then comes out reversed, and the latch decides on its own mismatch, so 0.6/0.15 is kept.
+
 ## 6 Results
 
 The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 92.7 fF of wiring, cell 22.96 by 26.26 um).
