@@ -24,7 +24,7 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 
 ## 2 Standby current
 
-With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The output NMOS, the clock inverter NMOS and MTAIL1 are off NMOS devices of 0.15 um length and add about 20 nA. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
+With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The standby bench gives 0.515 uA at ff_hot on the extracted netlist, within 1 % of the lone device, so the off NMOS devices (output inverters, clock inverter, MTAIL1) add little. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
 
 Note that the kit's models give very different results for fingered devices without `set ngbehavior=hsa` (the kit's spinit), so every ngspice run of the project starts from that file, as `signoff` does.
 
@@ -56,6 +56,17 @@ Two points of the common-mode row are not met by the first cut.
 At Vcm = 0.45 V and ss_cold the input devices are in weak inversion, and the first stage needs several nanoseconds to decide against the 2 ns evaluation phase. A narrower MRP and MRN release the latch earlier, and 0.5/0.15 decided wrongly there, so 0.6/0.15 is used.
 
 At Vcm = 1.1 V and ss_cold the decision repeats the previous one. After a decision, the winning side's source node (sn or sp) has been pulled to ground, and in the 2 ns reset phase the input device recharges it only as a source follower, so it starts the next evaluation about 70 to 100 mV below the other side. That imbalance outweighs a 50 mV input at high common mode, where the input devices are strongly on. The switches, which equalise sn and sp through the tail node in reset, are then near threshold. The same mechanism makes some mismatch samples decide wrongly at 1.1 V and tt. A stronger control pair raised the plateau of fn and fp but did not remove the imbalance, and it slowed the low end.
+
+The mechanism was confirmed on trial netlists at ss_cold and 1.1 V (`signoff sim signoff/comparator.toml decide --schematic --corner ss_cold --at vcm=1.1` on a copy of the project whose netlist had one added device). The results are listed in the table below.
+
+| Added to the schematic netlist | Wrong decisions in eight |
+|---|---|
+| nothing | 4 |
+| nfet_01v8_lvt 1/0.15 from sn to sp, gate on clkb | 0 |
+| pfet_01v8_lvt 4/0.35 from each output to VDD, gate on CLK | 2 |
+| nfet_01v8_lvt 1/0.15 from lp and from ln to VSS, gate on clkb | 2 |
+
+With the sn-to-sp device, the schematic decides right at every corner and common mode except 0.45 V at ss_cold, with the same worst delay (0.702 ns) and energy (0.454 pJ). That device is not part of the reviewed architecture, so it is not taken into the cell here. It is proposed for the next change of the circuit, which needs its own design review.
 
 The release devices were varied on the extracted layout, with every other size as in section 1, to see how far the low end moves. The number of wrong decisions in eight is listed in the table below (`signoff sim signoff/comparator.toml decide` on a copy of the project with the changed sizes).
 
