@@ -160,7 +160,7 @@ exists.
        larger.
      - The row ``common_mode_mismatch`` runs the decide bench on 40 mismatch
        samples at Vcm 0.45 V and 1.1 V at tt, and every sample must be right.
-     - The case holds. Two of 40 samples decide wrongly at 0.45 V and one at
+     - The case holds. Three of 40 samples decide wrongly at 0.45 V and two at
        1.1 V, so the row is listed. The sizing engine's budget at both ends is
        not built yet (``karlatch:sizing:offset_model``).
    * - 4

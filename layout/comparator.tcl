@@ -93,11 +93,18 @@ proc pmos_row {} {
 # All lengths are Magic internal units of 5 nm
 variable rule
 
-# Metal, vias and contacts
+# Metal, vias and contacts. Via spaces lie between the drawn via areas, whose
+# cuts Magic insets; the kit's via2 pads reach via2_pad along their length
+# and metal3 via2_side across it.
 set rule(metal_space)     28
+set rule(metal3_space)    60
+set rule(via_space)       12
+set rule(via2_space)      24
 set rule(via_size)        52
 set rule(via_pad)         36
 set rule(via2_size)       56
+set rule(via2_pad)        38
+set rule(via2_side)       33
 set rule(metal3_height)   66
 set rule(contact_half)    17
 set rule(pad_size)        66
@@ -344,6 +351,31 @@ proc draw_device {device size gate_side scratch} {
     }
     set columns [lsort -integer $columns]
 
+    # Kit metal1 per contact column
+    foreach layer {via1 metal2} {
+        if {[dict exists $rects $layer]} {
+            fail "device $device: the kit generator drew $layer"
+        }
+    }
+    set metal [lmap column $columns {list Inf Inf -Inf -Inf}]
+    foreach layer {metal1 viali} {
+        if {![dict exists $rects $layer]} {
+            continue
+        }
+        foreach rect [dict get $rects $layer] {
+            lassign $rect x1 y1 x2 y2
+            set near [lmap column $columns {expr {
+                $x1 < $column + $rule(stripe_half) && $column - $rule(stripe_half) < $x2}}]
+            set index [lsearch -exact $near 1]
+            if {$index < 0} {
+                fail "device $device: the kit generator drew metal1 off its contact columns"
+            }
+            lassign [lindex $metal $index] u1 v1 u2 v2
+            lset metal $index [list [expr {min($u1, $x1)}] [expr {min($v1, $y1)}] \
+                [expr {max($u2, $x2)}] [expr {max($v2, $y2)}]]
+        }
+    }
+
     # Gate bars along the contacts, the one on the pad side first
     set near {}
     set far  {}
@@ -378,11 +410,17 @@ proc draw_device {device size gate_side scratch} {
     if {[dict exists $rects nwell]} {
         set well_y1 [lindex [bounds [dict get $rects nwell]] 1]
     }
+
+    # The kit moves a device contacted on top below its cell's origin, so its
+    # gate layer reaches further below the centre than above.
+    lassign [bounds [dict get $rects $gate_layer]] gate_x1 gate_y1 gate_x2 gate_y2
     dict create \
         cell     $cell \
         type     [dict get $size type] \
         columns  $columns \
-        half     [lindex [bounds [dict get $rects $gate_layer]] 3] \
+        metal    $metal \
+        half     $gate_y2 \
+        depth    [expr {max($gate_y2, -$gate_y1)}] \
         gate_y   [lindex $bars 0 1] \
         bars     $bars \
         kit_x1   $kit_x1 \
@@ -412,19 +450,22 @@ proc orient {entry shape mirror} {
     variable rule
     lassign $entry device pad gate drain_side source_side drain_parity
     set columns [dict get $shape columns]
+    set sign   [expr {$mirror ? -1 : 1}]
     set drain  {}
     set source {}
-    set index 0
-    foreach column $columns {
-        set x [expr {$mirror ? -$column : $column}]
-        if {($index % 2 == 0) == ($drain_parity eq "even")} {
-            lappend drain $x
-        } else {
-            lappend source $x
+    set metal  {}
+    set index  0
+    foreach column $columns rect [dict get $shape metal] {
+        set x [expr {$sign * $column}]
+        set terminal [expr {($index % 2 == 0) == ($drain_parity eq "even") ? "drain" : "source"}]
+        lappend $terminal $x
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $x2} {
+            lappend metal [list $terminal [expr {min($sign * $x1, $sign * $x2)}] $y1 \
+                [expr {max($sign * $x1, $sign * $x2)}] $y2]
         }
         incr index
     }
-    set sign [expr {$mirror ? -1 : 1}]
     if {$mirror} {
         set pad [expr {$pad eq "left" ? "right" : "left"}]
     }
@@ -471,6 +512,7 @@ proc orient {entry shape mirror} {
         source_pin   $source_pin \
         pad_x        $pad_x \
         bars         $bars \
+        metal        $metal \
         left         $left \
         right        $right \
         gate_side    $gate \
@@ -570,6 +612,11 @@ proc destinations {placed devices} {
     return $placed
 }
 
+# Gate layer edge on one side
+proc channel_edge {shape side} {
+    dict get $shape [expr {$side eq "up" ? "half" : "depth"}]
+}
+
 # Lowest and highest feature of a row around the device centres
 proc row_extent {placed geometry} {
     variable rule
@@ -577,14 +624,14 @@ proc row_extent {placed geometry} {
     set upper -Inf
     dict for {device form} $placed {
         set shape [dict get $geometry $device]
-        set half  [dict get $shape half]
         set low   [dict get $shape kit_y1]
         set high  [dict get $shape kit_y2]
         foreach terminal {drain source} {
+            set edge [channel_edge $shape [dict get $form ${terminal}_side]]
             set reach [dict get [dict create \
                 rail  -Inf \
                 bar   -Inf \
-                bus   [expr {$half + $rule(bus_gap) + $rule(bus_height)}] \
+                bus   [expr {$edge + $rule(bus_gap) + $rule(bus_height)}] \
                 via   [expr {[dict get $form ${terminal}_pin] + $rule(via_pad)}]] \
                 [dict get $form ${terminal}_to]]
             if {[dict get $form ${terminal}_side] eq "up"} {
@@ -609,7 +656,7 @@ proc row_extent {placed geometry} {
 # Drawing
 # ==============================================================================
 
-# Routed shapes of each net, checked for spacing before the cell is saved
+# Metal shapes of each net, checked for spacing before the cell is saved
 variable wires {}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -623,15 +670,22 @@ proc record {layer net x1 y1 x2 y2} {
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-proc via1 {net x y} {
+# Via1 stretched from x1 to x2
+proc via_row {net x1 x2 y} {
     variable rule
     set half [expr {$rule(via_size) / 2}]
-    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box values [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
     sky130::via1_draw
-    record metal1 $net [expr {$x - $rule(via_pad)}] [expr {$y - $half}] \
-        [expr {$x + $rule(via_pad)}] [expr {$y + $half}]
-    record metal2 $net [expr {$x - $half}] [expr {$y - $rule(via_pad)}] \
-        [expr {$x + $half}] [expr {$y + $rule(via_pad)}]
+    record via1 $net [expr {$x1 - $half}] [expr {$y - $half}] \
+        [expr {$x2 + $half}] [expr {$y + $half}]
+    record metal1 $net [expr {$x1 - $rule(via_pad)}] [expr {$y - $half}] \
+        [expr {$x2 + $rule(via_pad)}] [expr {$y + $half}]
+    record metal2 $net [expr {$x1 - $half}] [expr {$y - $rule(via_pad)}] \
+        [expr {$x2 + $half}] [expr {$y + $rule(via_pad)}]
+}
+
+proc via1 {net x y} {
+    via_row $net $x $x $y
 }
 
 proc via2 {net x y} {
@@ -639,6 +693,11 @@ proc via2 {net x y} {
     set half [expr {$rule(via2_size) / 2}]
     box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::via2_draw
+    record via2 $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    record metal2 $net [expr {$x - $half}] [expr {$y - $rule(via2_pad)}] \
+        [expr {$x + $half}] [expr {$y + $rule(via2_pad)}]
+    record metal3 $net [expr {$x - $rule(via2_pad)}] [expr {$y - $rule(via2_side)}] \
+        [expr {$x + $rule(via2_pad)}] [expr {$y + $rule(via2_side)}]
 }
 
 proc mcon {x y} {
@@ -664,37 +723,179 @@ proc stub {net x y1 y2} {
     wire metal2 $net $x $y1 $x $y2
 }
 
-# Metal1 track at y joining pins by stubs; returns the track's x span
+# Metal1 drop from a pad to a track. As wide as the pad, it leaves no notch
+# however near the two lie.
+proc drop {net x half y1 y2} {
+    variable rule
+    set track_half [expr {$rule(track_height) / 2}]
+    set box [list [expr {$x - $half}] [expr {min($y1, $y2) - $track_half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $track_half}]]
+    rect metal1 {*}$box
+    record metal1 $net {*}$box
+}
+
+# Metal1 track at y joining pins by stubs; returns the track's x span.
+# Stubs nearer than a via pitch share one via stretched along the track,
+# and stubs from one side are filled between up to the nearer pin's via.
 proc track {net y pins} {
     variable rule
-    set xs [lmap pin $pins {lindex $pin 0}]
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
+    set half  [expr {$rule(via_size) / 2}]
+    set pitch [expr {$rule(via_size) + $rule(metal_space)}]
+    set pins  [lsort -real -index 0 $pins]
+    set x1    [lindex $pins 0 0]
+    set x2    [lindex $pins end 0]
     wire metal1 $net $x1 $y $x2 $y
     foreach pin $pins {
         lassign $pin x pin_y
-        stub $net $x $pin_y $y
+        via1 $net $x $pin_y
+        wire metal2 $net $x $pin_y $x $y
+    }
+
+    # Groups of stubs within a pitch
+    set groups {}
+    set group {}
+    foreach pin $pins {
+        if {$group ne {} && [lindex $pin 0] - [lindex $group end 0] >= $pitch} {
+            lappend groups $group
+            set group {}
+        }
+        lappend group $pin
+    }
+    lappend groups $group
+
+    # Shared vias and side fills
+    foreach group $groups {
+        via_row $net [lindex $group 0 0] [lindex $group end 0] $y
+        foreach sign {1 -1} {
+            set side {}
+            foreach pin $group {
+                if {([lindex $pin 1] - $y) * $sign > 0} {
+                    lappend side $pin
+                }
+            }
+            if {[llength $side] < 2} {
+                continue
+            }
+            set near [tcl::mathfunc::min {*}[lmap pin $side {expr {abs([lindex $pin 1] - $y)}}]]
+            set end  [expr {$y + $sign * ($near + $rule(via_pad))}]
+            set fill [list [expr {[lindex $side 0 0] - $half}] [expr {min($y, $end)}] \
+                [expr {[lindex $side end 0] + $half}] [expr {max($y, $end)}]]
+            rect metal2 {*}$fill
+            record metal2 $net {*}$fill
+        }
     }
     list $x1 $x2
 }
 
-# Shapes of different nets on one layer closer than the metal space
-proc check_wires {} {
+# Least spacing of a routed layer or via
+proc space_of {layer} {
     variable rule
+    dict get [dict create \
+        metal1  $rule(metal_space) \
+        metal2  $rule(metal_space) \
+        metal3  $rule(metal3_space) \
+        via1    $rule(via_space) \
+        via2    $rule(via2_space)] $layer
+}
+
+# Pieces of rectangle a outside rectangle b
+proc subtract {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b u1 v1 u2 v2
+    if {$u1 >= $x2 || $u2 <= $x1 || $v1 >= $y2 || $v2 <= $y1} {
+        return [list $a]
+    }
+    set low  [expr {max($y1, $v1)}]
+    set high [expr {min($y2, $v2)}]
+    set pieces {}
+    if {$y1 < $v1} {
+        lappend pieces [list $x1 $y1 $x2 $v1]
+    }
+    if {$v2 < $y2} {
+        lappend pieces [list $x1 $v2 $x2 $y2]
+    }
+    if {$x1 < $u1} {
+        lappend pieces [list $x1 $low $u1 $high]
+    }
+    if {$u2 < $x2} {
+        lappend pieces [list $u2 $low $x2 $high]
+    }
+    return $pieces
+}
+
+# Space between two rectangles that do not touch. Where they meet only in
+# the projection on one axis, the space widens to one unit on that axis so
+# that it keeps an area.
+proc gap {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b u1 v1 u2 v2
+    set edges {}
+    foreach low [list [expr {max($x1, $u1)}] [expr {max($y1, $v1)}]] \
+            high [list [expr {min($x2, $u2)}] [expr {min($y2, $v2)}]] {
+        if {$low == $high} {
+            lappend edges [expr {$low - 0.5}] [expr {$low + 0.5}]
+        } else {
+            lappend edges [expr {min($low, $high)}] [expr {max($low, $high)}]
+        }
+    }
+    lassign $edges gap_x1 gap_x2 gap_y1 gap_y2
+    list $gap_x1 $gap_y1 $gap_x2 $gap_y2
+}
+
+# Rectangle in um
+proc place_of {rect} {
+    lassign $rect x1 y1 x2 y2
+    format "%.3f %.3f to %.3f %.3f um" \
+        [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+}
+
+# Metal shapes closer than the layer's spacing: of different nets, or of
+# one net where metal of that net does not fill the space between them,
+# which leaves a notch
+proc check_wires {} {
     variable wires
     set count [llength $wires]
+    if {$count == 0} {
+        fail "no metal was recorded for the spacing check"
+    }
     for {set i 0} {$i < $count} {incr i} {
+        set rect [lrange [lindex $wires $i] 2 5]
         lassign [lindex $wires $i] layer net x1 y1 x2 y2
+        set space [space_of $layer]
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set other_rect [lrange [lindex $wires $j] 2 5]
             lassign [lindex $wires $j] other_layer other_net u1 v1 u2 v2
-            if {$layer ne $other_layer || $net eq $other_net} {
+            if {$layer ne $other_layer} {
                 continue
             }
             set dx [expr {max($u1 - $x2, $x1 - $u2)}]
             set dy [expr {max($v1 - $y2, $y1 - $v2)}]
-            if {max($dx, $dy) < $rule(metal_space)} {
-                fail "$layer of $net and $other_net too close near\
-                    [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] um"
+            if {max($dx, $dy) >= $space} {
+                continue
+            }
+            if {$net ne $other_net} {
+                fail "$layer of $net and $other_net too close near [place_of $rect]\
+                    and [place_of $other_rect]"
+            }
+            if {$dx <= 0 && $dy <= 0} {
+                continue
+            }
+
+            # Fill by the net's metal
+            set pieces [list [gap $rect $other_rect]]
+            foreach wire $wires {
+                lassign $wire cover_layer cover_net
+                if {$cover_layer eq $layer && $cover_net eq $net} {
+                    set cover [lrange $wire 2 5]
+                    set pieces [concat {*}[lmap piece $pieces {subtract $piece $cover}]]
+                    if {$pieces eq {}} {
+                        break
+                    }
+                }
+            }
+            if {$pieces ne {}} {
+                fail "$layer of $net leaves a notch narrower than the space near\
+                    [place_of $rect] and [place_of $other_rect]"
             }
         }
     }
@@ -705,7 +906,6 @@ proc draw_wiring {form shape rail} {
     variable rule
     set x    [dict get $form x]
     set y    [dict get $form y]
-    set half [dict get $shape half]
     set bar  $rule(contact_half)
     set pad  $rule(pad_size)
 
@@ -728,13 +928,21 @@ proc draw_wiring {form shape rail} {
         [expr {$gate_y - $pad / 2}] [expr {$pad_x + $pad / 2}] [expr {$gate_y + $pad / 2}]
     set pins [dict create gate [list [list $pad_x $gate_y]]]
 
+    # Kit metal1 for the check
+    foreach rect [dict get $form metal] {
+        lassign $rect terminal x1 y1 x2 y2
+        record metal1 [dict get $form ${terminal}_net] [expr {$x + $x1}] [expr {$y + $y1}] \
+            [expr {$x + $x2}] [expr {$y + $y2}]
+    }
+
     # Stripes from the device centre to their rail, bar, bus or via
     foreach terminal {drain source} {
         set net    [dict get $form ${terminal}_net]
         set sign   [expr {[dict get $form ${terminal}_side] eq "up" ? 1 : -1}]
         set to     [dict get $form ${terminal}_to]
-        set bus_y1 [expr {$y + $sign * ($half + $rule(bus_gap))}]
-        set bus_y2 [expr {$y + $sign * ($half + $rule(bus_gap) + $rule(bus_height))}]
+        set edge   [channel_edge $shape [dict get $form ${terminal}_side]]
+        set bus_y1 [expr {$y + $sign * ($edge + $rule(bus_gap))}]
+        set bus_y2 [expr {$y + $sign * ($edge + $rule(bus_gap) + $rule(bus_height))}]
         set via_y  [expr {$y + $sign * [dict get $form ${terminal}_pin]}]
         switch $to {
             rail  { set end $rail }
@@ -744,8 +952,10 @@ proc draw_wiring {form shape rail} {
         }
         set columns [lmap column [dict get $form $terminal] {expr {$x + $column}}]
         foreach column $columns {
-            rect metal1 [expr {$column - $rule(stripe_half)}] [expr {min($y, $end)}] \
-                [expr {$column + $rule(stripe_half)}] [expr {max($y, $end)}]
+            set stripe [list [expr {$column - $rule(stripe_half)}] [expr {min($y, $end)}] \
+                [expr {$column + $rule(stripe_half)}] [expr {max($y, $end)}]]
+            rect metal1 {*}$stripe
+            record metal1 $net {*}$stripe
         }
         set terminal_pins {}
         if {$to eq "bus"} {
@@ -930,7 +1140,9 @@ proc build {} {
 
     # Heights from the bottom: rail, channel, first stage, crossing, rail,
     # latch row, latch channel, PMOS row, rail. A VSS guard below the fn and
-    # fp crossing tracks matches the rail above them.
+    # fp crossing tracks matches the rail above them. Vias on the sn track
+    # sit under pins of the first stage, so their metal2 pads keep a space
+    # from the row's lowest vias.
     set track_half [expr {$rule(track_height) / 2}]
     set rail_half  [expr {$rule(rail_height) / 2}]
     set y_vss      $rail_half
@@ -939,7 +1151,7 @@ proc build {} {
     set y_sn       [expr {$y_sp + $rule(metal2_pitch)}]
     lassign [row_extent $first_placed $geometry] lower upper
     set upper      [expr {max($upper, $bar_high)}]
-    set y1         [expr {$y_sn + $track_half + $rule(metal_space) - $lower}]
+    set y1         [expr {$y_sn + $rule(via_pad) + $rule(metal_space) - $lower}]
     set y_guard    [expr {$y1 + $upper + $rule(metal_space) + $track_half}]
     set y_fn       [expr {$y_guard + $rule(cross_pitch)}]
     set y_fp       [expr {$y_fn + $rule(cross_pitch)}]
@@ -1059,7 +1271,7 @@ proc build {} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_half}]
         rect metal1 $x1 $bus_y1 $x2 $bus_y2
         record metal1 $net $x1 $bus_y1 $x2 $bus_y2
-        wire metal1 $net $switch_x $switch_y $switch_x $bus_y
+        drop $net $switch_x [expr {$rule(pad_size) / 2}] $switch_y $bus_y
 
         lassign [pin $terminals $keeper drain] keeper_x keeper_y
         lassign [pin $terminals $release gate] release_x release_y
@@ -1079,7 +1291,8 @@ proc build {} {
     }
 
     # lp and ln: local track on their own side, crossing track to the gates
-    # of the other side
+    # of the other side. The crossing joins the innermost local stub that
+    # passes its track already, so that no new stub runs beside another.
     set local {{MRP drain} {MOPN gate} {MLN1 drain} {MLP1 drain} {MOPP gate}}
     set other {{MLN2 gate} {MLP2 gate}}
     foreach net {lp ln} side {left right} y_cross [list $y_lp $y_ln] {
@@ -1089,7 +1302,18 @@ proc build {} {
         }
         set local_pins [lmap item $local {pin $terminals {*}$item}]
         set span [track $net $y_local $local_pins]
-        set join [expr {$side eq "left" ? [lindex $span 1] : [lindex $span 0]}]
+        set sign [expr {$y_cross > $y_local ? 1 : -1}]
+        set passing {}
+        foreach pin $local_pins {
+            if {([lindex $pin 1] - $y_cross) * $sign > 0} {
+                lappend passing [lindex $pin 0]
+            }
+        }
+        if {$passing eq {}} {
+            fail "net $net: no local stub passes its crossing track"
+        }
+        set join [expr {$side eq "left" ? [tcl::mathfunc::max {*}$passing] \
+            : [tcl::mathfunc::min {*}$passing]}]
         track $net $y_cross [concat [list [list $join $y_local]] \
             [lmap item $other {pin $terminals {*}$item}]]
         dict set probe_x $net [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
@@ -1102,21 +1326,30 @@ proc build {} {
         wire metal1 $net $end $y_out [expr {$edge + ($edge < 0 ? $track_half : -$track_half)}] $y_out
     }
 
-    # clkb: inverter drains to the gate pad of the second stage tail
+    # clkb: inverter drains to the gate pad of the second stage tail. The
+    # metal2 jog is as tall as the via pads it joins, so that it leaves no
+    # notch; a drain on a bus has no via of its own.
     lassign [pin $terminals MTAIL2 gate] gate_x y_clkb
     lassign [pin $terminals MCKN drain] x y
     lassign [pin $terminals MCKP drain] drain_x drain_y
-    stub clkb $x $y [expr {max($y_clkb, $drain_y)}]
-    via1 clkb $x $y_clkb
-    wire metal2 clkb $x $drain_y $drain_x $drain_y
-    wire metal1 clkb $drain_x $drain_y $drain_x $y_clkb
-    wire metal1 clkb $x $y_clkb $gate_x $y_clkb
+    set via_half [expr {$rule(via_size) / 2}]
+    via1 clkb $x $y
+    via1 clkb $drain_x $drain_y
+    wire metal2 clkb $x $y $x $drain_y
+    set jog [list [expr {min($x, $drain_x) - $via_half}] [expr {$drain_y - $rule(via_pad)}] \
+        [expr {max($x, $drain_x) + $via_half}] [expr {$drain_y + $rule(via_pad)}]]
+    rect metal2 {*}$jog
+    record metal2 clkb {*}$jog
+    drop clkb $drain_x $rule(via_pad) $drain_y $y_clkb
+    wire metal1 clkb $drain_x $y_clkb $gate_x $y_clkb
 
-    # top: second stage sources on metal2 over the VDD rail
+    # top: second stage sources on metal2 over the VDD rail. A pin on a bus
+    # has no via of its own, so each pin gets one.
     set xs {}
     foreach {device terminal} {MLP1 source MTAIL2 drain MLP2 source} {
         foreach pin [dict get $terminals $device $terminal] {
             lassign $pin x y
+            via1 top $x $y
             wire metal2 top $x $y $x $y_vdd
             lappend xs $x
         }

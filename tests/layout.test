@@ -32,11 +32,11 @@ proc draw {sizes folder} {
 }
 
 # The DRC verdict of the sign-off command on a drawn layout.
-proc drc {config} {
+proc drc {folder} {
     global root
     set here [pwd]
     cd $root
-    catch {exec signoff run $config --only drc 2>@1} output
+    catch {exec signoff run tests/cases/layout_drc.toml -D folder=$folder --only drc 2>@1} output
     cd $here
     if {![regexp -line {^(PASS|FAIL)\s+drc\s} $output -> verdict]} {
         error "no drc verdict from signoff: $output"
@@ -54,7 +54,14 @@ proc drc {config} {
 
 test base-drc {sizes_base.tcl draws a DRC-clean layout} -body {
     draw [file join $cases sizes_base.tcl] [file join $root build layout_base]
-    drc tests/cases/layout_base.toml
+    drc layout_base
+} -result PASS
+
+# A single 34 um input finger makes the first row taller than the latch-up
+# rule allows without taps inside the row.
+test probe22-drc {sizes_probe_22.tcl draws a DRC-clean layout} -body {
+    draw [file join $cases sizes_probe_22.tcl] [file join $root build layout_probe22]
+    drc layout_probe22
 } -result PASS
 
 cleanupTests

@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
-# layout_base.toml  DRC of the layout drawn from sizes_base.tcl
+# layout_drc.toml  DRC of a layout drawn from a test sizes file
 # ------------------------------------------------------------------------------
 
 kind = "analog"
 kit  = "sky130"
 
+[vars]
+folder = "layout_base"
+
 [library]
 cells     = ["comparator"]
-layout    = "build/layout_base/{cell}.mag"
-schematic = "build/layout_base/{cell}.spice"
+layout    = "build/$folder/{cell}.mag"
+schematic = "build/$folder/{cell}.spice"

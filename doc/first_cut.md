@@ -80,15 +80,15 @@ The narrowest release devices free the latch before the first stage has decided.
 
 ## 6 Results
 
-The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 92.7 fF of wiring, cell 22.96 by 26.26 um).
+The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 92.7 fF of wiring, cell 22.96 by 26.31 um).
 
 The delay at dVin = 10 mV and Vcm = 0.6 V is listed in the table below, with the discharge and latch parts of the extracted delay.
 
 | Corner | Schematic | Extracted | Discharge | Latch |
 |---|---|---|---|---|
-| tt | 0.554 ns | 0.686 ns | 0.457 ns | 0.229 ns |
-| ss_cold | 0.702 ns | 0.877 ns | 0.555 ns | 0.322 ns |
-| ss_hot | 0.678 ns | 0.841 ns | 0.611 ns | 0.231 ns |
+| tt | 0.554 ns | 0.686 ns | 0.458 ns | 0.229 ns |
+| ss_cold | 0.702 ns | 0.877 ns | 0.556 ns | 0.322 ns |
+| ss_hot | 0.678 ns | 0.842 ns | 0.612 ns | 0.230 ns |
 | ff_cold | 0.461 ns | 0.558 ns | 0.369 ns | 0.188 ns |
 | ff_hot | 0.480 ns | 0.570 ns | 0.443 ns | 0.127 ns |
 
@@ -112,4 +112,4 @@ The decide bench gives eight decisions at +50 mV and -50 mV in turn. The number 
 | ff_cold | 8 | 0 | 0 | 0 |
 | ff_hot | 0 | 0 | 0 | 0 |
 
-On the schematic, ff_cold at 0.45 V and ss_hot at 1.1 V are right in all eight decisions, so the wiring capacitance moves both points over the edge. With 40 mismatch samples at tt, two samples give four wrong decisions at 0.45 V and one gives three at 1.1 V.
+On the schematic, ff_cold at 0.45 V and ss_hot at 1.1 V are right in all eight decisions, so the wiring capacitance moves both points over the edge. With 40 mismatch samples at tt, three samples give wrong decisions at 0.45 V (four, one and one of eight) and two at 1.1 V (four and three of eight).
