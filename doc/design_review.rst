@@ -10,9 +10,9 @@ karlatch design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work. Each finding is listed in the
-table below with the case that fails, the fix taken into the plan and the test
-or run that covers it. The status column says whether that test or run exists
+The design review of the plan gave the findings in the table below, each with
+the case that fails, the fix taken into the plan and the test or run that
+covers it. The status column says whether that test or run exists
 in the project now or waits for a later part, and which pending row holds it.
 
 .. list-table::

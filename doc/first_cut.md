@@ -66,7 +66,7 @@ The mechanism was confirmed on trial netlists at ss_cold and 1.1 V (`signoff sim
 | pfet_01v8_lvt 4/0.35 from each output to VDD, gate on CLK | 2 |
 | nfet_01v8_lvt 1/0.15 from lp and from ln to VSS, gate on clkb | 2 |
 
-With the sn-to-sp device, the schematic decides right at every corner and common mode except 0.45 V at ss_cold, with the same worst delay (0.702 ns) and energy (0.454 pJ). That device is not part of the reviewed architecture, so it is not taken into the cell here. It is proposed for the next change of the circuit, which needs its own design review.
+With the sn-to-sp device, the schematic decides right at every corner and common mode except 0.45 V at ss_cold, with the same worst delay (0.702 ns) and energy (0.454 pJ). That device is not in the architecture that the design review covered, so it is not taken into the cell here. It is proposed for the next change of the circuit, which needs its own design review.
 
 The release devices were varied on the extracted layout, with every other size as in section 1, to see how far the low end moves. The number of wrong decisions in eight is listed in the table below (`signoff sim signoff/comparator.toml decide` on a copy of the project with the changed sizes).
 
