@@ -7,6 +7,8 @@ cd $root
 namespace eval comparator {
     source layout/circuit.tcl
 }
+lappend auto_path [file join $root lib]
+package require karlatch::extracted
 
 set failures 0
 
@@ -84,34 +86,6 @@ proc write_reference {sizes_path path} {
     close $handle
 }
 
-# Summed width and count of the tail devices in an extracted netlist
-proc tail_width {path} {
-    set handle [open $path r]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-    set width 0.0
-    set count 0
-    foreach line [split $text \n] {
-        if {![string match -nocase x* $line]} {
-            continue
-        }
-        lassign $line name drain gate source bulk model
-        if {![string match *nfet_01v8_lvt $model] || $gate ne "CLK"} {
-            continue
-        }
-        if {[lsort [list $drain $source]] ne {VSS tail}} {
-            continue
-        }
-        foreach parameter [lrange $line 6 end] {
-            if {[regexp -nocase {^w=([0-9.eE+-]+)$} $parameter -> value]} {
-                set width [expr {$width + $value}]
-                incr count
-            }
-        }
-    }
-    list $width $count
-}
-
 # ==============================================================================
 # Tail widths
 # ==============================================================================
@@ -152,13 +126,13 @@ foreach fingers {1 3 6} {
     }
 
     set expected [dict get [read_sizes $case] MTAIL1 w]
-    lassign [tail_width $extracted] width count
-    set deviation [expr {abs($width - $expected) / $expected}]
-    set summary "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected"
-    if {$count == 0 || $deviation > 0.01} {
-        report FAIL $summary
+    if {[catch {
+        lassign [karlatch::extracted::tail_width $extracted] width count
+        karlatch::extracted::width_check $expected $width $count
+    } message]} {
+        report FAIL "nf $fingers: $message"
     } else {
-        report PASS $summary
+        report PASS "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected"
     }
 }
 
