@@ -94,18 +94,11 @@ proc pmos_row {} {
 variable rule
 
 # Metal, vias and contacts. Via spaces lie between the drawn via areas, whose
-# cuts Magic insets; the kit's via2 pads reach via2_pad along their length
-# and metal3 via2_side across it.
+# cuts Magic insets.
 set rule(metal_space)     28
-set rule(metal3_space)    60
 set rule(via_space)       12
-set rule(via2_space)      24
 set rule(via_size)        52
 set rule(via_pad)         36
-set rule(via2_size)       56
-set rule(via2_pad)        38
-set rule(via2_side)       33
-set rule(metal3_height)   66
 set rule(contact_half)    17
 set rule(pad_size)        66
 set rule(li_overlap)      16
@@ -688,18 +681,6 @@ proc via1 {net x y} {
     via_row $net $x $x $y
 }
 
-proc via2 {net x y} {
-    variable rule
-    set half [expr {$rule(via2_size) / 2}]
-    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::via2_draw
-    record via2 $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    record metal2 $net [expr {$x - $half}] [expr {$y - $rule(via2_pad)}] \
-        [expr {$x + $half}] [expr {$y + $rule(via2_pad)}]
-    record metal3 $net [expr {$x - $rule(via2_pad)}] [expr {$y - $rule(via2_side)}] \
-        [expr {$x + $rule(via2_pad)}] [expr {$y + $rule(via2_side)}]
-}
-
 proc mcon {x y} {
     variable rule
     set half $rule(contact_half)
@@ -709,7 +690,7 @@ proc mcon {x y} {
 # Wire of track width between two points on one axis
 proc wire {layer net x1 y1 x2 y2} {
     variable rule
-    set half [expr {$layer eq "metal3" ? $rule(metal3_height) / 2 : $rule(track_height) / 2}]
+    set half [expr {$rule(track_height) / 2}]
     set box [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
     rect $layer {*}$box
@@ -787,15 +768,18 @@ proc track {net y pins} {
     list $x1 $x2
 }
 
-# Least spacing of a routed layer or via
+# Least spacing of a routed layer or via. The level above routes over the
+# cell on metal3, so any layer above metal2 stops the build here.
 proc space_of {layer} {
     variable rule
-    dict get [dict create \
+    set spaces [dict create \
         metal1  $rule(metal_space) \
         metal2  $rule(metal_space) \
-        metal3  $rule(metal3_space) \
-        via1    $rule(via_space) \
-        via2    $rule(via2_space)] $layer
+        via1    $rule(via_space)]
+    if {![dict exists $spaces $layer]} {
+        fail "$layer is no routing layer of the cell"
+    }
+    dict get $spaces $layer
 }
 
 # Pieces of rectangle a outside rectangle b
@@ -1142,7 +1126,8 @@ proc build {} {
     # latch row, latch channel, PMOS row, rail. A VSS guard below the fn and
     # fp crossing tracks matches the rail above them. Vias on the sn track
     # sit under pins of the first stage, so their metal2 pads keep a space
-    # from the row's lowest vias.
+    # from the row's lowest vias. The metal2 tracks of top and the clock run
+    # along the lower and upper edges of the VDD rail, clear of each other.
     set track_half [expr {$rule(track_height) / 2}]
     set rail_half  [expr {$rule(rail_height) / 2}]
     set y_vss      $rail_half
@@ -1165,6 +1150,8 @@ proc build {} {
     lassign [row_extent $pmos_placed $geometry] lower upper
     set y3         [expr {$y_ln + $track_half + $rule(metal_space) - $lower}]
     set y_vdd      [expr {$y3 + $upper + $rule(metal_space) + $rail_half}]
+    set y_top      [expr {$y_vdd - $rail_half}]
+    set y_reset    [expr {$y_vdd + $rail_half}]
     set top        [expr {$y_vdd + $rail_half + $rule(rail_margin)}]
 
     # Work cell with the devices and their wiring
@@ -1233,7 +1220,7 @@ proc build {} {
     }
 
     # Clock: bottom track, spine through the centre column, left vertical
-    # and metal3 over the VDD rail to the reset devices
+    # and metal2 along the upper edge of the VDD rail to the reset devices
     lassign [pin $terminals MTAIL1 gate] x y
     wire metal1 clk [expr {$low_edge + $track_half}] $y_clk $x $y_clk
     wire metal1 clk $x $y_clk $x $y
@@ -1242,17 +1229,15 @@ proc build {} {
     }
     wire metal2 clk $x $y $x [lindex [pin $terminals MCKP gate] 1]
     via1 clk $x_clk $y_clk
-    wire metal2 clk $x_clk $y_clk $x_clk $y_vdd
-    via2 clk $x_clk $y_vdd
+    wire metal2 clk $x_clk $y_clk $x_clk $y_reset
     set reset_xs {}
     foreach device {MRSTN MRSTP} {
         lassign [pin $terminals $device gate] x y
         via1 clk $x $y
-        wire metal2 clk $x $y $x $y_vdd
-        via2 clk $x $y_vdd
+        wire metal2 clk $x $y $x $y_reset
         lappend reset_xs $x
     }
-    wire metal3 clk $x_clk $y_vdd [tcl::mathfunc::max {*}$reset_xs] $y_vdd
+    wire metal2 clk $x_clk $y_reset [tcl::mathfunc::max {*}$reset_xs] $y_reset
 
     # fn and fp: first stage bus, a vertical through the latch reset gate to
     # the keeper's drain, and a crossing track to the other keeper's gate
@@ -1343,18 +1328,18 @@ proc build {} {
     drop clkb $drain_x $rule(via_pad) $drain_y $y_clkb
     wire metal1 clkb $drain_x $y_clkb $gate_x $y_clkb
 
-    # top: second stage sources on metal2 over the VDD rail. A pin on a bus
-    # has no via of its own, so each pin gets one.
+    # top: second stage sources on metal2 along the lower edge of the VDD
+    # rail. A pin on a bus has no via of its own, so each pin gets one.
     set xs {}
     foreach {device terminal} {MLP1 source MTAIL2 drain MLP2 source} {
         foreach pin [dict get $terminals $device $terminal] {
             lassign $pin x y
             via1 top $x $y
-            wire metal2 top $x $y $x $y_vdd
+            wire metal2 top $x $y $x $y_top
             lappend xs $x
         }
     }
-    wire metal2 top [tcl::mathfunc::min {*}$xs] $y_vdd [tcl::mathfunc::max {*}$xs] $y_vdd
+    wire metal2 top [tcl::mathfunc::min {*}$xs] $y_top [tcl::mathfunc::max {*}$xs] $y_top
 
     # VSS shields on both edges keep the clock vertical away from fn; they
     # also join the rails of the NMOS rows on metal, not only through the
