@@ -68,7 +68,7 @@ The mechanism was confirmed on trial netlists at ss_cold and 1.1 V (`signoff sim
 
 With the sn-to-sp device, the schematic decides right at every corner and common mode except 0.45 V at ss_cold, with the same worst delay (0.702 ns) and energy (0.454 pJ). That device is not in the architecture that the design review covered, so it is not taken into the cell here. It is proposed for the next change of the circuit, which needs its own design review.
 
-The release devices were varied on the extracted layout, with every other size as in section 1, to see how far the low end moves. The number of wrong decisions in eight is listed in the table below (`signoff sim signoff/comparator.toml decide` on a copy of the project with the changed sizes).
+The release devices were varied on the extracted layout of that time (clock still on metal3), with every other size as in section 1, to see how far the low end moves. The number of wrong decisions in eight is listed in the table below (`signoff sim signoff/comparator.toml decide` on a copy of the project with the changed sizes).
 
 | MRP, MRN | ss_cold 0.45 V | ff_cold 0.45 V | ss_cold 1.1 V | ss_hot 1.1 V | Worst delay |
 |---|---|---|---|---|---|
@@ -80,16 +80,16 @@ The narrowest release devices free the latch before the first stage has decided.
 
 ## 6 Results
 
-The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 92.7 fF of wiring, cell 22.96 by 26.31 um).
+The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 93.0 fF of wiring, cell 22.96 by 26.31 um, routed on li, metal1 and metal2).
 
 The delay at dVin = 10 mV and Vcm = 0.6 V is listed in the table below, with the discharge and latch parts of the extracted delay.
 
 | Corner | Schematic | Extracted | Discharge | Latch |
 |---|---|---|---|---|
-| tt | 0.554 ns | 0.686 ns | 0.458 ns | 0.229 ns |
-| ss_cold | 0.702 ns | 0.877 ns | 0.556 ns | 0.322 ns |
-| ss_hot | 0.678 ns | 0.842 ns | 0.612 ns | 0.230 ns |
-| ff_cold | 0.461 ns | 0.558 ns | 0.369 ns | 0.188 ns |
+| tt | 0.554 ns | 0.686 ns | 0.457 ns | 0.229 ns |
+| ss_cold | 0.702 ns | 0.876 ns | 0.555 ns | 0.321 ns |
+| ss_hot | 0.678 ns | 0.841 ns | 0.611 ns | 0.230 ns |
+| ff_cold | 0.461 ns | 0.557 ns | 0.369 ns | 0.188 ns |
 | ff_hot | 0.480 ns | 0.570 ns | 0.443 ns | 0.127 ns |
 
 The energy per comparison and the standby current are listed in the table below. The energy includes the clock source.
@@ -97,10 +97,10 @@ The energy per comparison and the standby current are listed in the table below.
 | Corner | Energy, schematic | Energy, extracted | Clock share, extracted | Standby, extracted |
 |---|---|---|---|---|
 | tt | 0.337 pJ | 0.421 pJ | 0.077 pJ | 0.0007 uA |
-| ss_cold | 0.277 pJ | 0.335 pJ | 0.069 pJ | 0.00003 uA |
-| ss_hot | 0.367 pJ | 0.453 pJ | 0.079 pJ | 0.020 uA |
-| ff_cold | 0.331 pJ | 0.416 pJ | 0.076 pJ | 0.00006 uA |
-| ff_hot | 0.455 pJ | 0.551 pJ | 0.086 pJ | 0.515 uA |
+| ss_cold | 0.277 pJ | 0.336 pJ | 0.070 pJ | 0.00003 uA |
+| ss_hot | 0.367 pJ | 0.454 pJ | 0.080 pJ | 0.020 uA |
+| ff_cold | 0.331 pJ | 0.417 pJ | 0.077 pJ | 0.00006 uA |
+| ff_hot | 0.455 pJ | 0.552 pJ | 0.086 pJ | 0.515 uA |
 
 The decide bench gives eight decisions at +50 mV and -50 mV in turn. The number of wrong, late or reversed decisions on the extracted netlist is listed in the table below.
 
