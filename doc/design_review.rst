@@ -44,8 +44,10 @@ in the project now or waits for a later part, and which pending row holds it.
      - The plateau is kept above the MRP and MRN threshold, and a losing output
        that dips counts as a wrong decision.
      - Covered now by ``benches/decide.sp`` at 1.1 V at every corner, which
-       counts a dip of the loser below VDD/2. The first cut still fails at
-       ss_cold (row ``common_mode`` pending, see doc/first_cut.md, section 5).
+       counts a dip of the loser below VDD/2. The first cut keeps the plateau
+       above the threshold only at ss_hot and ff_hot, and fails at ss_cold and
+       ss_hot (rows ``common_mode_high_ss_cold`` and ``common_mode_high``
+       pending, see doc/first_cut.md, section 5).
        The crossing run at ff_cold waits (``karlatch:comparator:crossings``).
    * - 3
      - major

@@ -57,6 +57,18 @@ At Vcm = 0.45 V and ss_cold the input devices are in weak inversion, and the fir
 
 At Vcm = 1.1 V and ss_cold the decision repeats the previous one. After a decision, the winning side's source node (sn or sp) has been pulled to ground, and in the 2 ns reset phase the input device recharges it only as a source follower, so it starts the next evaluation about 70 to 100 mV below the other side. That imbalance outweighs a 50 mV input at high common mode, where the input devices are strongly on. The switches, which equalise sn and sp through the tail node in reset, are then near threshold. The same mechanism makes some mismatch samples decide wrongly at 1.1 V and tt. A stronger control pair raised the plateau of fn and fp but did not remove the imbalance, and it slowed the low end.
 
+The design review asks for the plateau of fn and fp at Vcm = 1.1 V to stay above the threshold of MRP and MRN at every corner. The first cut does not meet that target at three corners, as the table below shows. The plateau is the lowest value of fn within 600 ps of the clock edge with both inputs at 1.1 V, and the threshold is the model's vth of a lone 0.6/0.15 nfet_01v8_lvt at VGS = VDS = 0.6 V. Both come from one ngspice run a corner on the schematic netlist with the kit's spinit, outside CI.
+
+| Corner | Plateau | MRP threshold | Margin | Wrong at 1.1 V, extracted |
+|---|---|---|---|---|
+| tt | 0.553 V | 0.606 V | -53 mV | 0 |
+| ss_cold | 0.513 V | 0.737 V | -224 mV | 4 |
+| ss_hot | 0.587 V | 0.575 V | +12 mV | 3 |
+| ff_cold | 0.535 V | 0.613 V | -78 mV | 0 |
+| ff_hot | 0.592 V | 0.445 V | +147 mV | 0 |
+
+The margin alone does not predict the decisions. MRP and MRN release the latch gradually in weak inversion, so tt and ff_cold decide right below the threshold, while ss_hot decides wrongly above it because of the imbalance described next.
+
 The mechanism was confirmed on trial netlists at ss_cold and 1.1 V (`signoff sim signoff/comparator.toml decide --schematic --corner ss_cold --at vcm=1.1` on a copy of the project whose netlist had one added device). The results are listed in the table below.
 
 | Added to the schematic netlist | Wrong decisions in eight |
