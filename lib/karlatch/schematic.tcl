@@ -77,7 +77,6 @@ proc karlatch::schematic::read_sizes {path} {
     # isolated evaluation
     set slave [interp create -safe]
     interp limit $slave command -value 100000
-    interp limit $slave time -seconds [expr {[clock seconds] + 10}]
     try {
         $slave eval $script
         if {![$slave eval {info exists sizes}]} {
