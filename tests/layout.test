@@ -13,20 +13,12 @@ set cases [file join $tests cases]
 # Helpers
 # ==============================================================================
 
-# Draws the comparator from a sizes file into a build folder of its own.
+source [file join $tests generate.tcl]
+
+# Draws the comparator from a sizes file; a generator failure fails the case.
 proc draw {sizes folder} {
-    global root
-    file delete -force $folder
-    file mkdir $folder
-    set ::env(KARLATCH_SIZES)      $sizes
-    set ::env(KARLATCH_LAYOUT_DIR) $folder
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set failed [catch {
-        exec magic -dnull -noconsole -rcfile $rc [file join $root layout comparator.tcl] \
-            < /dev/null 2>@1
-    } output]
-    unset ::env(KARLATCH_SIZES) ::env(KARLATCH_LAYOUT_DIR)
-    if {$failed} {
+    lassign [generate $sizes $folder] code output
+    if {$code != 0} {
         error "layout generator failed on $sizes: $output"
     }
 }

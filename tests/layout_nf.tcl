@@ -9,6 +9,8 @@ namespace eval comparator {
 }
 lappend auto_path [file join $root lib]
 package require karlatch::extracted
+package require karlatch::schematic
+source [file join $root tests generate.tcl]
 
 set failures 0
 
@@ -23,47 +25,9 @@ proc report {verdict message} {
     }
 }
 
-# Runs the generator; returns its exit code and its output
-proc generate {sizes folder} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        return [list -1 "PDK_ROOT is not set"]
-    }
-    file delete -force $folder
-    file mkdir $folder
-    set log [file join $folder generate.log]
-    set ::env(KARLATCH_SIZES)      $sizes
-    set ::env(KARLATCH_LAYOUT_DIR) $folder
-    set code 0
-    if {[catch {
-        exec magic -dnull -noconsole \
-            -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-            layout/comparator.tcl < /dev/null >& $log
-    } message]} {
-        set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
-    }
-    unset ::env(KARLATCH_SIZES) ::env(KARLATCH_LAYOUT_DIR)
-    set output $message
-    if {[file exists $log]} {
-        set handle [open $log r]
-        set output [read $handle]
-        close $handle
-    }
-    list $code $output
-}
-
-proc read_sizes {path} {
-    set handle [open $path r]
-    set reader [interp create -safe]
-    $reader eval [read $handle]
-    close $handle
-    set sizes [$reader eval {set sizes}]
-    interp delete $reader
-    return $sizes
-}
-
 # Reference netlist of the circuit with the sizes of one file
 proc write_reference {sizes_path path} {
-    set sizes [read_sizes $sizes_path]
+    set sizes [karlatch::schematic::read_sizes $sizes_path]
     set names [dict create]
     set ports {}
     foreach {pin port class use edge} $comparator::pins {
@@ -125,7 +89,7 @@ foreach fingers {1 3 6} {
         continue
     }
 
-    set expected [dict get [read_sizes $case] MTAIL1 w]
+    set expected [dict get [karlatch::schematic::read_sizes $case] MTAIL1 w]
     if {[catch {
         lassign [karlatch::extracted::tail_width $extracted] width count
         karlatch::extracted::width_check $expected $width $count
