@@ -100,7 +100,9 @@ in the project now or waits for a later part, and which pending row holds it.
        fault is not caught.
      - Discharge time, latch time and their sum are each held within 1.5x.
      - Waits for the model agreement (``karlatch:sizing:agreement``). The delay
-       bench already prints ``discharge_ns`` and ``latch_ns`` apart.
+       bench already prints the discharge and latch parts of each edge apart
+       (``discharge_p_ns``, ``latch_p_ns``, ``discharge_n_ns``,
+       ``latch_n_ns``).
    * - 10
      - minor
      - The ideal clock source charges the clocked gates, which VDD never sees.
@@ -120,8 +122,10 @@ in the project now or waits for a later part, and which pending row holds it.
      - At VDD 0.6 V no output falls within a 2 ns evaluation phase, so the
        delay_0v6 row is never measured.
      - The row runs with a 40 ns clock period.
-     - The delay bench takes ``period_ns`` and the row runs, but the first cut
-       gives no output edge at 0.6 V (``karlatch:comparator:delay_0v6``).
+     - The delay bench takes ``period_ns`` and the row runs. At 0.6 V and tt
+       OUTN_B falls 12.0 ns after the clock on the schematic and 14.9 ns on
+       the extracted layout, but OUTP_B never falls within its evaluation
+       phase, so the row has no value (``karlatch:comparator:delay_0v6``).
 
 2 Second review
 ===============
