@@ -26,7 +26,9 @@ Coutn  OUTN_B  0  {cload}
 .csparam period={period}
 .csparam cycles={cycles}
 
-.tran 2p {cycles*period+period/4}
+* A 10 ps step gave the same counts as 2 ps at every corner and common mode
+* of the first cut in a third of the time.
+.tran 10p {cycles*period+period/4}
 
 * ==============================================================================
 * Decisions

@@ -26,7 +26,8 @@ Coutn  OUTN_B  0  {cload}
 .csparam supply={vdd}
 .csparam period={period}
 
-.tran 2p {2*period}
+* A 5 ps step moved the extracted delay by 0.2 ps against 2 ps, at half the cost.
+.tran 5p {2*period}
 
 * ==============================================================================
 * Measurements
