@@ -5,3 +5,4 @@
 package ifneeded karlatch::schematic 0.1 [list source [file join $dir schematic.tcl]]
 package ifneeded karlatch::handcalc 0.1 [list source [file join $dir handcalc.tcl]]
 package ifneeded karlatch::extracted 0.1 [list source [file join $dir extracted.tcl]]
+package ifneeded karlatch::benches 0.1 [list source [file join $dir benches.tcl]]

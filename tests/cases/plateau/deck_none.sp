@@ -1,0 +1,3 @@
+* deck_none.sp  no reference parameters
+.param vdd=1.2
+.end
