@@ -108,6 +108,7 @@ set rule(stripe_half)     23
 set rule(bus_gap)         28
 set rule(bus_height)      52
 set rule(gate_offset)     90
+set rule(long_gate)       100
 set rule(pin_offset)      54
 
 # Tracks; the wide pitches keep the critical nets apart
@@ -128,6 +129,7 @@ set rule(rail_margin)     60
 set rule(tap_half)        41
 set rule(tap_inset)       40
 set rule(tap_enclosure)   28
+set rule(tap_pitch)      1000
 
 # ==============================================================================
 # Messages
@@ -296,24 +298,32 @@ proc bounds {rects} {
     list $x1 $y1 $x2 $y2
 }
 
-# Kit device in its own cell, read back. Its gate is contacted on one side,
-# or on both where the kit alternates the contacts of short fingers.
+# Kit device in its own cell, read back. Its fingers are contacted at both
+# ends, or alternately at either end where the kit interleaves the contacts
+# of short gates, and each gate contact carries its own metal1.
 proc draw_device {device size gate_side scratch} {
     variable rule
 
     set cell    dev_[string tolower $device]
     set gencell sky130_fd_pr__[dict get $size model]
+
+    # Long gates are contacted at both ends. On shorter gates the second
+    # row added more wiring capacitance than it saved resistance, 45 ps of
+    # delay at tt. A finger too short for the metal2 crossings at both of
+    # its ends keeps its row on the pad side only.
+    set both [expr {round([dict get $size l] * 200) >= $rule(long_gate) \
+        && round([dict get $size finger] * 200) >= 2 * $rule(via_size) + $rule(metal_space)}]
     set parameters [dict merge [sky130::${gencell}_defaults] [dict create \
         w           [dict get $size finger] \
         l           [dict get $size l] \
         nf          [dict get $size nf] \
         m           1 \
         guard       0 \
-        topc        [expr {$gate_side eq "top"}] \
-        botc        [expr {$gate_side eq "bottom"}] \
+        topc        [expr {$both || $gate_side eq "top"}] \
+        botc        [expr {$both || $gate_side eq "bottom"}] \
         viasrc      100 \
         viadrn      100 \
-        viagate     0 \
+        viagate     100 \
         full_metal  1]]
     set parameters [sky130::${gencell}_check $parameters]
 
@@ -350,13 +360,21 @@ proc draw_device {device size gate_side scratch} {
             fail "device $device: the kit generator drew $layer"
         }
     }
+    lassign [bounds [dict get $rects $gate_layer]] - column_y1 - column_y2
     set metal [lmap column $columns {list Inf Inf -Inf -Inf}]
+    set gate_metal {}
     foreach layer {metal1 viali} {
         if {![dict exists $rects $layer]} {
             continue
         }
         foreach rect [dict get $rects $layer] {
             lassign $rect x1 y1 x2 y2
+            if {$y1 >= $column_y2 || $y2 <= $column_y1} {
+                if {$layer eq "metal1"} {
+                    lappend gate_metal $rect
+                }
+                continue
+            }
             set near [lmap column $columns {expr {
                 $x1 < $column + $rule(stripe_half) && $column - $rule(stripe_half) < $x2}}]
             set index [lsearch -exact $near 1]
@@ -369,10 +387,10 @@ proc draw_device {device size gate_side scratch} {
         }
     }
 
-    # Gate bars along the contacts, the one on the pad side first
+    # Gate bars over the contact metal of each row, the pad side's first
     set near {}
     set far  {}
-    foreach rect [dict get $rects polycont] {
+    foreach rect $gate_metal {
         if {([lindex $rect 1] > 0) == ($gate_side eq "top")} {
             lappend near $rect
         } else {
@@ -383,12 +401,26 @@ proc draw_device {device size gate_side scratch} {
         fail "device $device: the kit generator drew an unexpected layout"
     }
     set bars {}
+    set row_up   0
+    set row_down 0
     foreach contacts [list $near $far] {
         if {$contacts ne {}} {
             lassign [bounds $contacts] x1 y1 x2 y2
-            lappend bars [list [expr {$x1 - $rule(li_overlap)}] [expr {($y1 + $y2) / 2}] \
-                [expr {$x2 + $rule(li_overlap)}]]
+            lappend bars [list $x1 $y1 $x2 $y2]
+            if {$y1 > 0} {
+                set row_up $y2
+            } else {
+                set row_down [expr {-$y1}]
+            }
         }
+    }
+
+    # A via on the gate pad is taller than its row
+    set pad_edge [expr {abs(([lindex $bars 0 1] + [lindex $bars 0 3]) / 2) + $rule(via_size) / 2}]
+    if {$gate_side eq "top"} {
+        set row_up [expr {max($row_up, $pad_edge)}]
+    } else {
+        set row_down [expr {max($row_down, $pad_edge)}]
     }
 
     # The n-well may reach past the row, as the cell's n-well covers it
@@ -414,8 +446,12 @@ proc draw_device {device size gate_side scratch} {
         metal    $metal \
         half     $gate_y2 \
         depth    [expr {max($gate_y2, -$gate_y1)}] \
-        gate_y   [lindex $bars 0 1] \
+        end_up   $gate_y2 \
+        end_down [expr {-$gate_y1}] \
+        gate_y   [expr {([lindex $bars 0 1] + [lindex $bars 0 3]) / 2}] \
         bars     $bars \
+        row_up   $row_up \
+        row_down $row_down \
         kit_x1   $kit_x1 \
         kit_x2   $kit_x2 \
         kit_y1   $kit_y1 \
@@ -479,17 +515,21 @@ proc orient {entry shape mirror} {
     # Gate bars from the pad across their contacts
     set bars {}
     foreach bar [dict get $shape bars] {
-        lassign $bar x1 y x2
+        lassign $bar x1 y1 x2 y2
         set x1 [expr {$sign * $x1}]
         set x2 [expr {$sign * $x2}]
         lappend bars [list \
-            [expr {min($x1, $x2, $pad_x - $rule(contact_half))}] $y \
-            [expr {max($x1, $x2, $pad_x + $rule(contact_half))}]]
+            [expr {min($x1, $x2, $pad_x - $rule(stripe_half))}] $y1 \
+            [expr {max($x1, $x2, $pad_x + $rule(stripe_half))}] $y2]
     }
 
-    # A via beside the gate pad moves out past it
+    # A via moves out past the gate row on its side, and past the gate pad
+    # where it lies beside it
     foreach terminal {drain source} side [list $drain_side $source_side] {
         set pin_y [expr {[dict get $shape half] + $rule(pin_offset)}]
+        if {[dict get $shape row_$side] > 0} {
+            set pin_y [expr {max($pin_y, [clearance $shape $side] + $rule(via_size) / 2)}]
+        }
         set gap [tcl::mathfunc::min {*}[lmap x [set $terminal] {expr {abs($x - $pad_x)}}]]
         if {($side eq "up") == ($gate eq "top") \
                 && $gap < $rule(pad_size) / 2 + $rule(metal_space) + $rule(via_pad)} {
@@ -610,6 +650,22 @@ proc channel_edge {shape side} {
     dict get $shape [expr {$side eq "up" ? "half" : "depth"}]
 }
 
+# First height on one side where metal1 of a terminal may run: past the
+# gate row if the side has one, else past the channel
+proc clearance {shape side} {
+    variable rule
+    set row [dict get $shape row_$side]
+    if {$row > 0} {
+        return [expr {$row + $rule(metal_space)}]
+    }
+    expr {[channel_edge $shape $side] + $rule(bus_gap)}
+}
+
+# A terminal whose side has a gate row crosses it on metal2
+proc crosses {shape side} {
+    expr {[dict get $shape row_$side] > 0}
+}
+
 # Lowest and highest feature of a row around the device centres
 proc row_extent {placed geometry} {
     variable rule
@@ -620,14 +676,16 @@ proc row_extent {placed geometry} {
         set low   [dict get $shape kit_y1]
         set high  [dict get $shape kit_y2]
         foreach terminal {drain source} {
-            set edge [channel_edge $shape [dict get $form ${terminal}_side]]
+            set side  [dict get $form ${terminal}_side]
+            set clear [clearance $shape $side]
+            set via   [expr {[crosses $shape $side] ? $rule(via_pad) - $rule(via_size) / 2 : 0}]
             set reach [dict get [dict create \
-                rail  -Inf \
+                rail  [expr {[crosses $shape $side] ? $clear + $rule(via_size) + $via : -Inf}] \
                 bar   -Inf \
-                bus   [expr {$edge + $rule(bus_gap) + $rule(bus_height)}] \
+                bus   [expr {$clear + $rule(bus_height) + $via}] \
                 via   [expr {[dict get $form ${terminal}_pin] + $rule(via_pad)}]] \
                 [dict get $form ${terminal}_to]]
-            if {[dict get $form ${terminal}_side] eq "up"} {
+            if {$side eq "up"} {
                 set high [expr {max($high, $reach)}]
             } else {
                 set low [expr {min($low, -$reach)}]
@@ -639,6 +697,8 @@ proc row_extent {placed geometry} {
         } else {
             set low [expr {min($low, -$gate)}]
         }
+        set high [expr {max($high, [dict get $shape row_up])}]
+        set low  [expr {min($low, -[dict get $shape row_down])}]
         set lower [expr {min($lower, $low)}]
         set upper [expr {max($upper, $high)}]
     }
@@ -679,12 +739,6 @@ proc via_row {net x1 x2 y} {
 
 proc via1 {net x y} {
     via_row $net $x $x $y
-}
-
-proc mcon {x y} {
-    variable rule
-    set half $rule(contact_half)
-    rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Wire of track width between two points on one axis
@@ -890,26 +944,30 @@ proc draw_wiring {form shape rail} {
     variable rule
     set x    [dict get $form x]
     set y    [dict get $form y]
-    set bar  $rule(contact_half)
     set pad  $rule(pad_size)
 
-    # Gate bars on local interconnect joined at the pad
+    # Gate rows on metal1, joined at the pad column
+    set net    [dict get $form gate_net]
     set gate_y [expr {$y + [dict get $shape gate_y]}]
     set pad_x  [expr {$x + [dict get $form pad_x]}]
     set bar_ys {}
     foreach gate_bar [dict get $form bars] {
-        lassign $gate_bar bar_x1 bar_y bar_x2
-        rect locali [expr {$x + $bar_x1}] [expr {$y + $bar_y - $bar}] \
-            [expr {$x + $bar_x2}] [expr {$y + $bar_y + $bar}]
-        lappend bar_ys [expr {$y + $bar_y}]
+        lassign $gate_bar bar_x1 bar_y1 bar_x2 bar_y2
+        set box [list [expr {$x + $bar_x1}] [expr {$y + $bar_y1}] \
+            [expr {$x + $bar_x2}] [expr {$y + $bar_y2}]]
+        rect metal1 {*}$box
+        record metal1 $net {*}$box
+        lappend bar_ys [expr {$y + ($bar_y1 + $bar_y2) / 2}]
     }
-    rect locali [expr {$pad_x - $bar}] [expr {[tcl::mathfunc::min {*}$bar_ys] - $bar}] \
-        [expr {$pad_x + $bar}] [expr {[tcl::mathfunc::max {*}$bar_ys] + $bar}]
-    mcon $pad_x $gate_y
-    rect metal1 [expr {$pad_x - $pad / 2}] [expr {$gate_y - $pad / 2}] \
-        [expr {$pad_x + $pad / 2}] [expr {$gate_y + $pad / 2}]
-    record metal1 [dict get $form gate_net] [expr {$pad_x - $pad / 2}] \
-        [expr {$gate_y - $pad / 2}] [expr {$pad_x + $pad / 2}] [expr {$gate_y + $pad / 2}]
+    set box [list [expr {$pad_x - $rule(stripe_half)}] [tcl::mathfunc::min {*}$bar_ys] \
+        [expr {$pad_x + $rule(stripe_half)}] [tcl::mathfunc::max {*}$bar_ys]]
+    rect metal1 {*}$box
+    record metal1 $net {*}$box
+    lassign [lindex [dict get $form bars] 0] - bar_y1 - bar_y2
+    set box [list [expr {$pad_x - $pad / 2}] [expr {$y + $bar_y1}] \
+        [expr {$pad_x + $pad / 2}] [expr {$y + $bar_y2}]]
+    rect metal1 {*}$box
+    record metal1 $net {*}$box
     set pins [dict create gate [list [list $pad_x $gate_y]]]
 
     # Kit metal1 for the check
@@ -925,8 +983,9 @@ proc draw_wiring {form shape rail} {
         set sign   [expr {[dict get $form ${terminal}_side] eq "up" ? 1 : -1}]
         set to     [dict get $form ${terminal}_to]
         set edge   [channel_edge $shape [dict get $form ${terminal}_side]]
-        set bus_y1 [expr {$y + $sign * ($edge + $rule(bus_gap))}]
-        set bus_y2 [expr {$y + $sign * ($edge + $rule(bus_gap) + $rule(bus_height))}]
+        set clear  [clearance $shape [dict get $form ${terminal}_side]]
+        set bus_y1 [expr {$y + $sign * $clear}]
+        set bus_y2 [expr {$y + $sign * ($clear + $rule(bus_height))}]
         set via_y  [expr {$y + $sign * [dict get $form ${terminal}_pin]}]
         switch $to {
             rail  { set end $rail }
@@ -935,11 +994,38 @@ proc draw_wiring {form shape rail} {
             via   { set end $via_y }
         }
         set columns [lmap column [dict get $form $terminal] {expr {$x + $column}}]
+        set spans [list [list $y $end]]
+
+        # Across a gate row on metal2, from a via inside the diffusion end
+        if {[crosses $shape [dict get $form ${terminal}_side]]} {
+            set end_y [dict get $shape end_[dict get $form ${terminal}_side]]
+            set inner [expr {$y + $sign * ($end_y - $rule(via_size) / 2)}]
+            switch $to {
+                rail  { set outer [expr {$y + $sign * ($clear + $rule(via_size) / 2)}] }
+                bar   { set outer [expr {$end - $sign * $rule(bus_height) / 2}] }
+                bus   { set outer [expr {($bus_y1 + $bus_y2) / 2}] }
+                via   { set outer $via_y }
+            }
+            set spans [list [list $y $inner]]
+            if {$to eq "rail"} {
+                lappend spans [list $outer $end]
+            }
+            foreach column $columns {
+                via1 $net $column $inner
+                if {$to ne "via"} {
+                    via1 $net $column $outer
+                }
+                wire metal2 $net $column $inner $column $outer
+            }
+        }
         foreach column $columns {
-            set stripe [list [expr {$column - $rule(stripe_half)}] [expr {min($y, $end)}] \
-                [expr {$column + $rule(stripe_half)}] [expr {max($y, $end)}]]
-            rect metal1 {*}$stripe
-            record metal1 $net {*}$stripe
+            foreach span $spans {
+                lassign $span from to_y
+                set stripe [list [expr {$column - $rule(stripe_half)}] [expr {min($from, $to_y)}] \
+                    [expr {$column + $rule(stripe_half)}] [expr {max($from, $to_y)}]]
+                rect metal1 {*}$stripe
+                record metal1 $net {*}$stripe
+            }
         }
         set terminal_pins {}
         if {$to eq "bus"} {
@@ -960,7 +1046,9 @@ proc draw_wiring {form shape rail} {
     return $pins
 }
 
-# Tap strip under a rail: diffusion, contacts, local interconnect and mcon
+# Tap strip under a rail: diffusion along the rail, contacted in short
+# pieces. Magic's resistance extraction makes a node at every contact, so
+# a contact along the whole strip would add hundreds of rail resistors.
 proc draw_tap {x1 x2 y type} {
     variable rule
     if {$type eq "p"} {
@@ -975,10 +1063,18 @@ proc draw_tap {x1 x2 y type} {
     set cut    [expr {$inset + $rule(tap_enclosure)}]
     rect $diffusion [expr {$x1 + $inset}] [expr {$y - $rule(tap_half)}] \
         [expr {$x2 - $inset}] [expr {$y + $rule(tap_half)}]
-    rect locali [expr {$cut - $rule(li_overlap) + $x1}] [expr {$y - $half}] \
-        [expr {$x2 - $cut + $rule(li_overlap)}] [expr {$y + $half}]
-    rect $contact [expr {$x1 + $cut}] [expr {$y - $half}] [expr {$x2 - $cut}] [expr {$y + $half}]
-    rect mcon [expr {$x1 + $cut}] [expr {$y - $half}] [expr {$x2 - $cut}] [expr {$y + $half}]
+
+    # Pieces at both ends and evenly between, at most a tap pitch apart
+    set first  [expr {$x1 + $cut + $half}]
+    set last   [expr {$x2 - $cut - $half}]
+    set pieces [expr {int(ceil(double($last - $first) / $rule(tap_pitch))) + 1}]
+    for {set i 0} {$i < $pieces} {incr i} {
+        set x [expr {$first + round(double($last - $first) * $i / ($pieces - 1))}]
+        rect locali [expr {$x - $half - $rule(li_overlap)}] [expr {$y - $half}] \
+            [expr {$x + $half + $rule(li_overlap)}] [expr {$y + $half}]
+        rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
 proc label_at {text x y} {
@@ -1110,13 +1206,12 @@ proc build {} {
     }
 
     # Tail bar over the centre of the first stage
-    set bar_half 0
+    set bar_low 0
     dict for {device form} $first_placed {
         if {"bar" in [list [dict get $form drain_to] [dict get $form source_to]]} {
-            set bar_half [expr {max($bar_half, [dict get $geometry $device half])}]
+            set bar_low [expr {max($bar_low, [clearance [dict get $geometry $device] up])}]
         }
     }
-    set bar_low  [expr {$bar_half + $rule(bus_gap)}]
     set bar_high [expr {$bar_low + $rule(bus_height)}]
     dict for {device form} $first_placed {
         dict set first_placed $device bar_high $bar_high
@@ -1135,7 +1230,7 @@ proc build {} {
     set y_sp       [expr {$y_clk + $rule(low_pitch)}]
     set y_sn       [expr {$y_sp + $rule(metal2_pitch)}]
     lassign [row_extent $first_placed $geometry] lower upper
-    set upper      [expr {max($upper, $bar_high)}]
+    set upper      [expr {max($upper, $bar_high + $rule(via_pad) - $rule(via_size) / 2)}]
     set y1         [expr {$y_sn + $rule(via_pad) + $rule(metal_space) - $lower}]
     set y_guard    [expr {$y1 + $upper + $rule(metal_space) + $track_half}]
     set y_fn       [expr {$y_guard + $rule(cross_pitch)}]
@@ -1149,7 +1244,7 @@ proc build {} {
     set y_ln       [expr {$y_out + $rule(latch_pitch)}]
     lassign [row_extent $pmos_placed $geometry] lower upper
     set y3         [expr {$y_ln + $track_half + $rule(metal_space) - $lower}]
-    set y_vdd      [expr {$y3 + $upper + $rule(metal_space) + $rail_half}]
+    set y_vdd      [expr {$y3 + $upper + $rule(metal_space) + $track_half + $rail_half}]
     set y_top      [expr {$y_vdd - $rail_half}]
     set y_reset    [expr {$y_vdd + $rail_half}]
     set top        [expr {$y_vdd + $rail_half + $rule(rail_margin)}]
@@ -1256,7 +1351,7 @@ proc build {} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_half}]
         rect metal1 $x1 $bus_y1 $x2 $bus_y2
         record metal1 $net $x1 $bus_y1 $x2 $bus_y2
-        drop $net $switch_x [expr {$rule(pad_size) / 2}] $switch_y $bus_y
+        drop $net $switch_x $rule(stripe_half) $switch_y $bus_y
 
         lassign [pin $terminals $keeper drain] keeper_x keeper_y
         lassign [pin $terminals $release gate] release_x release_y
