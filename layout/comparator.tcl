@@ -1353,6 +1353,32 @@ proc build {} {
         record metal1 $net $x1 $bus_y1 $x2 $bus_y2
         drop $net $switch_x $rule(stripe_half) $switch_y $bus_y
 
+        # A gate row or pad of the switch just below the bus is filled up
+        # to it
+        set switch_form [dict get $placed $switch]
+        set switch_rows [dict get $switch_form bars]
+        set pad_x [dict get $switch_form pad_x]
+        lappend switch_rows [list [expr {$pad_x - $rule(pad_size) / 2}] - \
+            [expr {$pad_x + $rule(pad_size) / 2}] [lindex $switch_rows 0 3]]
+        foreach gate_bar $switch_rows {
+            lassign $gate_bar bar_x1 - bar_x2 bar_y2
+            set bar_x1 [expr {max($x1, [dict get $switch_form x] + $bar_x1)}]
+            set bar_x2 [expr {min($x2, [dict get $switch_form x] + $bar_x2)}]
+            set bar_y2 [expr {[dict get $switch_form y] + $bar_y2}]
+            if {$bar_x1 < $bar_x2 && $bar_y2 < $bus_y1 && $bus_y1 - $bar_y2 < $rule(metal_space)} {
+                rect metal1 $bar_x1 $bar_y2 $bar_x2 $bus_y1
+                record metal1 $net $bar_x1 $bar_y2 $bar_x2 $bus_y1
+            }
+        }
+
+        # A bus via within a via pitch of the vertical shares one via with it
+        set pitch [expr {$rule(via_size) + $rule(metal_space)}]
+        foreach column $columns {
+            if {$column != $x && abs($column - $x) < $pitch} {
+                via_row $net [expr {min($column, $x)}] [expr {max($column, $x)}] $bus_y
+            }
+        }
+
         lassign [pin $terminals $keeper drain] keeper_x keeper_y
         lassign [pin $terminals $release gate] release_x release_y
         if {$keeper_x != $x || $release_x != $x} {
