@@ -6,7 +6,7 @@
 # kit's xschem symbols. The layout draws w/nf per finger.
 
 set sizes {
-    MTAIL1  {model nfet_01v8_lvt  w 12.00  l 0.15  nf 4}
+    MTAIL1  {model nfet_01v8_lvt  w 12.00  l 0.15  nf 8}
     MSWN    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
     MSWP    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
     MINP    {model nfet_01v8_lvt  w 30.00  l 0.50  nf 4}

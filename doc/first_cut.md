@@ -8,7 +8,7 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 
 | Device | Type | W (um) | L (um) | nf | Reason |
 |---|---|---|---|---|---|
-| MTAIL1 | nfet_01v8_lvt | 12.0 | 0.15 | 4 | 20 um gained only 4 % of delay on the schematic |
+| MTAIL1 | nfet_01v8_lvt | 12.0 | 0.15 | 8 | 20 um gained only 4 % of delay on the schematic; nf 8 gave 9 ps less extracted delay (R and C) at ss_cold than nf 4 |
 | MSWN, MSWP | nfet_01v8_lvt | 8.0 | 0.15 | 2 | gate load on fn and fp against plateau height at 1.1 V |
 | MINP, MINN | nfet_01v8_lvt | 30.0 | 0.50 | 4 | offset, and current at the low common mode |
 | MRSTN, MRSTP | pfet_01v8_lvt | 4.0 | 0.35 | 1 | full reset of fn and fp within 2 ns at ss_cold |
