@@ -177,3 +177,27 @@ exists.
        tolerance elsewhere.
      - Not built yet. The rule stands in the reason of
        ``karlatch:view:datasheet``.
+
+3 Wire resistance
+=================
+
+The first cut was signed off on a capacitance-only extraction, although the
+statement of work asks for R and C extraction. The case and its fix are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Failing case
+     - Fix
+     - Test or run, status
+   * - With wire resistance extracted, the worst delay of the first cut rose
+       from 0.876 ns to 1.003 ns at ss_cold, so the delay row failed, and a
+       4 ns delay run cost 4.4 s of simulation on one core against 0.37 s
+       with capacitance only.
+     - The locked specification sets ``parasitics = "rc"`` for every row.
+       Gates are contacted on metal, the tap strips are contacted in short
+       pieces, and ``klu`` is set in the simulator options (doc/first_cut.md,
+       section 7).
+     - RC_STATUS
