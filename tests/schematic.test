@@ -201,7 +201,7 @@ test sizes-9 {sizes files run in a safe interpreter} -setup {
 test sizes-10 {the design sizes read as a dict of 22 devices} -body {
     set sizes [karlatch::schematic::read_sizes $design_sizes]
     list [dict size $sizes] [dict get $sizes MTAIL1]
-} -result {22 {model nfet_01v8_lvt  w 12.00  l 0.15  nf 8}}
+} -result {22 {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}}
 
 # ------------------------------------------------------------------------------
 # Schematic errors

@@ -6,7 +6,7 @@
 # kit's xschem symbols. The layout draws w/nf per finger.
 
 set sizes {
-    MTAIL1  {model nfet_01v8_lvt  w 12.00  l 0.15  nf 8}
+    MTAIL1  {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}
     MSWN    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
     MSWP    {model nfet_01v8_lvt  w  8.00  l 0.15  nf 2}
     MINP    {model nfet_01v8_lvt  w 30.00  l 0.50  nf 4}
@@ -15,7 +15,7 @@ set sizes {
     MRSTP   {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}
     MCN     {model pfet_01v8_lvt  w  8.00  l 0.35  nf 2}
     MCP     {model pfet_01v8_lvt  w  8.00  l 0.35  nf 2}
-    MCKN    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
+    MCKN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
     MCKP    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
     MTAIL2  {model pfet_01v8_lvt  w  8.00  l 0.50  nf 2}
     MLP1    {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}

@@ -8,12 +8,12 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 
 | Device | Type | W (um) | L (um) | nf | Reason |
 |---|---|---|---|---|---|
-| MTAIL1 | nfet_01v8_lvt | 12.0 | 0.15 | 8 | 20 um gained only 4 % of delay on the schematic; nf 8 gave 9 ps less extracted delay (R and C) at ss_cold than nf 4 |
+| MTAIL1 | nfet_01v8_lvt | 16.0 | 0.15 | 8 | discharge time at ss_cold with R and C extracted (section 7); nf 8 gave 9 ps less delay there than nf 4 |
 | MSWN, MSWP | nfet_01v8_lvt | 8.0 | 0.15 | 2 | gate load on fn and fp against plateau height at 1.1 V |
 | MINP, MINN | nfet_01v8_lvt | 30.0 | 0.50 | 4 | offset, and current at the low common mode |
 | MRSTN, MRSTP | pfet_01v8_lvt | 4.0 | 0.35 | 1 | full reset of fn and fp within 2 ns at ss_cold |
 | MCN, MCP | pfet_01v8_lvt | 8.0 | 0.35 | 2 | plateau of fn and fp at high common mode |
-| MCKN | nfet_01v8_lvt | 1.0 | 0.15 | 1 | clock inverter |
+| MCKN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | clkb falls fast enough to start the latch tail without delay (section 7) |
 | MCKP | pfet_01v8_lvt | 2.0 | 0.35 | 1 | clock inverter |
 | MTAIL2 | pfet_01v8_lvt | 8.0 | 0.50 | 2 | latch current against standby leakage |
 | MLP1, MLP2 | pfet_01v8_lvt | 4.0 | 0.35 | 1 | latch |
