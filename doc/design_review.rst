@@ -193,11 +193,14 @@ in the table below.
      - Fix
      - Test or run, status
    * - With wire resistance extracted, the worst delay of the first cut rose
-       from 0.876 ns to 1.003 ns at ss_cold, so the delay row failed, and a
-       4 ns delay run cost 4.4 s of simulation on one core against 0.37 s
+       from 0.876 ns to 1.003 ns at ss_cold, so the delay row failed. A 4 ns delay run of the
+       planning runs cost 4.36 s of simulation on one core against 0.37 s
        with capacitance only.
      - The locked specification sets ``parasitics = "rc"`` for every row.
        Gates are contacted on metal, the tap strips are contacted in short
        pieces, and ``klu`` is set in the simulator options (doc/first_cut.md,
        section 7).
-     - RC_STATUS
+     - Covered now. ``signoff run`` holds the delay row on the R and C netlist
+       at every corner and on both output edges (0.966 ns at ss_cold on
+       commit fa3f7a8), and one 4 ns delay cycle costs 0.64 s of simulation
+       on one core at the bench's 5 ps step (doc/first_cut.md, section 7.5).

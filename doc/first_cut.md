@@ -90,9 +90,9 @@ The release devices were varied on the extracted layout of that time (clock stil
 
 The narrowest release devices free the latch before the first stage has decided. At ss_cold and 0.45 V the first decision from the operating point then comes out reversed, and the latch decides on its own mismatch, so 0.6/0.15 is kept.
 
-## 6 Results
+## 6 Results of the first cut
 
-The figures below come from two kinds of run on the sizes of section 1. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 93.0 fF of wiring, cell 22.96 by 26.31 um, routed on li, metal1 and metal2).
+The figures below describe the first cut as it was signed off with capacitance-only extraction, with MTAIL1 at 12 um and nf 4 and MCKN at 1 um. Section 7 gives the present layout with wire resistance. They come from two kinds of run. The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic`, and the extracted figures from `signoff run signoff/comparator.toml`, which simulates the netlist that Magic extracts from the layout (C only, 93.0 fF of wiring, cell 22.96 by 26.31 um, routed on li, metal1 and metal2).
 
 The delay at dVin = 10 mV and Vcm = 0.6 V is listed in the table below, with the discharge and latch parts of the extracted delay.
 
@@ -125,3 +125,97 @@ The decide bench gives eight decisions at +50 mV and -50 mV in turn. The number 
 | ff_hot | 0 | 0 | 0 | 0 |
 
 On the schematic, ff_cold at 0.45 V and ss_hot at 1.1 V are right in all eight decisions, so the wiring capacitance moves both points over the edge. With 40 mismatch samples at tt, three samples give wrong decisions at 0.45 V (four, one and one of eight) and two at 1.1 V (four and three of eight).
+
+## 7 Wire resistance
+
+The locked specification holds every row on a netlist with wire resistance (`parasitics = "rc"`). With R and C extracted, the first cut missed the delay row (1.003 ns at ss_cold against 0.876 ns with C only), so the layout was reworked before the sizes were touched.
+
+### 7.1 Where the resistance sat
+
+Each net's resistors in the first cut's R and C netlist were set to 1 mohm in turn, and the delay deck that `signoff` leaves was rerun at ss_cold and tt (ngspice directly, outside CI, first-cut bench timing OUTP_B only). The change of delay is listed in the table below.
+
+| Resistors shorted | ss_cold | tt |
+|---|---|---|
+| none (1.006 and 0.790 ns) | 0 | 0 |
+| all | -126 ps | -105 ps |
+| INP, INN | -27 ps | -23 ps |
+| VSS | -24 ps | -24 ps |
+| lp, ln | -20 ps | -13 ps |
+| sn, sp | -15 ps | -13 ps |
+| top | -14 ps | -9 ps |
+| tail | -12 ps | -10 ps |
+| CLK, clkb | -9 ps | -8 ps |
+| VDD | -4 ps | -3 ps |
+| fn, fp, OUTP_B, OUTN_B | 0 to -1 ps | 0 to -1 ps |
+
+Almost all of it sat in the last piece to each device terminal. Shorting only those pieces on the signal nets gave -90 ps at ss_cold, against -2 ps for every other signal piece, and on VSS -24 ps against -3 ps for the rail network. Magic places a gate terminal at the middle of the channel, so a gate piece holds the poly contact (152 ohm in the kit's extraction rules), the poly up to the middle of the finger and any local interconnect on the way. The input fingers (7.5 um, contacted at one end) came to 540 to 600 ohm each, and the li bar added 59 ohm a finger. Fingers of 0.15 um gates are contacted alternately at both ends by the kit, and the generator joined the two contact rows with an li loop around the device. More fingers alone made the delay worse (input nf 8: +50 ps at ss_cold), because the li bar grew longer and the cell wider.
+
+### 7.2 Layout changes
+
+Every gate is now joined on metal1 over the kit's contact metal (viagate 100), top and bottom contact rows meet on a metal1 vertical at the gate pad, and a terminal stripe that meets a gate row crosses it on metal2. No poly or li is used as a wire. Gates of 0.5 um and longer (MINP, MINN, MTAIL2) are contacted at both ends. A second contact row on the shorter gates added 45 ps at tt through its wiring capacitance. The tap strips keep their diffusion and rails and are contacted in short pieces at most 5 um apart, since Magic makes a node at every contact of a continuous strip.
+
+The effective resistance from each net's port to each gate, computed from the resistor network of the extracted netlist, is listed in the table below.
+
+| Device | First cut | Present |
+|---|---|---|
+| MINP, MINN | 615 to 793 ohm | 277 ohm |
+| MTAIL1 | 761 to 1124 ohm | 470 to 514 ohm |
+| MSWN, MSWP | 967 to 1261 ohm | 880 ohm |
+| MRP, MRN | 382 ohm | 332 ohm |
+| MLN1, MLN2 | 456 ohm | 406 ohm |
+| MLP1, MLP2 | 561 ohm | 504 ohm |
+| MOPN, MONN | 763 ohm | 713 ohm |
+| MCKN | 453 ohm | 403 ohm |
+
+MTAIL1 and the switches stay high because the kit contacts only alternate fingers of 0.15 um gates at either end.
+
+### 7.3 Sizes after the layout
+
+With the reworked layout the worst delay was 0.993 ns at ss_cold. MTAIL1 at nf 4, 6, 8, 10 and 12 gave 1.002, 0.995, 0.993, 1.002 and 1.006 ns there, so nf 8 is kept. MTAIL1 at 16 um and MCKN at 3 um then brought the worst delay to 0.966 ns (`signoff sim signoff/comparator.toml delay` on copies of the project). The wider MCKN pulls clkb down sooner at the rising clock edge, which turns MTAIL2 on earlier. In the same kind of run, two fingers on each output NMOS were 17 ps slower and 1.5 um latch NMOS 22 ps slower.
+
+### 7.4 Results
+
+The delay of each edge with C only and with R and C extracted is listed in the table below. The R and C figures come from `signoff run signoff/comparator.toml` on commit fa3f7a8, and the C-only figures from `signoff sim` of the delay bench on a copy of the same tree with a scratch configuration that repeats the corners and sets `parasitics = "c"`.
+
+| Corner | C only, OUTP_B | C only, OUTN_B | R and C, OUTP_B | R and C, OUTN_B | R and C, discharge and latch of the slower edge |
+|---|---|---|---|---|---|
+| tt | 0.662 ns | 0.645 ns | 0.747 ns | 0.734 ns | 0.490 and 0.256 ns |
+| ss_cold | 0.862 ns | 0.857 ns | 0.966 ns | 0.962 ns | 0.606 and 0.360 ns |
+| ss_hot | 0.797 ns | 0.796 ns | 0.870 ns | 0.885 ns | 0.656 and 0.229 ns |
+| ff_cold | 0.545 ns | 0.538 ns | 0.639 ns | 0.634 ns | 0.423 and 0.216 ns |
+| ff_hot | 0.540 ns | 0.530 ns | 0.615 ns | 0.604 ns | 0.473 and 0.142 ns |
+
+The other rows of the same run are listed in the table below.
+
+| Corner | Energy | Clock share | Standby | Plateau margin at 1.1 V |
+|---|---|---|---|---|
+| tt | 0.458 pJ | 0.090 pJ | 0.0007 uA | -40 mV |
+| ss_cold | 0.363 pJ | 0.082 pJ | 0.00003 uA | -201 mV |
+| ss_hot | 0.490 pJ | 0.092 pJ | 0.021 uA | +22 mV |
+| ff_cold | 0.454 pJ | 0.090 pJ | 0.00006 uA | -64 mV |
+| ff_hot | 0.598 pJ | 0.100 pJ | 0.524 uA | +150 mV |
+
+The decide bench is right at 0.6 and 0.8 V at every corner. It makes 8 wrong decisions of 8 at 0.45 V at ss_cold and ff_cold, and 4 at 1.1 V at ss_cold and ss_hot. With mismatch at tt, 4 of 40 samples decide wrongly at 0.45 V and 7 of 40 at 1.1 V. The cell measures 23.10 by 27.77 um (643.45 um2).
+
+### 7.5 Netlist size and simulation time
+
+The resistor count of each net of the extracted netlist is listed in the table below.
+
+| Net | VSS | VDD | fn | fp | CLK | tail | INP | INN | sn | sp | lp | ln | clkb | OUTP_B | OUTN_B | top | Total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| First cut | 790 | 290 | 22 | 22 | 16 | 13 | 7 | 7 | 11 | 13 | 12 | 12 | 5 | 8 | 8 | 5 | 1241 |
+| Present | 218 | 81 | 23 | 22 | 22 | 23 | 15 | 14 | 12 | 14 | 12 | 12 | 11 | 8 | 8 | 5 | 500 |
+
+The simulation time of one run of each bench at tt is listed in the table below. Each is the transient analysis time that ngspice reports with `rusage all`, model loading apart, the best of two or three runs pinned to one core of a machine that had other simulations running, so the figures carry about 20 % of noise. ngspice uses KLU (`option klu`) in both.
+
+| Run | First cut netlist | Present netlist |
+|---|---|---|
+| one 4 ns delay cycle, 2 ps step | 1.86 s | 1.57 s |
+| one 4 ns delay cycle, 5 ps step | 0.74 s | 0.64 s |
+| delay bench as committed, two cycles, 5 ps step | | 1.41 s |
+| decide bench, eight cycles, at 0.6 V | 16.3 s (2 ps step) | 3.3 s (10 ps step) |
+| energy bench, nine cycles, 2 ps step | 19 s | 16 s |
+| plateau bench | | 0.70 s |
+| standby bench | | 0.02 s |
+
+The leaner netlist saves about 15 % of a delay run. Most of the gain below 1 s comes from the coarser time step of the benches: a 5 ps step moved the extracted delay by 0.2 ps against 2 ps, and a 10 ps step gave the same decide counts as 2 ps at every corner and common mode of the first cut, in about a third of the time.
