@@ -39,6 +39,7 @@ set expected {
     MOPP    {OUTP_B  lp    VDD   VDD}
     MONN    {OUTN_B  ln    VSS   VSS}
     MONP    {OUTN_B  ln    VDD   VDD}
+    MEQ     {sn      clkb  sp    VSS}
 }
 
 # ------------------------------------------------------------------------------
@@ -103,7 +104,7 @@ test netlist-3 {every device on its nets} -body {
         }
     }
     list [dict size $devices] $wrong
-} -result {22 {}}
+} -result {23 {}}
 
 test netlist-4 {kit models and sizes from sizes.tcl} -body {
     set devices [devices [slurp $netlist]]

@@ -67,7 +67,7 @@ test roundtrip-2 {other sizes written into a copy compare clean} -body {
     set changed [karlatch::schematic::write [case sizes_base.tcl] $copy]
     list [expr {[llength $before] > 20}] [llength $changed] \
         [karlatch::schematic::compare [case sizes_base.tcl] $copy]
-} -result {1 22 {}}
+} -result {1 23 {}}
 
 test roundtrip-3 {written values are total widths in the instance} -body {
     set copy [scratch $design_schematic]
@@ -198,10 +198,10 @@ test sizes-9 {sizes files run in a safe interpreter} -setup {
     cd $here
 } -result {1 0}
 
-test sizes-10 {the design sizes read as a dict of 22 devices} -body {
+test sizes-10 {the design sizes read as a dict of 23 devices} -body {
     set sizes [karlatch::schematic::read_sizes $design_sizes]
     list [dict size $sizes] [dict get $sizes MTAIL1]
-} -result {22 {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}}
+} -result {23 {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}}
 
 # ------------------------------------------------------------------------------
 # Schematic errors

@@ -26,6 +26,7 @@ set devices {
     MSWN    sn      fp    tail   340   -300  0
     MSWP    sp      fn    tail   740   -300  1
     MTAIL1  tail    CLK   VSS    540   -100  0
+    MEQ     sn      clkb  sp     900   -100  0
     MCKP    clkb    CLK   VDD    1280  -500  0
     MCKN    clkb    CLK   VSS    1280  -300  0
     MTAIL2  top     clkb  VDD    2160  -700  0

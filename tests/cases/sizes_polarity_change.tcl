@@ -24,5 +24,6 @@ set sizes {
     MOPN    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
     MOPP    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
     MONN    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
+    MEQ     {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
     MONP    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
 }

@@ -24,5 +24,6 @@ set sizes {
     MOPN    {model nfet_01v8_lvt  w  2.40  l 0.79  nf 2}
     MOPP    {model pfet_01v8_lvt  w  3.08  l 0.79  nf 1}
     MONN    {model nfet_01v8_lvt  w  2.40  l 0.79  nf 2}
+    MEQ     {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
     MONP    {model pfet_01v8_lvt  w  3.08  l 0.79  nf 1}
 }
