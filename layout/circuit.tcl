@@ -26,6 +26,7 @@ variable circuit {
     MOPP    pfet  outp_b   lp    vdd
     MONN    nfet  outn_b   ln    vss
     MONP    pfet  outn_b   ln    vdd
+    MEQ     nfet  sn       clkb  sp
 }
 
 #   pin     port  class   use     edge

@@ -55,11 +55,16 @@ proc first_stage_row {} {
                     [input_pair_region]]
 }
 
-# The latch row aligns its gate pads and drains with the PMOS row above
+# The latch row aligns its gate pads and drains with the PMOS row above.
+# The equaliser's pad sits on its gate between its two columns, so that sn
+# and sp meet it in mirror image.
 
 proc latch_row {} {
     dict create \
-        centre  {{MCKN    left   top     up    down  odd}} \
+        centre  {
+                    {MCKN    left   top     up    down  odd}
+                    {MEQ     centre top     down  down  even}
+                } \
         sides   {
                     {MLN1    right  top     up    down  even}
                     {MOPN    right  top     up    down  even}
@@ -495,14 +500,18 @@ proc orient {entry shape mirror} {
         }
         incr index
     }
-    if {$mirror} {
+    if {$mirror && $pad ne "centre"} {
         set pad [expr {$pad eq "left" ? "right" : "left"}]
     }
     set kit_x1 [expr {min($sign * [dict get $shape kit_x1], $sign * [dict get $shape kit_x2])}]
     set kit_x2 [expr {max($sign * [dict get $shape kit_x1], $sign * [dict get $shape kit_x2])}]
     set low  [expr {min([tcl::mathfunc::min {*}$columns], -[tcl::mathfunc::max {*}$columns])}]
     set high [expr {-$low}]
-    if {$pad eq "left"} {
+    if {$pad eq "centre"} {
+        set pad_x 0
+        set left  [expr {min($kit_x1, $low - $rule(stripe_half))}]
+        set right [expr {max($kit_x2, $high + $rule(stripe_half))}]
+    } elseif {$pad eq "left"} {
         set pad_x [expr {$low - $rule(gate_offset)}]
         set left  [expr {$pad_x - $rule(via_pad)}]
         set right [expr {max($kit_x2, $high + $rule(stripe_half))}]
@@ -617,8 +626,10 @@ proc place_row {spec geometry centres push anchors upper} {
 }
 
 # Where each terminal of a placed device goes: a rail, the tail bar, a bus
-# joining its columns, or a via on each column
+# joining its columns, a via on each column, or a bare stripe where the two
+# columns of a single finger face one side too close for two vias
 proc destinations {placed devices} {
+    variable rule
     dict for {device form} $placed {
         set size [dict get $devices $device]
         foreach terminal {drain source} other {source drain} {
@@ -631,6 +642,12 @@ proc destinations {placed devices} {
                 set destination rail
             } elseif {$net eq "tail"} {
                 set destination bar
+            } elseif {$side eq [dict get $form ${other}_side] \
+                    && [llength [dict get $form drain]] == 1 \
+                    && [llength [dict get $form source]] == 1 \
+                    && abs([dict get $form drain] - [dict get $form source]) \
+                        < 2 * $rule(via_pad) + $rule(metal_space)} {
+                set destination stripe
             } elseif {$side eq [dict get $form ${other}_side] \
                     || [llength [dict get $form $terminal]] == 1} {
                 set destination via
@@ -683,7 +700,8 @@ proc row_extent {placed geometry} {
                 rail  [expr {[crosses $shape $side] ? $clear + $rule(via_size) + $via : -Inf}] \
                 bar   -Inf \
                 bus   [expr {$clear + $rule(bus_height) + $via}] \
-                via   [expr {[dict get $form ${terminal}_pin] + $rule(via_pad)}]] \
+                via   [expr {[dict get $form ${terminal}_pin] + $rule(via_pad)}] \
+                stripe [expr {[dict get $form ${terminal}_pin] + $rule(via_pad)}]] \
                 [dict get $form ${terminal}_to]]
             if {$side eq "up"} {
                 set high [expr {max($high, $reach)}]
@@ -834,6 +852,53 @@ proc space_of {layer} {
         fail "$layer is no routing layer of the cell"
     }
     dict get $spaces $layer
+}
+
+# Shapes of a vertical from a track at y to the jog height, the metal1 jog
+# and the rise to a pin
+proc leg_shapes {x y y_jog rise_x pin_x pin_y} {
+    variable rule
+    set half [expr {$rule(via_size) / 2}]
+    set pad  $rule(via_pad)
+    set shapes {}
+    foreach {via_x via_y} [list $x $y_jog $rise_x $y_jog $rise_x $pin_y] {
+        lappend shapes \
+            [list metal1 [expr {$via_x - $pad}] [expr {$via_y - $half}] \
+                [expr {$via_x + $pad}] [expr {$via_y + $half}]] \
+            [list metal2 [expr {$via_x - $half}] [expr {$via_y - $pad}] \
+                [expr {$via_x + $half}] [expr {$via_y + $pad}]] \
+            [list via1   [expr {$via_x - $half}] [expr {$via_y - $half}] \
+                [expr {$via_x + $half}] [expr {$via_y + $half}]]
+    }
+    lappend shapes \
+        [list metal2 [expr {$x - $half}] [expr {min($y, $y_jog) - $half}] \
+            [expr {$x + $half}] [expr {max($y, $y_jog) + $half}]] \
+        [list metal1 [expr {min($x, $rise_x) - $half}] [expr {$y_jog - $half}] \
+            [expr {max($x, $rise_x) + $half}] [expr {$y_jog + $half}]] \
+        [list metal2 [expr {$rise_x - $half}] [expr {min($y_jog, $pin_y) - $half}] \
+            [expr {$rise_x + $half}] [expr {max($y_jog, $pin_y) + $half}]] \
+        [list metal1 [expr {min($rise_x, $pin_x) - $half}] [expr {$pin_y - $half}] \
+            [expr {max($rise_x, $pin_x) + $half}] [expr {$pin_y + $half}]]
+    return $shapes
+}
+
+# Whether shapes of a net keep the space from the recorded metal of others
+proc clear_of {shapes net} {
+    variable wires
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        set space [space_of $layer]
+        foreach wire $wires {
+            lassign $wire other_layer other_net u1 v1 u2 v2
+            if {$other_layer ne $layer || $other_net eq $net} {
+                continue
+            }
+            if {max($u1 - $x2, $x1 - $u2, $v1 - $y2, $y1 - $v2) < $space} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # Pieces of rectangle a outside rectangle b
@@ -991,7 +1056,8 @@ proc draw_wiring {form shape rail} {
             rail  { set end $rail }
             bar   { set end [expr {$y + $sign * [dict get $form bar_high]}] }
             bus   { set end $bus_y2 }
-            via   { set end $via_y }
+            via   -
+            stripe { set end $via_y }
         }
         set columns [lmap column [dict get $form $terminal] {expr {$x + $column}}]
         set spans [list [list $y $end]]
@@ -1040,6 +1106,8 @@ proc draw_wiring {form shape rail} {
                 via1 $net $column $via_y
                 lappend terminal_pins [list $column $via_y]
             }
+        } elseif {$to eq "stripe"} {
+            set terminal_pins [lmap column $columns {list $column $via_y}]
         }
         dict set pins $terminal $terminal_pins
     }
@@ -1130,6 +1198,10 @@ proc build {} {
         set out_dir $::env(KARLATCH_LAYOUT_DIR)
     }
     set devices [read_sizes $sizes_path]
+    if {[dict get $devices MEQ nf] != 1} {
+        fail "$sizes_path: device MEQ: nf [dict get $devices MEQ nf] is not drawn; the\
+            equaliser has one finger so that its drain and source mirror about its gate"
+    }
 
     file mkdir $out_dir
     set scratch [file join $out_dir devices]
@@ -1163,7 +1235,12 @@ proc build {} {
     set well  [orient $well_entry [dict get $geometry MTAIL2] 0]
     set clock_x [expr {$spine - [dict get $clock pad_x]}]
     set well_x [expr {$clock_x + [dict get $clock right] + $rule(row_gap) - [dict get $well left]}]
-    set inverter [orient [lindex [dict get $latch centre] 0] [dict get $geometry MCKN] 0]
+    lassign [dict get $latch centre] inverter_entry equaliser_entry
+    set inverter [orient $inverter_entry [dict get $geometry MCKN] 0]
+    set inverter_x [expr {$spine - [dict get $inverter pad_x]}]
+    set equaliser [orient $equaliser_entry [dict get $geometry MEQ] 0]
+    set equaliser_x [expr {max(0, $inverter_x + [dict get $inverter right] + $rule(row_gap) \
+        - [dict get $equaliser left])}]
     set anchors [dict get $latch anchors]
 
     # The PMOS row spreads until the latch row aligned under it fits
@@ -1172,7 +1249,7 @@ proc build {} {
         lassign [place_row $pmos $geometry [dict create MCKP $clock_x MTAIL2 $well_x] \
             $push {} {}] pmos_placed
         lassign [place_row $latch $geometry \
-            [dict create MCKN [expr {$spine - [dict get $inverter pad_x]}]] {} \
+            [dict create MCKN $inverter_x MEQ $equaliser_x] {} \
             $anchors $pmos_placed] latch_placed overlap
         if {[dict size $overlap] == 0} {
             break
@@ -1312,6 +1389,9 @@ proc build {} {
             via1 $net $x $y
         }
         wire metal2 $net [lindex $drops 0 0] $y [lindex $drops 1 0] $y
+        set xs [list [lindex $drops 0 0] [lindex $drops 1 0]]
+        dict set track_span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        dict set track_y $net $y
     }
 
     # Clock: bottom track, spine through the centre column, left vertical
@@ -1447,7 +1527,59 @@ proc build {} {
     rect metal2 {*}$jog
     record metal2 clkb {*}$jog
     drop clkb $drain_x $rule(via_pad) $drain_y $y_clkb
-    wire metal1 clkb $drain_x $y_clkb $gate_x $y_clkb
+
+    # The equaliser's gate rises on the axis to the second stage tail's
+    # gate row, clear of sn and sp in equal measure
+    lassign [pin $terminals MEQ gate] equaliser_x equaliser_y
+    via1 clkb $equaliser_x $equaliser_y
+    wire metal2 clkb $equaliser_x $equaliser_y $equaliser_x $y_clkb
+    via1 clkb $equaliser_x $y_clkb
+    set xs [list $drain_x $gate_x $equaliser_x]
+    wire metal1 clkb [tcl::mathfunc::min {*}$xs] $y_clkb [tcl::mathfunc::max {*}$xs] $y_clkb
+
+    # sn and sp: mirror verticals from their tracks past the first stage,
+    # a metal1 jog midway between the fn and fp tracks, and a rise to the
+    # equaliser. Each vertical stands where the other net's track has ended,
+    # and the clock spine crosses the jogs on metal2.
+    set y_jog [expr {($y_fn + $y_fp) / 2}]
+    set legs {}
+    foreach net {sn sp} terminal {drain source} sign {-1 1} {
+        lassign [pin $terminals MEQ $terminal] pin_x pin_y
+        set rise_x [expr {$sign * max(abs($pin_x), $rule(via_pad) + $rule(metal_space) / 2)}]
+        lappend legs [list $net $sign [dict get $track_y $net] $rise_x $pin_x $pin_y]
+    }
+    set x_rise ""
+    for {set x $rule(via_pad)} {$x < $high_edge} {incr x} {
+        set clear 1
+        foreach leg $legs {
+            lassign $leg net sign y rise_x pin_x pin_y
+            lassign [dict get $track_span $net] span_x1 span_x2
+            set leg_x [expr {$sign * $x}]
+            if {$leg_x < $span_x1 || $leg_x > $span_x2
+                    || ![clear_of [leg_shapes $leg_x $y $y_jog $rise_x $pin_x $pin_y] $net]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            set x_rise $x
+            break
+        }
+    }
+    if {$x_rise eq ""} {
+        fail "device MEQ: no free column for the sn and sp verticals"
+    }
+    foreach leg $legs {
+        lassign $leg net sign y rise_x pin_x pin_y
+        set x [expr {$sign * $x_rise}]
+        wire metal2 $net $x $y $x $y_jog
+        via1 $net $x $y_jog
+        wire metal1 $net $x $y_jog $rise_x $y_jog
+        via1 $net $rise_x $y_jog
+        wire metal2 $net $rise_x $y_jog $rise_x $pin_y
+        via1 $net $rise_x $pin_y
+        wire metal1 $net $rise_x $pin_y $pin_x $pin_y
+    }
 
     # top: second stage sources on metal2 along the lower edge of the VDD
     # rail. A pin on a bus has no via of its own, so each pin gets one.
