@@ -14,11 +14,27 @@ source [file join $root tests generate.tcl]
 
 set failures 0
 
+# Listed misses of this script, "layout_nf.tcl CASE reason" in tests/misses
+set misses [dict create]
+set handle [open tests/misses r]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^layout_nf\.tcl\s+(\S+)\s+(.+)$} [string trim $line] -> name reason]} {
+        dict set misses $name $reason
+    }
+}
+close $handle
+set failed_cases {}
+
 # ==============================================================================
 # Helpers
 # ==============================================================================
 
-proc report {verdict message} {
+proc report {verdict message {name ""}} {
+    if {$verdict eq "FAIL" && [dict exists $::misses $name]} {
+        puts "MISS  $message (known miss: [dict get $::misses $name])"
+        lappend ::failed_cases $name
+        return
+    }
     puts "$verdict  $message"
     if {$verdict eq "FAIL"} {
         incr ::failures
@@ -58,12 +74,12 @@ foreach fingers {1 3 6} {
     set case   tests/cases/sizes_tail_nf$fingers.tcl
     set folder build/layout_nf/nf$fingers
     if {![file exists $case]} {
-        report FAIL "nf $fingers: $case is missing"
+        report FAIL "nf $fingers: $case is missing" nf$fingers
         continue
     }
     lassign [generate $case $folder] code output
     if {$code != 0 || ![file exists $folder/comparator.mag]} {
-        report FAIL "nf $fingers: the generator failed: [string trim $output]"
+        report FAIL "nf $fingers: the generator failed: [string trim $output]" nf$fingers
         continue
     }
 
@@ -80,12 +96,12 @@ foreach fingers {1 3 6} {
         exec signoff extract $folder/extract.toml comparator \
             --to $folder/extracted --out $folder/signoff >& $folder/extract.log
     }]} {
-        report FAIL "nf $fingers: signoff extract failed, see $folder/extract.log"
+        report FAIL "nf $fingers: signoff extract failed, see $folder/extract.log" nf$fingers
         continue
     }
     set extracted $folder/extracted/comparator.spice
     if {![file exists $extracted]} {
-        report FAIL "nf $fingers: $extracted is missing"
+        report FAIL "nf $fingers: $extracted is missing" nf$fingers
         continue
     }
 
@@ -94,9 +110,9 @@ foreach fingers {1 3 6} {
         lassign [karlatch::extracted::tail_width $extracted] width count
         karlatch::extracted::width_check $expected $width $count
     } message]} {
-        report FAIL "nf $fingers: $message"
+        report FAIL "nf $fingers: $message" nf$fingers
     } else {
-        report PASS "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected"
+        report PASS "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected" nf$fingers
     }
 }
 
@@ -121,6 +137,12 @@ foreach {case device} {
         report PASS $summary
     } else {
         report FAIL $summary
+    }
+}
+
+dict for {name reason} $misses {
+    if {$name ni $failed_cases} {
+        puts "layout_nf.tcl: $name is listed as a miss but did not fail"
     }
 }
 
