@@ -158,7 +158,8 @@ exists.
        ``common_mode_low``, ``common_mode_mid``, ``common_mode_high_ss_cold``
        and ``common_mode_high``, and the pending list names each failing row
        instead of ``common_mode*``.
-     - Fixed. ``common_mode_mid`` (0.6 and 0.8 V at every corner) passes and
+     - Fixed. The rows are now part of the locked specification under the same
+       names. ``common_mode_mid`` (0.6 and 0.8 V at every corner) passes and
        gates CI. The other rows fail on the extracted layout and are listed.
    * - 3
      - Decisions at the common-mode ends were never run with mismatch, where
@@ -204,3 +205,55 @@ in the table below.
        at every corner and on both output edges (0.966 ns at ss_cold on
        commit fa3f7a8), and one 4 ns delay cycle costs 0.64 s of simulation
        on one core at the bench's 5 ps step (doc/first_cut.md, section 7.5).
+
+4 Source-node equaliser and common-mode window
+==============================================
+
+A review of the equaliser that the sizing note proposed, and of the new
+account of the common-mode window, gave the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 13
+     - major
+     - The low end at ss_cold was expected out of reach from the fall of fn
+       alone, a bound that would forbid ff_cold as well, which the schematic
+       decides.
+     - The low end is set by the release devices against the latch and its
+       tail. Release width with MEQ in place and an input L of 1.0 um are
+       among the recorded attempts.
+     - Decide bench at 0.45 V at every corner on the extracted netlist (rows
+       ``common_mode_low_ss_cold`` and ``common_mode_low``, pending). Nine
+       attempts are recorded in doc/first_cut.md, section 8.3, each a
+       netlist probe. The probe of fn at the regeneration point was not
+       repeated on the extracted netlist.
+   * - 14
+     - major
+     - Lightening fn and fp through the control pair lowers the 1.1 V plateau
+       while its margin is already negative at ff_cold.
+     - fn capacitance comes out of the switches, and the low end and the
+       plateau are held as one pair of constraints.
+     - The plateau bench runs in every sign-off run as the stretch row
+       ``plateau_margin`` (doc/first_cut.md, section 8.2), and
+       ``tests/plateau.test`` holds its reference device to MRP. Narrower
+       switches were slower and failed at 1.1 V (section 8.3). The sizer
+       cases wait for the sizer (``karlatch:sizing:sizer``).
+   * - 15
+     - minor
+     - The effect of MEQ was not shown, since the switches already join sn
+       and sp through the tail node.
+     - MEQ is sized from a probe of sn minus sp at the rising edge and kept
+       only if the extracted decide bench needs it.
+     - The probe with and without MEQ is in doc/first_cut.md, section 8.1.
+       Without MEQ the extracted cell makes 4 wrong decisions of 8 at
+       1.1 V at ss_cold and ss_hot, so MEQ is needed. With MEQ at 6 um in the
+       layout, the decide bench is right at 1.1 V at every corner and in all
+       40 mismatch samples at tt (commit 6552c41, section 8.5), and rows
+       ``common_mode_high_ss_cold`` and ``common_mode_high`` gate CI.

@@ -21,6 +21,7 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 | MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
 | MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
 | MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset within the clock-low phase |
+| MEQ | nfet_01v8_lvt | 6.0 | 0.15 | 1 | equalises sn and sp during reset, gate on clkb (section 8.1) |
 
 ## 2 Standby current
 
@@ -219,3 +220,71 @@ The simulation time of one run of each bench at tt is listed in the table below.
 | standby bench | | 0.02 s |
 
 The leaner netlist saves about 15 % of a delay run. Most of the gain below 1 s comes from the coarser time step of the benches: a 5 ps step moved the extracted delay by 0.2 ps against 2 ps, and a 10 ps step gave the same decide counts as 2 ps at every corner and common mode of the first cut, in about a third of the time.
+
+## 8 Common-mode window
+
+### 8.1 Source-node equaliser
+
+At Vcm = 1.1 V the comparator repeated its previous decision at ss_cold and ss_hot. The probe below measures sn minus sp just before each rising clock edge of the decide bench at 1.1 V and +/-50 mV, with and without an nfet_01v8_lvt of width W and L 0.15 um from sn to sp with its gate on clkb (MEQ). It ran ngspice on the decide decks that `signoff run` left for commit 760bab3, with the device line added to the extracted R and C netlist, outside CI. The first cycle starts from the operating point, and the input changes sign every cycle.
+
+| Corner | MEQ W | Wrong of 8 | sn - sp at the rising edges, cycles 1 to 4 |
+|---|---|---|---|
+| ss_cold | none | 4 | +14, -89, -34, -90 mV |
+| ss_cold | 1 um | 4 | +14, -57, +54, -57 mV |
+| ss_cold | 2 um | 4 | +12, -40, +38, -40 mV |
+| ss_cold | 4 um | 0 | +9, -27, +27, -27 mV |
+| ss_cold | 6 um | 0 | +6, -20, +20, -20 mV |
+| ss_hot | none | 4 | +10, -88, -44, -89 mV |
+| ss_hot | 1 um | 0 | +9, -61, +60, -59 mV |
+| ss_hot | 4 um | 0 | +6, -22, +22, -22 mV |
+| tt | none | 0 | +5, -60, +61, -60 mV |
+| tt | 4 um | 0 | +3, -14, +15, -14 mV |
+
+Without MEQ the winning side's source node starts the next evaluation far below the other, and at ss_cold and ss_hot that imbalance outweighs the input, so the sign of sn minus sp follows the previous decision. From 1 um on, the sign follows the input, but ss_cold still decides wrongly with 1 and 2 um, so the remaining imbalance of 40 to 57 mV is still too large there. With the present sizes (MTAIL1 16 um, MCKN 3 um) in the same kind of probe, 4 um failed again at ss_cold (4 wrong) and 5, 6, 8 and 10 um were right, so MEQ is sized at 6 um (section 8.5 for the layout). In the same probe with 4 um, no mismatch sample at tt decided wrongly at 1.1 V (0 of 40, against 2 of 40 without MEQ), and the delay rose by 8 ps at ss_cold and 17 ps at ss_hot, which the wider MCKN recovers.
+
+### 8.2 High end and the plateau
+
+The plateau bench (benches/plateau.sp, the stretch row plateau_margin) gives the lowest fn within 600 ps of the rising clock edge with both inputs at 1.1 V, against the threshold of a lone release device at VGS = VDS = 0.6 V. Its margins on commit fa3f7a8 are -40 mV at tt, -201 mV at ss_cold, +22 mV at ss_hot, -64 mV at ff_cold and +150 mV at ff_hot. The wider MTAIL1 lowered the plateau by 12 to 14 mV at the cold corners. The margin does not predict the decisions, because MRP and MRN release the latch gradually in weak inversion, and the source-node imbalance of section 8.1 decides ss_cold and ss_hot.
+
+### 8.3 Low end
+
+At Vcm = 0.45 V and ss_cold the input devices carry 14.8 nA per um (section 4.3 of the plan), about 0.44 uA each, so fn falls at about 5 mV/ns and fn minus fp grows by about 5 mV/ns at 50 mV of input. The latch does not wait for fn: MTAIL2 and the latch PMOS fight MRP and MRN, and the latch regenerates on the difference of the two release currents plus its own offset. Nothing falls within the 2 ns evaluation phase at ss_cold, and at ff_cold the same holds with the extracted wiring. Weaker release devices let the latch regenerate earlier, which fixes ff_cold but makes the latch decide at 1.1 V before the first stage has built a difference, so the high end fails again. A wider input adds current and transconductance faster than it adds capacitance on fn, which helps the low end, but it raises the source-node imbalance at 1.1 V and the energy.
+
+The attempts are listed in the table below. Except for the first cut's trial (its own layout, C only, section 5), each was a netlist probe like that of section 8.1: the device lines of an extracted R and C netlist were scaled to the new width or length, MEQ was added where named, and the named benches were rerun with ngspice outside CI. The base netlist is that of commit 760bab3 with MTAIL1 scaled to 16 um and MCKN to 3 um, or that of the first cut's landed layout where the table says so. The wiring is that of the unchanged layout, so each row is an estimate until a layout confirms it. Empty cells were not run.
+
+| Attempt | Base netlist | ss_cold 0.45 V | ff_cold 0.45 V | tt 0.45 V | ss_cold 1.1 V | ss_hot 1.1 V | Delay, ss_cold | Energy, ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| MEQ 8 um, no other change | 760bab3 | 8 | 8 | 0 | 0 | 0 | 0.971 ns | |
+| MRP and MRN at 0.42 um, no MEQ | first cut, C only | 1 | 0 | | 4 | 4 | 0.891 ns | |
+| MRP and MRN at 0.42 um, MEQ 8 um | 760bab3 | 7 | 0 | 0 | 4 | 4 | 1.002 ns (ss_hot 1.549 ns) | 0.602 pJ |
+| input L 1.0 um, MEQ 4 um | first cut | 8 | 8 | 1 | 4 | 7 | 1.226 ns | |
+| input 60 um, MRP and MRN at 0.42 um, MEQ 8 um | 760bab3 | 1 | 0 | 0 | 4 | 4 | 1.009 ns | 0.685 pJ |
+| input 45 um, MRP and MRN at 0.42 um, MEQ 8 um | 760bab3 | 1 | 0 | 0 | 4 | 4 | 0.996 ns | 0.642 pJ |
+| input 60 um, MEQ 8 um | 760bab3 | 8 | 0 | 0 | 4 | 4 | 0.986 ns | 0.687 pJ |
+| switches at 4 um, MEQ 4 um | first cut | 8 | 8 | 0 | 3 | 0 | 1.052 ns | |
+| MRP and MRN at L 0.5 um, 0.6 um wide, MEQ 8 um | 760bab3 | 7 | 0 | 0 | 4 | 4 | 1.249 ns | |
+| MRP and MRN at L 0.5 um, 1.2 um wide, MEQ 8 um | 760bab3 | 8 | 8 | 0 | 0 | 0 | 1.153 ns | |
+
+The best figure at ss_cold and 0.45 V is 1 wrong decision of 8, with a wider input and weaker release devices, at the cost of the high end at ss_cold and ss_hot, the delay row and, at 60 um, the energy row. No attempt holds both ends. The low end at ss_cold and ff_cold therefore stays pending with these attempts, and the native-input variant of the plan remains the remedy.
+
+### 8.4 Offset budget
+
+The hand budget of section 3 still holds for the adopted sizes, because MTAIL1, MCKN and MEQ do not enter it (MEQ is off during evaluation), and it stays at 4.9 mV. For the attempts, the release pair at 0.42/0.15 has a pair sigma of 30.8 mV, which the same division by 8 brings to 3.9 mV and the total to 5.4 mV. The earlier release lowers the first-stage gain before regeneration, though. With a gain of 6 instead of 8, the total grows to 6.9 mV, beyond the 6.5 mV target, so the weaker release devices are limited by offset as well. A 60/0.5 input pair would lower its own term from 2.0 to 1.4 mV.
+
+### 8.5 Layout with the equaliser
+
+MEQ sits in the latch row on the cell's axis beside MCKN, where clkb is local, and sn and sp rise to it from their tracks on two mirrored metal2 verticals just outside the switches. Nothing below the latch row moved. Two earlier placements below MTAIL1 made the cell asymmetric (CLK and clkb coupled up to twice as much to one source node as to the other) and left the two delay edges 35 to 43 ps apart at ss_cold with 4 wrong decisions at 1.1 V, so they were dropped. In the extracted netlist of the run below, clkb still couples 0.30 fF to sn against 0.10 fF to sp, and CLK 0.51 fF against 0.30 fF, while the totals of sn and sp differ by 1.1 % and those of lp and ln by 4.5 %. The two delay edges at ss_cold lie 1.9 ps apart.
+
+The figures of `signoff run signoff/comparator.toml` on commit 6552c41 are listed in the table below.
+
+| Corner | Delay, OUTP_B | Delay, OUTN_B | Energy | Standby | Plateau margin |
+|---|---|---|---|---|---|
+| tt | 0.760 ns | 0.749 ns | 0.469 pJ | 0.0007 uA | -45 mV |
+| ss_cold | 0.978 ns | 0.980 ns | 0.373 pJ | 0.00003 uA | -209 mV |
+| ss_hot | 0.890 ns | 0.904 ns | 0.501 pJ | 0.021 uA | +17 mV |
+| ff_cold | 0.646 ns | 0.644 ns | 0.465 pJ | 0.00006 uA | -70 mV |
+| ff_hot | 0.623 ns | 0.613 ns | 0.611 pJ | 0.525 uA | +145 mV |
+
+The decide bench is right at every corner at 0.6, 0.8 and 1.1 V, and makes 8 wrong decisions of 8 at 0.45 V at ss_cold and ff_cold. With mismatch at tt, no sample of 40 decides wrongly at 1.1 V and 7 of 40 do at 0.45 V (six with 4 wrong of 8, one with 1). The cell measures 23.10 by 30.38 um (703.74 um2), and the extracted netlist holds 507 resistors. MEQ adds 14 ps of delay at ss_cold against the layout of section 7.4.
+
+The generator places the sn and sp verticals in the first free column inside the track spans. At the sizes of three test cases (sizes_base.tcl, and MTAIL1 at one and three fingers in tests/layout_nf.tcl) it finds none and stops with a message, so those cases are listed misses.
