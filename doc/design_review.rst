@@ -123,9 +123,9 @@ in the project now or waits for a later part, and which pending row holds it.
        delay_0v6 row is never measured.
      - The row runs with a 40 ns clock period.
      - The delay bench takes ``period_ns`` and the row runs. At 0.6 V and tt
-       OUTN_B falls 12.0 ns after the clock on the schematic and 15.0 ns on
-       the extracted layout, but OUTP_B never falls within its evaluation
-       phase, so the row has no value (``karlatch:comparator:delay_0v6``).
+       OUTN_B falls 6.8 ns after the clock on the extracted layout of commit
+       6552c41, but OUTP_B never falls within its evaluation phase, so the
+       row has no value (``karlatch:comparator:delay_0v6``).
 
 2 Second review
 ===============
