@@ -70,6 +70,19 @@ $(LAYOUT): layout/comparator.tcl layout/circuit.tcl $(SIZES)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
 
 # ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+LIMITS  := signoff/comparator.limits.toml
+TABLES  := $(BUILD)/tables/nfet_01v8_lvt_tt.tbl
+
+.PHONY: tables
+tables: $(TABLES)
+
+$(TABLES): $(LIMITS) lib/karlatch/tables.tcl bin/karlatch
+	$(KARLATCH) tables $(LIMITS) $(BUILD)/tables
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
@@ -78,7 +91,7 @@ tools:
 	bin/setup-tools
 
 build: tools
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout tables
 
 signoff: build
 	signoff run signoff/comparator.toml

@@ -6,3 +6,5 @@ package ifneeded karlatch::schematic 0.1 [list source [file join $dir schematic.
 package ifneeded karlatch::handcalc 0.1 [list source [file join $dir handcalc.tcl]]
 package ifneeded karlatch::extracted 0.1 [list source [file join $dir extracted.tcl]]
 package ifneeded karlatch::benches 0.1 [list source [file join $dir benches.tcl]]
+package ifneeded karlatch::tables 0.1 [list source [file join $dir tables.tcl]]
+package ifneeded karlatch::mismatch 0.1 [list source [file join $dir mismatch.tcl]]

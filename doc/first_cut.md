@@ -219,3 +219,53 @@ The simulation time of one run of each bench at tt is listed in the table below.
 | standby bench | | 0.02 s |
 
 The leaner netlist saves about 15 % of a delay run. Most of the gain below 1 s comes from the coarser time step of the benches: a 5 ps step moved the extracted delay by 0.2 ps against 2 ps, and a 10 ps step gave the same decide counts as 2 ps at every corner and common mode of the first cut, in about a third of the time.
+
+## 9 Device tables
+
+`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, and each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd and css per um of width. The ten tables took 19 s of wall time on this machine, with the three sessions in parallel.
+
+The AC runs decided what the capacitance columns hold. cgg is the op cgg plus the three overlaps, cgd is cgdo minus the op cdg, cgs is cgso minus the op csg, cdd is the op cdd plus cgdo and the drain junction, and css is the op css plus cgso and the source junction. The op cgs and cgd of BSIM4 in ngspice are not the gate couplings and are not used.
+
+### 9.1 Second simulations
+
+tests/tables.test compares each kind of figure at one point with a second ngspice run, at tt unless noted. The comparisons are listed in the table below.
+
+| Figure | Point | Second run | Table | Ratio |
+|---|---|---|---|---|
+| id, 30/0.5 nf 4 | VGS 0.6 V, VDS 0.6 V | 96.43 uA | 88.24 uA | 1.093 |
+| id at ss_hot, 5/0.5 | VGS 0.6 V, VDS 0.6 V, fresh session at 125 C | 17.896 uA | 17.896 uA | 1.000 |
+| nfet vth, 5/0.5 | VDS 0.05 V, extrapolated at peak gm | 0.530 V | 0.518 V | 0.977 |
+| pfet vth, 5/0.5 | VSD 0.05 V, extrapolated at peak gm | 0.596 V | 0.409 V | 0.686 |
+| nfet cgg, cgs, cgd, cdd, css, 5/0.5 | VGS 0.9 V, VDS 0.6 V, AC at 1 MHz | 16.35, 7.95, 5.99, 1.95, 10.09 fF | 16.49, 8.16, 5.93, 1.95, 10.37 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
+| pfet cgg, cgs, cgd, cdd, css, 5/0.5 | VSG 0.9 V, VSD 0.6 V, AC at 1 MHz | 15.33, 7.34, 5.14, 1.01, 10.47 fF | 15.49, 7.57, 5.11, 1.00, 10.77 fF | 0.99, 0.97, 1.01, 1.01, 0.97 |
+| pfet off current, 8/0.5 nf 2 at ff_hot | VSG 0, VSD 1.2 V, the lone MTAIL2 deck of tests/handcalc.test | 0.511 uA | 0.466 uA | 1.096 |
+
+The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses. The column holds the model's op vth, and a sizing step should take the pfet threshold from the extrapolation until the cause is known.
+
+### 9.2 Mismatch
+
+`karlatch mismatch-fit build/mismatch` runs one op at tt and 27 C with `.param MC_MM_SWITCH=1` and `.option seed=7`, on 150 pairs of each size in one netlist, and fits the sigma of the pair's threshold difference against 1/sqrt(WL) through the origin. No pair had two equal thresholds. The sigma at each size is listed in the table below.
+
+| Device | W (um) | L (um) | 1/sqrt(WL) | sigma of dVth (mV) |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 1 | 0.15 | 2.582 | 20.72 |
+| nfet_01v8_lvt | 1 | 0.50 | 1.414 | 10.00 |
+| nfet_01v8_lvt | 2 | 1.00 | 0.707 | 5.12 |
+| nfet_01v8_lvt | 4 | 2.00 | 0.354 | 2.63 |
+| pfet_01v8_lvt | 1 | 0.35 | 1.690 | 24.37 |
+| pfet_01v8_lvt | 1 | 1.00 | 1.000 | 15.46 |
+| pfet_01v8_lvt | 2 | 1.00 | 0.707 | 11.51 |
+| pfet_01v8_lvt | 4 | 2.00 | 0.354 | 5.25 |
+
+The fitted coefficients are compared with the kit's in the table below.
+
+| Device | Pair (mV um) | Per device (mV um) | Kit (mV um) |
+|---|---|---|---|
+| nfet_01v8_lvt | 7.77 | 5.49 | 5.46 |
+| pfet_01v8_lvt | 14.87 | 10.51 | 10.90 |
+
+tests/mismatch.test repeats the fit in CI and holds each coefficient within 0.8 to 1.25 of the kit's.
+
+### 9.3 Not done
+
+The low-end study of the architecture, section 4.3, and the benchmark against one ngspice start per sweep point were not run. The CI time on 8 and 2 cores was not measured.
