@@ -222,7 +222,7 @@ The leaner netlist saves about 15 % of a delay run. Most of the gain below 1 s c
 
 ## 9 Device tables
 
-`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, and each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd and css per um of width. The ten tables took 19 s of wall time on this machine, with the three sessions in parallel.
+`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, and each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd and css per um of width. The ten tables took 19 s of wall time on this machine with the three sessions in parallel, and 28 s under `taskset -c 0,1 make -B tables`.
 
 The AC runs decided what the capacitance columns hold. cgg is the op cgg plus the three overlaps, cgd is cgdo minus the op cdg, cgs is cgso minus the op csg, cdd is the op cdd plus cgdo and the drain junction, and css is the op css plus cgso and the source junction. The op cgs and cgd of BSIM4 in ngspice are not the gate couplings and are not used.
 
