@@ -257,3 +257,62 @@ account of the common-mode window, gave the findings in the table below.
        layout, the decide bench is right at 1.1 V at every corner and in all
        40 mismatch samples at tt (commit 6552c41, section 8.5), and rows
        ``common_mode_high_ss_cold`` and ``common_mode_high`` gate CI.
+
+5 Work items of the second review
+=================================
+
+A reading of the four work items that followed the second review gave the
+findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 16
+     - major
+     - A table benchmark against one ngspice start per point would take
+       about 19 hours on 2 cores.
+     - The one-start form is timed on 20 fixed points and scaled by the point
+       count, and the extrapolation is stated.
+     - BENCH_STATUS
+   * - 17
+     - major
+     - The delay row can be met by gate contacts alone while a 4 ns run still
+       costs several seconds, so later benches would not fit in CI.
+     - The repair is done only when one 4 ns delay run costs under 1 s on one
+       core and .ci/run ends within 60 minutes on 2 cores.
+     - Covered now. One 4 ns delay cycle costs 0.64 s at the bench's 5 ps
+       step and 1.57 s at 2 ps (doc/first_cut.md, section 7.5), and .ci/run
+       on a clean clone took 4:56 on 8 cores (commit 8048568) and 9:49 on
+       2 cores (taskset -c 0,1, commit 8ff13ac).
+   * - 18
+     - major
+     - The extracted cell's delay is 1.43 times the schematic's, so a model
+       that sums device capacitances fails a 1.5x band on the extracted
+       netlist.
+     - The schematic cases gate CI and carry the fault, and an extracted term
+       outside the band is a listed miss.
+     - Waits for the model agreement (``karlatch:sizing:agreement``).
+   * - 19
+     - major
+     - With MEQ kept, the shipped cell is no longer the paper's modified
+       double-tail.
+     - The modified double-tail is also drawn without MEQ, and the agreement
+       runs on both forms.
+     - MEQ is kept (section 4). The two forms wait for the model agreement
+       (``karlatch:sizing:schematics``, ``karlatch:sizing:agreement``).
+   * - 20
+     - major
+     - Comparing the Vth column with the model's vth passes whatever the
+       column holds, and an ID check at the reference width never exercises
+       width scaling or fingers.
+     - Vth is compared with a threshold extrapolated from the table's own ID
+       at peak gm, and ID with an op run of a 30/0.5 device with nf 4.
+     - Covered by ``tests/tables.test`` (doc/first_cut.md, section 9.1). The
+       ID check passes at a ratio of 1.093 and the nfet Vth at 0.977. The
+       pfet Vth case fails at 0.686 and is a listed miss.
