@@ -8,3 +8,4 @@ package ifneeded karlatch::extracted 0.1 [list source [file join $dir extracted.
 package ifneeded karlatch::benches 0.1 [list source [file join $dir benches.tcl]]
 package ifneeded karlatch::tables 0.1 [list source [file join $dir tables.tcl]]
 package ifneeded karlatch::mismatch 0.1 [list source [file join $dir mismatch.tcl]]
+package ifneeded karlatch::lowend 0.1 [list source [file join $dir lowend.tcl]]
