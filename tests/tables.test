@@ -246,6 +246,33 @@ foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
     } -result ok
 }
 
+# The op vth of the kit's pfet must move one for one with an instance delvto
+# step and against the current, so the column holds the model's threshold
+# with the right sign. The body must raise it.
+test check-vth-meaning {op vth of pfet_01v8_lvt follows delvto and the body} -body {
+    set path {@m.x1.msky130_fd_pr__pfet_01v8_lvt}
+    set output [spice_run vth_meaning tt 27 [join [list \
+        "Vg g 0 -0.6" "Vd d 0 -0.05" \
+        "X1 d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5" \
+        ".control" "set num_threads=1" \
+        "op" "let vth_0 = $path\[vth\]" "let id_0 = $path\[id\]" "print vth_0 id_0" \
+        "alter $path\[delvto\]=0.1" "op" \
+        "let vth_up = $path\[vth\]" "let id_up = $path\[id\]" \
+        "print vth_up id_up" ".endc"] \n]]
+    foreach name {vth_0 id_0 vth_up id_up} {
+        set $name [karlatch::handcalc::figure $output $name]
+    }
+    set shift [expr {$vth_0 - $vth_up}]
+    set table [table pfet_01v8_lvt tt]
+    set flat [karlatch::tables::lookup $table vth 0.5 5 0 0.05 0.6]
+    set body [karlatch::tables::lookup $table vth 0.5 5 0.2 0.05 0.6]
+    puts [format "check-vth-meaning: vth %.4f V, %.4f V with delvto 0.1 V, id ratio %.3f, table %.4f V, %.4f V at VSB 0.2 V" \
+        $vth_0 $vth_up [expr {abs($id_up / $id_0)}] $flat $body]
+    karlatch::handcalc::within "vth shift (V)" $shift 0.1 0.99 1.01
+    karlatch::handcalc::within "table against op vth" $flat $vth_0 0.99 1.01
+    list [expr {abs($id_up) > abs($id_0)}] [expr {$body > $flat + 0.02}]
+} -result {1 1}
+
 # Each terminal is driven in turn; the imaginary part of a terminal current
 # over 2 pi f is the capacitance the column must hold.
 foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {

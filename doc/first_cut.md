@@ -309,7 +309,18 @@ tests/tables.test compares each kind of figure at one point with a second ngspic
 | pfet cgg, cgs, cgd, cdd, css, 5/0.5 | VSG 0.9 V, VSD 0.6 V, AC at 1 MHz | 15.33, 7.34, 5.14, 1.01, 10.47 fF | 15.49, 7.57, 5.11, 1.00, 10.77 fF | 0.99, 0.97, 1.01, 1.01, 0.97 |
 | pfet off current, 8/0.5 nf 2 at ff_hot | VSG 0, VSD 1.2 V, the lone MTAIL2 deck of tests/handcalc.test | 0.511 uA | 0.466 uA | 1.096 |
 
-The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses. The column holds the model's op vth, and a sizing step should take the pfet threshold from the extrapolation until the cause is known.
+The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
+
+The case check-vth-meaning of tests/tables.test shows what the pfet column holds. ngspice reports the op vth of the kit's pfet as a positive 0.4084 V at tt, 5/0.5, VSG 0.6 V and VSD 0.05 V, and the table holds the same figure. An instance delvto of 0.1 V lowers it to 0.3085 V and raises the current 1.55 times, and a source-body voltage of 0.2 V raises the column to 0.4587 V. The column is therefore the model's threshold, with the right sign and body voltage, and the table build does not alter it. The same comparison at every tabulated length of the 5 um column at tt is listed in the table below. It was printed from build/tables by a scratch Tcl script that calls the lookup of lib/karlatch/tables.tcl, which is not committed.
+
+| L (um) | nfet column (V) | nfet extrapolated (V) | pfet column (V) | pfet extrapolated (V) |
+|---|---|---|---|---|
+| 0.35 | 0.536 | 0.548 | 0.336 | 0.526 |
+| 0.50 | 0.518 | 0.530 | 0.408 | 0.596 |
+| 1.00 | 0.483 | 0.494 | 0.444 | 0.640 |
+| 2.00 | 0.457 | 0.469 | 0.436 | 0.660 |
+
+The nfet lies 11 to 12 mV below its extrapolation at every length, and the pfet 0.19 to 0.22 V. The pfet gap does not shrink with length, so series resistance does not explain it. It comes from the current of the kit's pfet model, which rises above the model's threshold much later than the nfet's, and which term of the model does this is not known. A sizing step should take the pfet threshold from the extrapolation, because the current is what the circuit sees.
 
 ### 9.2 Mismatch
 
@@ -335,6 +346,61 @@ The fitted coefficients are compared with the kit's in the table below.
 
 tests/mismatch.test repeats the fit in CI and holds each coefficient within 0.8 to 1.25 of the kit's.
 
+### 9.4 Low end from the tables
+
+`karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
+
+The input device at each corner is listed in the table below, against the table of the architecture, section 4.3.
+
+| Corner | ID at VDS 1.2 V (nA/um) | Architecture (nA/um) | Ratio | ID at VDS 0.6 V (nA/um) | MINP at VDS 0.6 V (uA) | cdd (aF/um) | cdd of MINP on fn (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 168.6 | 161 | 1.047 | 141.5 | 4.245 | 368.3 | 11.05 |
+| ss_cold | 15.52 | 14.8 | 1.049 | 12.38 | 0.372 | 375.5 | 11.26 |
+| ss_hot | 408.4 | 377 | 1.083 | 358.5 | 10.756 | 377.0 | 11.31 |
+| ff_cold | 73.61 | 72 | 1.022 | 59.20 | 1.776 | 358.8 | 10.76 |
+| ff_hot | 965.2 | 915 | 1.055 | 861.4 | 25.843 | 360.7 | 10.82 |
+
+The tables give 2 to 8 % more current than the architecture at every corner, and the same ratios against tt (0.44, 0.092, 2.4 and 5.7). The drain capacitance of MINP on fn is 10.8 to 11.3 fF, against the 13 fF that the architecture, section 4.3, gives for the first cut. The command picks ss_cold as the corner of the lowest input current, where MINP carries 0.37 uA, a twelfth of its current at tt.
+
+The release device against the latch tail is listed in the table below. The last column is the tail current over the conductance of MRP, the drain voltage at which MRP alone would sink the whole tail current in its linear region.
+
+| Corner | MRP conductance (mS) | MTAIL2 current (uA) | Tail current over conductance (mV) |
+|---|---|---|---|
+| tt | 0.4745 | 266.0 | 560.5 |
+| ss_cold | 0.4784 | 195.7 | 409.1 |
+| ss_hot | 0.2966 | 230.0 | 775.5 |
+| ff_cold | 0.7375 | 326.6 | 442.9 |
+| ff_hot | 0.4531 | 308.8 | 681.5 |
+
+The ratio is lowest at ss_cold and next at ff_cold, so the release devices hold the latch hardest against its tail at the two corners that fail at 0.45 V in section 8.5. The command picks ss_cold here as well. This agrees with the failures but does not by itself show their cause.
+
+tests/lowend.test holds the study to second ngspice runs of the lone devices at tt, at the study's bias. The comparisons are listed in the table below.
+
+| Figure | Second run | Study | Ratio |
+|---|---|---|---|
+| MINP current, 30/0.5 nf 4 | 4.740 uA | 4.245 uA | 1.117 |
+| MTAIL2 current, 8/0.5 nf 2 | 265.80 uA | 265.96 uA | 0.999 |
+| MRP conductance, 0.6/0.15, from currents at VDS 0.045 and 0.055 V | 0.3998 mS | 0.4745 mS | 0.843 |
+
+MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. MRP is narrower than the 1 um column, and the study overstates its conductance by 19 % at tt. The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
+
+### 9.5 Build time against one start per point
+
+`taskset -c 2,3 tclsh tests/bench_tables.tcl` runs outside CI. It builds the ten tables with `karlatch tables` into build/bench/tables, the work of `make -B tables`, and then runs 20 fixed points of tt, each as a fresh ngspice process with the kit's spinit, the tt library and one op of one device, two processes at a time. The one-start time of whole tables is extrapolated from those 20 points by the point count, and was not run. The figures are listed in the table below.
+
+| Figure | Value |
+|---|---|
+| Table build, five corners, cores 2 and 3 | 24.7 s |
+| Points in the ten tables | 68600 |
+| Points in the two tt tables | 13720 |
+| One start, 20 points of tt | 95.7 s |
+| One start, per point | 4.78 s |
+| One start, tt tables, extrapolated | 65641 s |
+| One start, all tables, extrapolated | 328206 s |
+| Ratio of the two sides, all tables | 13300 |
+
+One session per process is about 13300 times faster than one ngspice start per sweep point on two cores.
+
 ### 9.3 Not done
 
-The low-end study of the architecture, section 4.3, and the benchmark against one ngspice start per sweep point were not run. The CI time on 8 and 2 cores was not measured.
+The CI time on 8 and 2 cores was not measured. The model term behind the gap between the pfet threshold column and the extrapolated threshold was not found, so check-vth-pfet_01v8_lvt stays a listed miss. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
