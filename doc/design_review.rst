@@ -279,7 +279,10 @@ findings in the table below.
        about 19 hours on 2 cores.
      - The one-start form is timed on 20 fixed points and scaled by the point
        count, and the extrapolation is stated.
-     - BENCH_STATUS
+     - Run outside CI by ``tests/bench_tables.tcl``. The table build took
+       24.7 s on 2 cores and 20 fixed one-start points 95.7 s, so the
+       one-start form, extrapolated to all points, would take about 13,300
+       times as long (doc/first_cut.md, section 9.5).
    * - 17
      - major
      - The delay row can be met by gate contacts alone while a 4 ns run still
