@@ -10,7 +10,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlist and the layout from source and runs `signoff run signoff/comparator.toml` |
+| `make signoff` | builds the netlist, the layout and the device tables (build/tables) from source and runs `signoff run signoff/comparator.toml` |
 | `make test` | builds the same, runs the project's tests and then the same sign-off run (this is what .ci/run calls) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
