@@ -2,7 +2,7 @@
 
 karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, with a source-node equaliser between sn and sp during reset) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
 
-The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut (doc/first_cut.md). The sizing engine that will replace it is not written yet.
+The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit and the low-end study exist (`karlatch tables`, `mismatch-fit`, `lowend`); the model and the sizer are not written yet.
 
 ## 1 Quick start
 
