@@ -282,7 +282,7 @@ findings in the table below.
      - Run outside CI by ``tests/bench_tables.tcl``. The table build took
        24.7 s on 2 cores and 20 fixed one-start points 95.7 s, so the
        one-start form, extrapolated to all points, would take about 13,300
-       times as long (doc/first_cut.md, section 9.5).
+       times as long (doc/first_cut.md, section 9.4).
    * - 17
      - major
      - The delay row can be met by gate contacts alone while a 4 ns run still

@@ -346,7 +346,7 @@ The fitted coefficients are compared with the kit's in the table below.
 
 tests/mismatch.test repeats the fit in CI and holds each coefficient within 0.8 to 1.25 of the kit's.
 
-### 9.4 Low end from the tables
+### 9.3 Low end from the tables
 
 `karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
 
@@ -384,7 +384,7 @@ tests/lowend.test holds the study to second ngspice runs of the lone devices at 
 
 MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. MRP is narrower than the 1 um column, and the study overstates its conductance by 19 % at tt. The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
 
-### 9.5 Build time against one start per point
+### 9.4 Build time against one start per point
 
 `taskset -c 2,3 tclsh tests/bench_tables.tcl` runs outside CI. It builds the ten tables with `karlatch tables` into build/bench/tables, the work of `make -B tables`, and then runs 20 fixed points of tt, each as a fresh ngspice process with the kit's spinit, the tt library and one op of one device, two processes at a time. The one-start time of whole tables is extrapolated from those 20 points by the point count, and was not run. The figures are listed in the table below.
 
@@ -401,6 +401,6 @@ MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VG
 
 One session per process is about 13300 times faster than one ngspice start per sweep point on two cores.
 
-### 9.3 Not done
+### 9.5 Not done
 
-The CI time on 8 and 2 cores was not measured. The model term behind the gap between the pfet threshold column and the extrapolated threshold was not found, so check-vth-pfet_01v8_lvt stays a listed miss. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
+The model term behind the gap between the pfet threshold column and the extrapolated threshold was not found, so check-vth-pfet_01v8_lvt stays a listed miss. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
