@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require karlatch::tables
 
 namespace eval karlatch::mismatch {
     namespace export run fit
@@ -40,12 +41,11 @@ proc karlatch::mismatch::deck {pdk} {
         lappend lines ".include $kit/$file.spice"
     }
     lappend lines ".option seed=$seed" ".temp 27" \
-        "Vg g 0 0.6" "Vd d 0 0.05" "Egp gp 0 g 0 -1" "Edp dp 0 d 0 -1"
+        {*}[karlatch::tables::mirrored_sources 0.6 0.05]
     set vectors {}
     dict for {device spec} $devices {
         set polarity [dict get $spec polarity]
-        set gate  [expr {$polarity eq "n" ? "g" : "gp"}]
-        set drain [expr {$polarity eq "n" ? "d" : "dp"}]
+        lassign [karlatch::tables::terminals $polarity] gate drain
         set index 0
         foreach size [dict get $spec sizes] {
             lassign $size width length

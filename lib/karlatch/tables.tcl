@@ -28,18 +28,35 @@ proc karlatch::tables::fail {message} {
     return -code error -errorcode KARLATCH $message
 }
 
+# Text of a file that must exist, what naming it in the message
+proc karlatch::tables::slurp {file what} {
+    if {![file readable $file]} {
+        fail "no $what $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Gate and drain sources of both polarities. PMOS devices keep their source
+# at ground too, with gate and drain at mirrored voltages.
+proc karlatch::tables::mirrored_sources {gate drain} {
+    list "Vg  g  0 $gate" "Vd  d  0 $drain" "Egp gp 0 g 0 -1" "Edp dp 0 d 0 -1"
+}
+
+# Gate and drain nodes of a device of one polarity
+proc karlatch::tables::terminals {polarity} {
+    expr {$polarity eq "n" ? {g d} : {gp dp}}
+}
+
 # ==============================================================================
 # Corners
 # ==============================================================================
 
 # The corners of a limits file as a dict of name to {process temp}.
 proc karlatch::tables::corners {limits} {
-    if {![file readable $limits]} {
-        fail "no limits file $limits"
-    }
-    set channel [open $limits r]
-    set text [read $channel]
-    close $channel
+    set text [slurp $limits "limits file"]
 
     set corners [dict create]
     foreach block [lrange [split [regsub -all {\[\[corner\]\]} $text \x01] \x01] 1 end] {
@@ -87,13 +104,12 @@ proc karlatch::tables::deck {pdk process temps} {
 
     set lines [list "* device tables, process $process" \
         ".lib $pdk/libs.tech/combined/sky130.lib.spice $process" \
-        "Vg  g  0 0" "Vd  d  0 0.05" "Egp gp 0 g 0 -1" "Edp dp 0 d 0 -1" \
+        {*}[mirrored_sources 0 0.05] \
         "Vbn0 bn0 0 0" "Vbn2 bn2 0 -0.2" "Vbp0 bp0 0 0" "Vbp2 bp2 0 0.2"]
     set vectors {}
     dict for {device spec} $devices {
         set polarity [dict get $spec polarity]
-        set gate  [expr {$polarity eq "n" ? "g" : "gp"}]
-        set drain [expr {$polarity eq "n" ? "d" : "dp"}]
+        lassign [terminals $polarity] gate drain
         set index 0
         foreach length [dict get $spec lengths] {
             foreach width $widths {
@@ -130,12 +146,7 @@ proc karlatch::tables::deck {pdk process temps} {
 
 # One wrdata file as a dict of vector name to list of values.
 proc karlatch::tables::read_sweep {file} {
-    if {![file readable $file]} {
-        fail "no sweep output $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [slurp $file "sweep output"]
 
     set lines [split [string trim $text] \n]
     set names [lindex $lines 0]
@@ -165,6 +176,7 @@ proc karlatch::tables::read_sweep {file} {
 # Rows of one device and temperature from the sweep files of a run folder.
 proc karlatch::tables::rows {folder device temp} {
     variable devices
+    variable saved
     variable widths
     variable bodies
     variable drains
@@ -183,7 +195,7 @@ proc karlatch::tables::rows {folder device temp} {
                 foreach vsb $bodies {
                     set path [model_path $device [instance $polarity $index $width $vsb]]
                     set quantity [dict create]
-                    foreach name {id gm gds gmbs vth cgg cgso cgdo cgbo cdg csg cdd capbd css capbs} {
+                    foreach name $saved {
                         set key "$path\[$name\]"
                         if {![dict exists $sweep $key]} {
                             fail "sweep_${temp}_$vds.txt: no vector $key"
