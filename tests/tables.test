@@ -281,7 +281,7 @@ foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {
             "Vg g 0 dc [expr {0.9 * $polarity}] ac 0" \
             "Vd d 0 dc [expr {0.6 * $polarity}] ac 0" \
             "Vs s 0 dc 0 ac 0" \
-            "X1 d g s 0 sky130_fd_pr__$device w=5 l=0.5" \
+            "X1 d g s 0 sky130_fd_pr__$device w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58" \
             ".control" "set num_threads=1" \
             "alter vg ac=1" "ac lin 1 1e6 1e6" \
             "let cgg = -imag(i(vg))/(2*pi*1e6)*1e15" \

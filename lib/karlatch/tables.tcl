@@ -13,7 +13,7 @@ namespace eval karlatch::tables {
     }
     variable widths      {1 5}
     variable drains      {0.05 0.3 0.6 0.9 1.2}
-    variable bodies      {0 0.2}
+    variable bodies      {0 0.2 0.4 0.6}
     variable gate_step   0.025
     variable gate_top    1.2
 
@@ -21,7 +21,12 @@ namespace eval karlatch::tables {
     variable saved {id gm gds gmbs vth cgg cgso cgdo cgbo cdg csg cdd capbd css capbs}
 
     # columns of a table, all but the sweep axes per um of width
-    variable columns {l w vsb vds vgs id gm gds gmb vth cgg cgs cgd cdd css}
+    variable columns {l w vsb vds vgs id gm gds gmb vth cgg cgs cgd cdd css cjd cjs}
+
+    # Drain and source diffusions of one finger as the kit's xschem symbols
+    # draw them, so that cdd and css hold the junctions. cjd and cjs hold the
+    # junction parts alone, for devices whose fingers share diffusions.
+    variable diffusion 0.29
 }
 
 proc karlatch::tables::fail {message} {
@@ -83,8 +88,13 @@ proc karlatch::tables::corners {limits} {
 # Deck
 # ==============================================================================
 
+# body node suffix of a source-body voltage, in tens of mV
+proc karlatch::tables::body_tag {vsb} {
+    return [expr {int(round($vsb * 10))}]
+}
+
 proc karlatch::tables::instance {polarity index width vsb} {
-    return "x${polarity}${index}_w${width}_b[expr {$vsb > 0 ? 2 : 0}]"
+    return "x${polarity}${index}_w${width}_b[body_tag $vsb]"
 }
 
 proc karlatch::tables::model_path {device instance} {
@@ -101,11 +111,15 @@ proc karlatch::tables::deck {pdk process temps} {
     variable saved
     variable gate_step
     variable gate_top
+    variable diffusion
 
     set lines [list "* device tables, process $process" \
         ".lib $pdk/libs.tech/combined/sky130.lib.spice $process" \
-        {*}[mirrored_sources 0 0.05] \
-        "Vbn0 bn0 0 0" "Vbn2 bn2 0 -0.2" "Vbp0 bp0 0 0" "Vbp2 bp2 0 0.2"]
+        {*}[mirrored_sources 0 0.05]]
+    foreach vsb $bodies {
+        set tag [body_tag $vsb]
+        lappend lines "Vbn$tag bn$tag 0 [expr {-$vsb}]" "Vbp$tag bp$tag 0 $vsb"
+    }
     set vectors {}
     dict for {device spec} $devices {
         set polarity [dict get $spec polarity]
@@ -115,8 +129,10 @@ proc karlatch::tables::deck {pdk process temps} {
             foreach width $widths {
                 foreach vsb $bodies {
                     set name [instance $polarity $index $width $vsb]
-                    set body "b${polarity}[expr {$vsb > 0 ? 2 : 0}]"
-                    lappend lines "$name $drain $gate 0 $body sky130_fd_pr__$device w=$width l=$length"
+                    set body "b${polarity}[body_tag $vsb]"
+                    set area [expr {$diffusion * $width}]
+                    set perimeter [expr {2 * ($width + $diffusion)}]
+                    lappend lines "$name $drain $gate 0 $body sky130_fd_pr__$device w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
                     foreach quantity $saved {
                         lappend vectors "[model_path $device $name]\[$quantity\]"
                     }
@@ -224,7 +240,9 @@ proc karlatch::tables::rows {folder device temp} {
                             [expr {($cgso - $csg) / $width}] \
                             [expr {($cgdo - $cdg) / $width}] \
                             [expr {($cdd + $cgdo + $capbd) / $width}] \
-                            [expr {($css + $cgso + $capbs) / $width}]]
+                            [expr {($css + $cgso + $capbs) / $width}] \
+                            [expr {$capbd / $width}] \
+                            [expr {$capbs / $width}]]
                     }
                 }
             }
