@@ -41,7 +41,7 @@ The folders of the project are listed in the table below.
 | lib/karlatch/ | Tcl package |
 | design/comparator/ | sizes.tcl, schematic, symbol and the script that draws them |
 | layout/ | Magic Tcl layout generator |
-| benches/ | ngspice decks that `signoff` runs on the extracted netlist |
+| benches/ | ngspice decks that `signoff` runs on the extracted netlist, and the timing bench of `karlatch agree` (timing.sp) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
 | doc/ | first-cut sizing, design review table |
