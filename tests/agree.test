@@ -19,7 +19,7 @@ set netlist  [file join $root build netlist comparator.spice]
 set stand_in [file join $cases conventional_stand_in.spice]
 set deck     [file join $root benches timing.sp]
 
-# latch NMOS threshold of nfet_01v8_lvt and |Vthp| of pfet_01v8_lvt, rounded
+# start level of both forms in these tests, not taken from the model
 set vstart 0.4
 
 # ==============================================================================
