@@ -25,34 +25,68 @@ SCHEMATIC   := $(COMPARATOR)/comparator.sch
 SYMBOL      := $(COMPARATOR)/comparator.sym
 NETLIST     := $(BUILD)/netlist/comparator.spice
 
+# reference topologies, netlisted but not laid out
+TOPOLOGIES  := conventional double_tail modified
+NETLISTS    := $(NETLIST) $(TOPOLOGIES:%=$(BUILD)/netlist/%.spice)
+MODIFIED    := design/modified/sizes.tcl
+
 .DEFAULT_GOAL := netlist
-.PHONY: netlist schematic check-schematic draw-schematic
+.PHONY: netlist schematic check-schematic draw-schematic modified-sizes
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
 # Schematic
 # ------------------------------------------------------------------------------
 
-# redraw schematic and symbol
-draw-schematic:
-	$(TCLSH) $(COMPARATOR)/draw_schematic.tcl
+# The modified cell is the comparator without MEQ, so its sizes are copied
+# from the comparator's and never edited by hand.
+modified-sizes:
+	$(KARLATCH) derive-sizes $(SIZES) $(MODIFIED) MEQ
 
-schematic:
+# redraw schematics and symbols
+draw-schematic: modified-sizes
+	$(TCLSH) $(COMPARATOR)/draw_schematic.tcl
+	for cell in $(TOPOLOGIES); do \
+	    $(TCLSH) design/$$cell/draw_schematic.tcl || exit 1; \
+	done
+
+schematic: modified-sizes
 	$(KARLATCH) schematic $(SIZES) $(SCHEMATIC)
+	for cell in $(TOPOLOGIES); do \
+	    $(KARLATCH) schematic design/$$cell/sizes.tcl design/$$cell/$$cell.sch || exit 1; \
+	done
 
 check-schematic:
 	$(KARLATCH) check-schematic $(SIZES) $(SCHEMATIC)
+	$(KARLATCH) check-derived $(SIZES) $(MODIFIED) MEQ
+	for cell in $(TOPOLOGIES); do \
+	    $(KARLATCH) check-schematic design/$$cell/sizes.tcl design/$$cell/$$cell.sch || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLIST)
+netlist: $(NETLISTS)
 
 # A schematic whose sizes lag behind sizes.tcl stops the netlist here.
 $(NETLIST): $(SCHEMATIC) $(SYMBOL) $(SIZES) bin/xschem-netlist lib/karlatch/schematic.tcl
 	$(KARLATCH) check-schematic $(SIZES) $(SCHEMATIC)
 	KARLATCH_BUILD=$(abspath $(BUILD)) sh bin/xschem-netlist $(SCHEMATIC) $@
+
+.SECONDEXPANSION:
+$(filter-out $(NETLIST),$(NETLISTS)): $(BUILD)/netlist/%.spice: design/%/$$*.sch \
+        design/%/$$*.sym design/%/sizes.tcl bin/xschem-netlist lib/karlatch/schematic.tcl
+	$(KARLATCH) check-schematic design/$*/sizes.tcl design/$*/$*.sch
+	KARLATCH_BUILD=$(abspath $(BUILD)) sh bin/xschem-netlist design/$*/$*.sch $@
+
+# Sizes of the modified cell that drift from the comparator's stop its netlist.
+$(BUILD)/netlist/modified.spice: $(BUILD)/check/modified-sizes
+
+$(BUILD)/check/modified-sizes: $(SIZES) $(MODIFIED) lib/karlatch/schematic.tcl
+	$(KARLATCH) check-derived $(SIZES) $(MODIFIED) MEQ
+	mkdir -p $(@D)
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Layout

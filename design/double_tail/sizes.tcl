@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# sizes.tcl  device sizes of the conventional double-tail comparator
+# ------------------------------------------------------------------------------
+
+# w is the total width of a device in um and nf its finger count, as in the
+# kit's xschem symbols.
+
+# Every device keeps the size of the same device in the shipped comparator.
+
+set sizes {
+    MTAIL1  {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}
+    MINP    {model nfet_01v8_lvt  w 30.00  l 0.50  nf 4}
+    MINN    {model nfet_01v8_lvt  w 30.00  l 0.50  nf 4}
+    MRSTN   {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}
+    MRSTP   {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}
+    MCKN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
+    MCKP    {model pfet_01v8_lvt  w  2.00  l 0.35  nf 1}
+    MTAIL2  {model pfet_01v8_lvt  w  8.00  l 0.50  nf 2}
+    MLP1    {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}
+    MLP2    {model pfet_01v8_lvt  w  4.00  l 0.35  nf 1}
+    MLN1    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
+    MLN2    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
+    MRP     {model nfet_01v8_lvt  w  0.60  l 0.15  nf 1}
+    MRN     {model nfet_01v8_lvt  w  0.60  l 0.15  nf 1}
+    MOPN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
+    MOPP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+    MONN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
+    MONP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
+}
