@@ -594,8 +594,14 @@ proc karlatch::schematic::compare_derived {sizes_path derived_path without} {
         }
         set copy [dict get $derived $device]
         foreach key [lsort -unique [concat [dict keys $entry] [dict keys $copy]]] {
-            set wanted [expr {[dict exists $entry $key] ? [dict get $entry $key] : "none"}]
-            set found [expr {[dict exists $copy $key] ? [dict get $copy $key] : "none"}]
+            set wanted none
+            set found none
+            if {[dict exists $entry $key]} {
+                set wanted [dict get $entry $key]
+            }
+            if {[dict exists $copy $key]} {
+                set found [dict get $copy $key]
+            }
             if {[string is double -strict $wanted] && [string is double -strict $found]} {
                 set same [expr {$wanted == $found}]
             } else {

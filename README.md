@@ -4,6 +4,8 @@ karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is prove
 
 The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit and the low-end study exist (`karlatch tables`, `mismatch-fit`, `lowend`); the model and the sizer are not written yet.
 
+Three reference topologies are drawn and netlisted beside the comparator, but not laid out: the conventional dynamic comparator, the conventional double-tail comparator and the modified double-tail without MEQ, whose sizes are generated from the comparator's (doc/topologies.md).
+
 ## 1 Quick start
 
 Two commands set up and check a fresh machine. Both first run bin/setup-tools, which installs any missing tool from Debian's packages and stops where a tool cannot be installed.
@@ -37,14 +39,15 @@ The folders of the project are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| bin/ | `karlatch` (schematic size writer and checker), `xschem-netlist`, `setup-tools` |
+| bin/ | `karlatch` (schematic size writer and checker, derived sizes), `xschem-netlist`, `setup-tools` |
 | lib/karlatch/ | Tcl package |
-| design/comparator/ | sizes.tcl, schematic, symbol and the script that draws them |
+| design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
+| design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
 | layout/ | Magic Tcl layout generator |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlist |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, design review table |
+| doc/ | first-cut sizing, reference topologies, design review table |
 
 ## 4 Specification
 
