@@ -254,6 +254,16 @@ test draw-1 {every generator reproduces its committed schematic and symbol} -bod
     set different
 } -result {}
 
+test draw-2 {leaving out a device the circuit lacks is an error} -body {
+    package require karlatch::draw
+    set rows {
+        MA  a  b  c  0    0  0
+        MB  d  e  f  200  0  0
+    }
+    list [karlatch::draw::without $rows MB] \
+        [catch {karlatch::draw::without $rows MC} message] $message
+} -result {{MA a b c 0 0 0} 1 {circuit has no device MC to leave out}}
+
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------

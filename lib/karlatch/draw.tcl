@@ -106,9 +106,17 @@ proc karlatch::draw::write_file {path text} {
 # circuit rows without the named devices
 proc karlatch::draw::without {devices names} {
     set kept {}
+    set dropped {}
     foreach {name drain gate source x y mirrored} $devices {
-        if {$name ni $names} {
+        if {$name in $names} {
+            lappend dropped $name
+        } else {
             lappend kept $name $drain $gate $source $x $y $mirrored
+        }
+    }
+    foreach name $names {
+        if {$name ni $dropped} {
+            error "circuit has no device $name to leave out"
         }
     }
     return $kept
