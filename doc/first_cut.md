@@ -320,7 +320,55 @@ The case check-vth-meaning of tests/tables.test shows what the pfet column holds
 | 1.00 | 0.483 | 0.494 | 0.444 | 0.640 |
 | 2.00 | 0.457 | 0.469 | 0.436 | 0.660 |
 
-The nfet lies 11 to 12 mV below its extrapolation at every length, and the pfet 0.19 to 0.22 V. The pfet gap does not shrink with length, so series resistance does not explain it. It comes from the current of the kit's pfet model, which rises above the model's threshold much later than the nfet's, and which term of the model does this is not known. A sizing step should take the pfet threshold from the extrapolation, because the current is what the circuit sees.
+The nfet lies 11 to 12 mV below its extrapolation at every length, and the pfet 0.19 to 0.22 V. The pfet gap does not shrink with length, so series resistance does not explain it.
+
+The pfet gap comes from the mobility term ua of the kit's pfet cards. The combined library takes both devices from libs.tech/combined/continuous/models_fet.spice and not from the .pm3 files of libs.ref, and a 5/0.5 device uses bin 13 of plowvt_model or nlowvt_model. `taskset -c 2 tclsh tests/bench_vth_gap.tcl` runs outside CI in about 13 s and writes tests/bench_vth_gap.txt. It copies the bin from PDK_ROOT into a deck under build/bench/vth_gap, sets one or two parameters of the copy to a neutral value together with their length, width and area terms, and sweeps every copy beside the kit's device in one ngspice session per polarity from the kit's spinit. The sweep is at tt, 27 C, W 5 um, VDS 0.05 V and VGS 0 to 1.2 V in 5 mV steps. The unchanged copy gives the kit's current exactly at every length. The gap is the zero of the tangent at peak gm, less VDS/2, minus the op vth at the same point. The gaps at L 0.5 um are listed in the table below.
+
+| Set in the copy | pfet gap (mV) | pfet peak gm at VGS (V) | nfet gap (mV) | nfet peak gm at VGS (V) |
+|---|---|---|---|---|
+| Nothing (kit) | 187.0 | 1.200 | 12.3 | 0.775 |
+| ua = 0 | 9.6 | 0.695 | 0.2 | 0.720 |
+| ub = 0 | 195.8 | 0.795 | 261.0 | 1.200 |
+| voff = 0 | 170.1 | 0.765 | 130.7 | 0.800 |
+| nfactor = 1 | 187.0 | 1.200 | 6.4 | 0.790 |
+| rdsw = 0, or rdsmod = 1 | 213.5 | 1.200 | 15.7 | 0.795 |
+| a0 = 0 | 173.2 | 1.200 | 7.4 | 0.765 |
+| b0 = 0 | 189.8 | 1.200 | 12.3 | 0.775 |
+| k1 = 0 | 183.3 | 1.200 | 10.9 | 0.705 |
+| k2 = 0 | 188.8 | 1.200 | 13.1 | 0.775 |
+| k3 = 0 | 188.5 | 1.200 | 12.3 | 0.775 |
+| dvt0 = 0 | 162.0 | 1.200 | 12.1 | 0.775 |
+| dwg = 0 | 186.1 | 1.200 | 11.9 | 0.770 |
+| prwg = 0 | 185.1 | 1.200 | 12.3 | 0.775 |
+| vsat = 1e7 | 188.4 | 1.200 | 12.5 | 0.775 |
+| cdsc, cdscd, cdscb, cit, minv, voffl, uc, rsh, ngate, ags, keta, dvt2, dvt0w or eta0 = 0, or mobmod = 1 | 186.9 to 187.0 | 1.200 | 12.2 to 12.3 | 0.775 to 0.785 |
+| voff = 0, nfactor = 1 | 187.3 | 1.200 | 102.7 | 0.755 |
+| ua = 0, ub = 0 | 49.2 | 1.110 | 13.7 | 0.810 |
+| ua = 0, uc = 0 | 9.6 | 0.695 | 0.2 | 0.720 |
+| ua = 0, voff = 0 | 143.2 | 0.705 | 123.6 | 0.790 |
+| ua = 0, nfactor = 1 | 11.3 | 0.685 | -7.0 | 0.720 |
+| ua = 0, rdsw = 0 | 10.8 | 0.700 | 1.3 | 0.725 |
+| ua = 0, a0 = 0 | -4.7 | 0.670 | -4.6 | 0.715 |
+
+Only ua closes the pfet gap, and it takes the nfet's 12 mV with it. minv and voffl are already 0 in both cards, and uc and mobmod act only through the body voltage, which is 0 here. The op vth moves by less than 0.5 mV in every row except k1, k3 and dvt0, which shift the threshold itself. The same two cases at every tabulated length are listed in the table below.
+
+| L (um) | pfet gap, kit (mV) | pfet gap, ua = 0 (mV) | nfet gap, kit (mV) | nfet gap, ua = 0 (mV) |
+|---|---|---|---|---|
+| 0.35 | 190.4 | 8.7 | 11.5 | 0.5 |
+| 0.50 | 187.0 | 9.6 | 12.3 | 0.2 |
+| 1.00 | 196.3 | 6.1 | 11.0 | -1.5 |
+| 2.00 | 224.1 | 4.0 | 12.0 | 2.1 |
+
+Mobility model 0 of BSIM4 divides u0 by 1 + (ua + uc Vbs) E + ub E², with E = (Vgsteff + 2 Vth)/toxe. The pfet cards hold a negative ua, so the divisor falls as the gate voltage rises, and the mobility grows until Vgsteff reaches -ua toxe/(2 ub) - 2 Vth. The values of bin 13 at 5/0.5 are listed in the table below. They were worked out by hand from the card, with Leff and Weff less twice lint and wint, the op vth for Vth and VGS less Vth for Vgsteff at 1.2 V.
+
+| Device | ua (m/V) | ub (m²/V²) | toxe (nm) | Divisor at threshold | Divisor at VGS 1.2 V | Smallest divisor at Vgsteff (V) |
+|---|---|---|---|---|---|---|
+| pfet_01v8_lvt | -2.81e-9 | 2.93e-18 | 4.23 | 0.566 | 0.354 | 1.21 |
+| nfet_01v8_lvt | -1.62e-9 | 2.58e-18 | 4.148 | 0.757 | 0.772 | 0.26 |
+
+The pfet mobility rises 1.6 times from threshold to VSG 1.2 V. At 5/0.5 gm therefore grows over the whole sweep to 40.5 uS, and the tangent is taken at the last point, where it meets zero current 0.19 V above the threshold. The nfet divisor stays within 4 % over the sweep, and its gm peaks at 0.775 V. ub is the term that bounds the rise, which is why ub = 0 widens both gaps. ua also sets the pfet's current, which falls from 23.5 uA to 6.3 uA at VSG 1.2 V and VSD 0.05 V with ua = 0, so the neutralised copy is a diagnosis and not a model for sizing.
+
+The op vth that ngspice reports for BSIM4 4.5 is von, the Vth of the threshold equation, which b4v5ld.c of the ngspice sources (src/spicelib/devices/bsim4v5) stores before poly depletion and before Vgsteff is formed. voff, voffl and minv enter only Vgsteff, so the op vth holds neither the subthreshold offset nor the moderate-inversion offset, and the mobility terms do not reach it. A sizing step should take the pfet threshold from the extrapolation, because the current is what the circuit sees. Note that the pfet tangent lies at the top of the sweep, so that figure depends on where the sweep ends.
 
 ### 9.2 Mismatch
 
@@ -403,4 +451,4 @@ One session per process is about 13300 times faster than one ngspice start per s
 
 ### 9.5 Not done
 
-The model term behind the gap between the pfet threshold column and the extrapolated threshold was not found, so check-vth-pfet_01v8_lvt stays a listed miss. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
+check-vth-pfet_01v8_lvt stays a listed miss. Its gap is the negative ua of the kit's pfet cards (section 9.1), and neither the band nor the method of the test has been changed. The bench of section 9.1 covers tt at 27 C in the 5 um column only. The other corners, the 1 um column and a body voltage were not run. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
