@@ -11,3 +11,5 @@ package ifneeded karlatch::mismatch 0.1 [list source [file join $dir mismatch.tc
 package ifneeded karlatch::lowend 0.1 [list source [file join $dir lowend.tcl]]
 package ifneeded karlatch::agree 0.1 [list source [file join $dir agree.tcl]]
 package ifneeded karlatch::draw 0.1 [list source [file join $dir draw.tcl]]
+package ifneeded karlatch::model 0.1 [list source [file join $dir model.tcl]]
+package ifneeded karlatch::proof 0.1 [list source [file join $dir proof.tcl]]

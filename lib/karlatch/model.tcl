@@ -1,0 +1,601 @@
+# ------------------------------------------------------------------------------
+# model.tcl  delay model of the three comparator topologies
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require karlatch::tables
+
+namespace eval karlatch::model {
+    namespace export predict topologies
+
+    # cell name to topology
+    variable topologies {
+        conventional  conventional
+        double_tail   double_tail
+        modified      modified
+        comparator    modified
+    }
+
+    # bisection steps of the bias solves
+    variable steps 40
+
+    # time step of the release interval, s
+    variable step 2e-12
+}
+
+proc karlatch::model::fail {message} {
+    return -code error -errorcode {KARLATCH MODEL} "model: $message"
+}
+
+# ==============================================================================
+# Device figures
+# ==============================================================================
+
+# A quantity per um at any drain and body voltage within the tables, linear
+# between the tabulated ones. Below the lowest drain voltage the current falls
+# linearly to zero and every other quantity keeps its value there.
+proc karlatch::model::per_um {table quantity l w vsb vds vgs} {
+    set drains [karlatch::tables::axis $table 3]
+    set bodies [karlatch::tables::axis $table 2]
+    foreach {name value axis} [list "drain voltage" $vds $drains "body voltage" $vsb $bodies] {
+        if {![string is double -strict $value]} {
+            fail "$quantity: $name is not a number: $value"
+        }
+        if {$value > [lindex $axis end] + 1e-9} {
+            fail [format "%s: %s %.3f V above the table's %s V" $quantity $name $value [lindex $axis end]]
+        }
+    }
+    if {$vsb < -1e-9} {
+        fail [format "%s: body voltage %.3f V below the table's 0 V" $quantity $vsb]
+    }
+    if {$vds < 0} {
+        fail [format "%s: drain voltage %.3f V below 0 V" $quantity $vds]
+    }
+
+    set bottom [lindex $drains 0]
+    if {$vds < $bottom} {
+        set value [per_um $table $quantity $l $w $vsb $bottom $vgs]
+        return [expr {$quantity eq "id" ? $value * $vds / $bottom : $value}]
+    }
+
+    lassign [bracket $drains $vds] d0 d1
+    lassign [bracket $bodies $vsb] b0 b1
+    set corners {}
+    foreach d [list $d0 $d1] {
+        foreach b [list $b0 $b1] {
+            lappend corners [karlatch::tables::lookup $table $quantity $l $w $b $d $vgs]
+        }
+    }
+    lassign $corners v00 v01 v10 v11
+    set x [expr {$d1 == $d0 ? 0.0 : ($vds - $d0) / ($d1 - $d0)}]
+    set y [expr {$b1 == $b0 ? 0.0 : ($vsb - $b0) / ($b1 - $b0)}]
+    return [expr {(1 - $x) * ((1 - $y) * $v00 + $y * $v01) + $x * ((1 - $y) * $v10 + $y * $v11)}]
+}
+
+# The two tabulated values around a value inside the axis.
+proc karlatch::model::bracket {axis value} {
+    set low [lindex $axis 0]
+    foreach high $axis {
+        if {$high >= $value - 1e-12} {
+            return [list $low $high]
+        }
+        set low $high
+    }
+    return [list $low $low]
+}
+
+# Width column of a finger: the nearer of the tabulated widths on a log scale.
+proc karlatch::model::width_column {table finger} {
+    set best {}
+    foreach width [karlatch::tables::axis $table 1] {
+        set distance [expr {abs(log($finger / double($width)))}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $width
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# A quantity of a whole device of the sizes at its bias. Voltages are VGS,
+# VDS and VSB of an NMOS and VSG, VSD and VBS of a PMOS. The tables hold the
+# junctions of one finger, so the drain and source junctions are scaled to
+# the diffusions that nf fingers share.
+proc karlatch::model::device {context name quantity vgs vds vsb} {
+    set sizes [dict get $context sizes]
+    if {![dict exists $sizes $name]} {
+        fail "no device $name in the sizes"
+    }
+    set entry [dict get $sizes $name]
+    set model [dict get $entry model]
+    if {![dict exists $context tables $model]} {
+        fail "no table of $model"
+    }
+    set table [dict get $context tables $model]
+    set w  [dict get $entry w]
+    set l  [dict get $entry l]
+    set nf [dict get $entry nf]
+    set column [width_column $table [expr {$w / double($nf)}]]
+
+    set value [per_um $table $quantity $l $column $vsb $vds $vgs]
+    switch -- $quantity {
+        vth {
+            return $value
+        }
+        cdd {
+            set junction [per_um $table cjd $l $column $vsb $vds $vgs]
+            set share [expr {int(($nf + 1) / 2) / double($nf)}]
+            set value [expr {$value - $junction + $junction * $share}]
+        }
+        css {
+            set junction [per_um $table cjs $l $column $vsb $vds $vgs]
+            set share [expr {int(($nf + 2) / 2) / double($nf)}]
+            set value [expr {$value - $junction + $junction * $share}]
+        }
+    }
+    return [expr {$value * $w}]
+}
+
+proc karlatch::model::table_of {context name} {
+    set model [dict get $context sizes $name model]
+    return [dict get $context tables $model]
+}
+
+# The gate voltage at which a device carries a current, at its drain and
+# body voltage.
+proc karlatch::model::gate_for_current {context name current vds vsb} {
+    variable steps
+    set low 0.0
+    set high 1.2
+    if {[device $context $name id $high $vds $vsb] < $current} {
+        fail [format "%s cannot carry %.1f uA at a drain voltage of %.3f V" \
+            $name [expr {$current * 1e6}] $vds]
+    }
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[device $context $name id $middle $vds $vsb] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Root of a rising function of one voltage between low and high.
+proc karlatch::model::solve {function low high} {
+    variable steps
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$function $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# ==============================================================================
+# Bias at the start of evaluation
+# ==============================================================================
+
+# Tail node voltage at which the tail switch carries a current.
+proc karlatch::model::tail_node {context tail current} {
+    set vdd [dict get $context vdd]
+    return [solve [list apply {{context tail current vdd v} {
+        expr {[karlatch::model::device $context $tail id $vdd $v 0] - $current}
+    }} $context $tail $current $vdd] 0.0 [expr {$vdd / 2}]]
+}
+
+# First stage with fn and fp at VDD: each input device carries i1 with its
+# source at vs, over the switch (when there is one) and the tail. Returns a
+# dict of the branch current i1 and the node voltages vs and vt.
+proc karlatch::model::first_stage {context input switch tail} {
+    set vdd [dict get $context vdd]
+    set vcm [dict get $context vcm]
+
+    # source voltage at which the stack below carries what the input device does
+    set balance [list apply {{context input switch tail vdd vcm vs} {
+        set i1 [karlatch::model::device $context $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
+        set vt [karlatch::model::tail_node $context $tail [expr {2 * $i1}]]
+        if {$switch eq {}} {
+            return [expr {$vs - $vt}]
+        }
+        set below [karlatch::model::device $context $switch id [expr {$vdd - $vt}] [expr {max($vs - $vt, 0)}] $vt]
+        return [expr {$below - $i1}]
+    }} $context $input $switch $tail $vdd $vcm]
+    # the tables reach a source-body voltage of 0.2 V
+    set top [lindex [karlatch::tables::axis [table_of $context $input] 2] end]
+    set vs [solve $balance 0.0 $top]
+    if {$vs > $top - 1e-3} {
+        fail [format "the source of %s sits above the tables' %s V" $input $top]
+    }
+    set i1 [device $context $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
+    set vt [tail_node $context $tail [expr {2 * $i1}]]
+    return [dict create i1 $i1 vs $vs vt [expr {min($vt, $vs)}]]
+}
+
+# Source voltage of the input devices in reset, where the input device
+# carries what the tail leaks.
+proc karlatch::model::reset_source {context {tail MTAIL1}} {
+    set vdd [dict get $context vdd]
+    set vcm [dict get $context vcm]
+    set reach [lindex [karlatch::tables::axis [table_of $context MINP] 2] end]
+    set balance [list apply {{context tail vdd vcm v} {
+        expr {[karlatch::model::device $context $tail id 0 $v 0] -
+            [karlatch::model::device $context MINP id [expr {$vcm - $v}] [expr {$vdd - $v}] $v]}
+    }} $context $tail $vdd $vcm]
+    set top [expr {min($vcm, $reach)}]
+    set level [solve $balance 0.0 $top]
+    if {$level > $top - 1e-3} {
+        fail [format "the input sources sit above %.3f V in reset" $top]
+    }
+    return $level
+}
+
+# Latch supply with both outputs at level: each latch PMOS carries ib from
+# the top node, which the second tail feeds. Returns ib and the top voltage.
+proc karlatch::model::second_stage {context tail latch level} {
+    set vdd [dict get $context vdd]
+    set balance [list apply {{context tail latch level vdd top} {
+        set through [karlatch::model::device $context $tail id $vdd [expr {$vdd - $top}] 0]
+        set down [karlatch::model::device $context $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
+        expr {2 * $down - $through}
+    }} $context $tail $latch $level $vdd]
+    set reach [lindex [karlatch::tables::axis [table_of $context $latch] 2] end]
+    set low [expr {max($level, $vdd - $reach)}]
+    set top [solve $balance $low $vdd]
+    if {$top < $low + 1e-3} {
+        fail [format "the top node of %s sits below the tables' reach of %.3f V" $latch $low]
+    }
+    set ib [device $context $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
+    return [dict create ib $ib top $top]
+}
+
+# ==============================================================================
+# Topologies
+# ==============================================================================
+
+# Figures common to the double-tail forms: first stage, latch supply, node
+# capacitances and the thresholds of eq. 8 and eq. 11.
+proc karlatch::model::double_tail_bias {context modified} {
+    set vdd [dict get $context vdd]
+    set switch [expr {$modified ? "MSWN" : ""}]
+    set first [first_stage $context MINP $switch MTAIL1]
+    dict with first {}
+
+    # latch NMOS threshold, where regeneration starts
+    set vthn [device $context MLN1 vth 0.6 0.6 0]
+    set half [expr {$vthn / 2}]
+    set second [second_stage $context MTAIL2 MLP1 $half]
+    dict with second {}
+
+    # fn halfway down its first-stage swing, lp halfway to the threshold
+    set vfn [expr {$vdd - 0.3}]
+    set lf [expr {
+        [device $context MINP cdd [expr {[dict get $context vcm] - $vs}] [expr {$vfn - $vs}] $vs] +
+        [device $context MRSTN cdd 0 [expr {$vdd - $vfn}] 0] +
+        [device $context MRP cgg $vfn $half 0]}]
+    if {$modified} {
+        set lf [expr {$lf +
+            [device $context MCN cdd [expr {$vdd - $vfn}] [expr {$vdd - $vfn}] 0] +
+            [device $context MCP cgg [expr {$vdd - $vfn}] [expr {$vdd - $vfn}] 0] +
+            [device $context MSWP cgg [expr {$vfn - $vt}] [expr {$vs - $vt}] $vt]}]
+    }
+    set out [expr {
+        [device $context MLP1 cdd [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
+        [device $context MLN1 cdd $half $half 0] +
+        [device $context MRP cdd $vfn $half 0] +
+        [device $context MLP2 cgg [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
+        [device $context MLN2 cgg $half $half 0] +
+        [device $context MOPN cgg $half $vdd 0] +
+        [device $context MOPP cgg [expr {$vdd - $half}] 0.05 0]}]
+    foreach {node extra} [dict get $context extra] {
+        switch -- $node {
+            fn { set lf [expr {$lf + $extra}] }
+            lp { set out [expr {$out + $extra}] }
+        }
+    }
+
+    # Start of evaluation. In reset the input devices pull their sources up
+    # until they carry no more than the tail leaks; the tail must pull them
+    # down before fn moves, and the clock edge lifts fn over the reset gate.
+    set source_reset [reset_source $context]
+    if {$modified} {
+        set source_nodes [expr {2 * (
+            [device $context MINP css 0 [expr {$vdd - $source_reset}] $source_reset] +
+            [device $context MSWN cdd 0 0 0] + [device $context MSWN css 0 0 0]) +
+            [device $context MTAIL1 cdd 0 $source_reset 0]}]
+    } else {
+        set source_nodes [expr {2 * [device $context MINP css 0 [expr {$vdd - $source_reset}] $source_reset] +
+            [device $context MTAIL1 cdd 0 $source_reset 0]}]
+    }
+    if {[dict exists $context sizes MEQ]} {
+        set source_nodes [expr {$source_nodes + [device $context MEQ cdd 0 0 0] + [device $context MEQ css 0 0 0]}]
+    }
+    set pull [device $context MTAIL1 id $vdd [expr {$source_reset / 2}] 0]
+    set settle [expr {$source_nodes * ($source_reset - $vs) / $pull}]
+    # Half the channel charge of the reset PMOS lands on fn as it turns off
+    set vthp_reset [device $context MRSTN vth $vdd 0.05 0]
+    set channel [expr {[device $context MRSTN cgg $vdd 0.05 0] * ($vdd - $vthp_reset)}]
+    set lift [expr {($channel / 2 + $vdd * [device $context MRSTN cgd 0 0 0]) / $lf}]
+
+    # top node of the latch
+    set vthp_latch [device $context MLP1 vth $vdd 0.6 0]
+    set c_top [expr {[device $context MTAIL2 cdd $vdd 0.2 0] +
+        [device $context MLP1 css [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
+        [device $context MLP2 css [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]]}]
+
+    # lp to ln coupling counts twice in the difference mode
+    set cross [expr {
+        [device $context MLP1 cgd [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
+        [device $context MLP2 cgd [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
+        [device $context MLN1 cgd $half $half 0] + [device $context MLN2 cgd $half $half 0]}]
+
+    set gmin [device $context MINP gm [expr {[dict get $context vcm] - $vs}] [expr {$vdd - $vs}] $vs]
+    return [dict create i1 $i1 vs $vs vt $vt vthn $vthn ib $ib top $top \
+        c_out $out c_lf $lf c_cross $cross gm_in $gmin \
+        source_reset $source_reset c_source $source_nodes settle $settle lift $lift \
+        vthp_latch $vthp_latch c_top $c_top]
+}
+
+# Latch transconductance at the start of regeneration: the latch PMOS at its
+# share of the second tail current and the latch NMOS at its threshold.
+proc karlatch::model::latch_gm {context bias} {
+    dict with bias {}
+    set vdd [dict get $context vdd]
+    set vsd [expr {$top - $vthn}]
+    set vsg [gate_for_current $context MLP1 $ib $vsd [expr {$vdd - $top}]]
+    set gmp [device $context MLP1 gm $vsg $vsd [expr {$vdd - $top}]]
+    set gmn [device $context MLN1 gm $vthn $vthn 0]
+    return [expr {$gmp + $gmn}]
+}
+
+proc karlatch::model::predict {cell context} {
+    variable topologies
+    if {![dict exists $topologies $cell]} {
+        fail "no topology for cell $cell"
+    }
+    set topology [dict get $topologies $cell]
+    foreach key {vdd vcm dvin} {
+        if {![dict exists $context $key]} {
+            fail "no $key given"
+        }
+    }
+    if {![dict exists $context extra]} {
+        dict set context extra {}
+    }
+    return [predict_$topology $context]
+}
+
+# Release interval: the charge balance of eq. 8 on both latch outputs, with
+# the current of the release device subtracted. fn and fp fall as eq. 5 has
+# them, and in the modified form their difference grows as eq. 10 once the
+# control PMOS turns on. Returns the time at which the first output reaches
+# the latch threshold and the output difference then (eq. 6, 9 and 12).
+proc karlatch::model::release {context bias spread_at} {
+    variable step
+    dict with bias {}
+    set vdd [dict get $context vdd]
+    set lp 0.0
+    set ln 0.0
+    set time 0.0
+
+    # In reset the latch PMOS pull the top node down to their threshold.
+    # While it is below VDD less the tables' reach, the latch PMOS are taken
+    # at that body voltage, which slightly overstates their current.
+    set node $vthp_latch
+    set c_ground [expr {$c_out - $c_cross}]
+    set c_diff [expr {$c_out + $c_cross}]
+    set reach [lindex [karlatch::tables::axis [table_of $context MLP1] 2] end]
+    while {max($lp, $ln) < $vthn} {
+        if {$time > 20e-9} {
+            fail "the latch outputs never reach the threshold of [format %.3f $vthn] V"
+        }
+        set fall [expr {$time < $settle ? -$lift : $i1 * ($time - $settle) / $c_lf - $lift}]
+        set spread [expr {$time < $settle ? 0.0 : [{*}$spread_at [expr {$time - $settle}]]}]
+        set fn [expr {max(0.0, min($vdd, $vdd - $fall - $spread / 2))}]
+        set fp [expr {max(0.0, min($vdd, $vdd - $fall + $spread / 2))}]
+        set body [expr {min($vdd - $node, $reach)}]
+        set up_lp [device $context MLP1 id [expr {max(0.0, $node - $ln)}] [expr {max(0.0, $node - $lp)}] $body]
+        set up_ln [device $context MLP2 id [expr {max(0.0, $node - $lp)}] [expr {max(0.0, $node - $ln)}] $body]
+        set feed [device $context MTAIL2 id $vdd [expr {$vdd - $node}] 0]
+        set into_lp [expr {$up_lp - [device $context MRP id $fn $lp 0] - [device $context MLN1 id $ln $lp 0]}]
+        set into_ln [expr {$up_ln - [device $context MRN id $fp $ln 0] - [device $context MLN2 id $lp $ln 0]}]
+        set sum [expr {$lp + $ln + ($into_lp + $into_ln) * $step / $c_ground}]
+        set difference [expr {$lp - $ln + ($into_lp - $into_ln) * $step / $c_diff}]
+        set lp [expr {max(0.0, ($sum + $difference) / 2)}]
+        set ln [expr {max(0.0, ($sum - $difference) / 2)}]
+        set node [expr {min($vdd, $node + ($feed - $up_lp - $up_ln) * $step / $c_top)}]
+        set time [expr {$time + $step}]
+    }
+    return [dict create discharge $time initial [expr {abs($lp - $ln)}] vfn $fn vfp $fp]
+}
+
+# Branch current difference of eq. 5, I_N1 - I_N2, taken from the tables at
+# both gate voltages rather than as gm times the input, because 50 mV is not
+# small against the overdrive of the input devices.
+proc karlatch::model::input_difference {context bias} {
+    set vdd  [dict get $context vdd]
+    set vcm  [dict get $context vcm]
+    set dvin [dict get $context dvin]
+    set vs   [dict get $bias vs]
+    set high [device $context MINP id [expr {$vcm + $dvin / 2 - $vs}] [expr {$vdd - $vs}] $vs]
+    set low  [device $context MINP id [expr {$vcm - $dvin / 2 - $vs}] [expr {$vdd - $vs}] $vs]
+    return [expr {$high - $low}]
+}
+
+# Latch time of eq. 7 and eq. 14 from the output difference at the start.
+# An output difference already past VDD/2 gives one time step.
+proc karlatch::model::regenerate {context bias initial} {
+    variable step
+    set vdd [dict get $context vdd]
+    set gm_eff [latch_gm $context $bias]
+    set c_diff [expr {[dict get $bias c_out] + [dict get $bias c_cross]}]
+    set latch [expr {max($step, $initial >= $vdd / 2 ? 0.0 : $c_diff / $gm_eff * log($vdd / 2 / $initial))}]
+    return [dict create latch $latch gm_eff $gm_eff c_diff $c_diff]
+}
+
+# Conventional double-tail: eq. 1, 5, 6 and 7.
+proc karlatch::model::predict_double_tail {context} {
+    set bias [double_tail_bias $context 0]
+    set slope [expr {[input_difference $context $bias] / [dict get $bias c_lf]}]
+    set first [release $context $bias [list apply {{slope time} {expr {$slope * $time}}} $slope]]
+    set second [regenerate $context $bias [dict get $first initial]]
+    return [finish $bias [dict merge $first $second [dict create vstart [dict get $bias vthn]]]]
+}
+
+# Modified double-tail: eq. 8 to 15.
+proc karlatch::model::predict_modified {context} {
+    set bias [double_tail_bias $context 1]
+    dict with bias {}
+    set vdd  [dict get $context vdd]
+    set dvin [dict get $context dvin]
+
+    # eq. 11: the faster node turns its control PMOS on
+    set vthp [device $context MCP vth 0.6 0.3 0]
+    set control [expr {$c_lf * $vthp / $i1}]
+    set slope [expr {[input_difference $context $bias] / $c_lf}]
+    set gm_c [device $context MCP gm $vthp $vthp 0]
+    set spread_at [list apply {{slope control gm_c c_lf time} {
+        if {$time <= $control} {
+            return [expr {$slope * $time}]
+        }
+        expr {$slope * $control * exp($gm_c * ($time - $control) / $c_lf)}
+    }} $slope $control $gm_c $c_lf]
+
+    set first [release $context $bias $spread_at]
+    set second [regenerate $context $bias [dict get $first initial]]
+    return [finish $bias [dict merge $first $second [dict create vthp $vthp \
+        control $control gm_c $gm_c vstart $vthn]]]
+}
+
+# Conventional dynamic comparator: eq. 1 to 4 with the latch PMOS threshold,
+# and eq. 7 for the latch. The outputs fall from their reset level through
+# the latch NMOS and the input devices until the first reaches VDD less the
+# latch PMOS threshold. dp and dn start where the latch NMOS left them in
+# reset and must fall first.
+proc karlatch::model::predict_conventional {context} {
+    variable step
+    set vdd  [dict get $context vdd]
+    set vcm  [dict get $context vcm]
+    set dvin [dict get $context dvin]
+
+    set first [first_stage $context MINP {} MTAIL]
+    set vs [dict get $first vs]
+    set i1 [dict get $first i1]
+    set vthn [device $context MLN1 vth 0.6 0.6 0]
+    set vthp [device $context MLP1 vth 0.6 0.6 0]
+    set reach [lindex [karlatch::tables::axis [table_of $context MLN1] 2] end]
+
+    # In reset dp and dn creep up until the latch NMOS carry no more than
+    # the tail leaks, at the body voltage the tables reach.
+    set source_reset [reset_source $context MTAIL]
+    set leak [device $context MTAIL id 0 $source_reset 0]
+    set balance [list apply {{context vdd reach leak v} {
+        expr {$leak - [karlatch::model::device $context MLN1 id [expr {$vdd - $v}] [expr {$vdd - $v}] [expr {min($v, $reach)}]]}
+    }} $context $vdd $reach $leak]
+    set drain_reset [solve $balance $source_reset $vdd]
+    set mid [expr {$vdd - $vthp / 2}]
+    set half [expr {($drain_reset + $vs) / 2}]
+
+    # node capacitances
+    set c_l [expr {
+        [device $context MLN1 cdd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
+        [device $context MLP1 cdd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
+        [device $context MRSTP cdd 0 [expr {$vdd - $mid}] 0] +
+        [device $context MLN2 cgg [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
+        [device $context MLP2 cgg [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
+        [device $context MBPN cgg $mid 0.05 0] +
+        [device $context MBPP cgg [expr {$vdd - $mid}] $vdd 0]}]
+    set c_cross [expr {
+        [device $context MLN1 cgd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
+        [device $context MLN2 cgd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
+        [device $context MLP1 cgd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
+        [device $context MLP2 cgd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0]}]
+    set c_d [expr {
+        [device $context MINP cdd [expr {$vcm - $vs}] [expr {$half - $vs}] $vs] +
+        [device $context MLN1 css [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]]}]
+    foreach {node extra} [dict get $context extra] {
+        switch -- $node {
+            lp { set c_l [expr {$c_l + $extra}] }
+            dp { set c_d [expr {$c_d + $extra}] }
+        }
+    }
+
+    # start: the tail pulls the sources down, the reset PMOS lift the outputs
+    set c_source [expr {2 * [device $context MINP css 0 [expr {$drain_reset - $source_reset}] $source_reset] +
+        [device $context MTAIL cdd 0 $source_reset 0]}]
+    set pull [device $context MTAIL id $vdd [expr {$source_reset / 2}] 0]
+    set settle [expr {$c_source * ($source_reset - $vs) / $pull}]
+    set vthp_reset [device $context MRSTP vth $vdd 0.05 0]
+    set channel [expr {[device $context MRSTP cgg $vdd 0.05 0] * ($vdd - $vthp_reset)}]
+    set lift [expr {($channel / 2 + $vdd * [device $context MRSTP cgd 0 0 0]) / $c_l}]
+
+    # charge balance of the four nodes
+    set c_ground [expr {$c_l - $c_cross}]
+    set c_diff [expr {$c_l + $c_cross}]
+    set lp [expr {$vdd + $lift}]
+    set ln $lp
+    set dp [expr {$drain_reset + $lift}]
+    set dn $dp
+    set time 0.0
+    set level [expr {$vdd - $vthp}]
+    while {min($lp, $ln) > $level} {
+        if {$time > 20e-9} {
+            fail "the latch outputs never fall to [format %.3f $level] V"
+        }
+        if {$time < $settle} {
+            set down_p 0.0
+            set down_n 0.0
+        } else {
+            # lifted above VDD, the input devices are read at the top of the
+            # tables, deep in saturation
+            set down_p [device $context MINP id [expr {$vcm + $dvin / 2 - $vs}] [expr {min($vdd, max(0.0, $dp - $vs))}] $vs]
+            set down_n [device $context MINN id [expr {$vcm - $dvin / 2 - $vs}] [expr {min($vdd, max(0.0, $dn - $vs))}] $vs]
+        }
+        set through_p [device $context MLN1 id [expr {min($vdd, max(0.0, $ln - $dp))}] [expr {min($vdd, max(0.0, $lp - $dp))}] [expr {min($dp, $reach)}]]
+        set through_n [device $context MLN2 id [expr {min($vdd, max(0.0, $lp - $dn))}] [expr {min($vdd, max(0.0, $ln - $dn))}] [expr {min($dn, $reach)}]]
+        set up_p [device $context MLP1 id [expr {max(0.0, $vdd - $ln)}] [expr {max(0.0, $vdd - $lp)}] 0]
+        set up_n [device $context MLP2 id [expr {max(0.0, $vdd - $lp)}] [expr {max(0.0, $vdd - $ln)}] 0]
+        set into_lp [expr {$up_p - $through_p}]
+        set into_ln [expr {$up_n - $through_n}]
+        set sum [expr {$lp + $ln + ($into_lp + $into_ln) * $step / $c_ground}]
+        set difference [expr {$lp - $ln + ($into_lp - $into_ln) * $step / $c_diff}]
+        set lp [expr {($sum + $difference) / 2}]
+        set ln [expr {($sum - $difference) / 2}]
+        set dp [expr {max(0.0, $dp + ($through_p - $down_p) * $step / $c_d)}]
+        set dn [expr {max(0.0, $dn + ($through_n - $down_n) * $step / $c_d)}]
+        set time [expr {$time + $step}]
+    }
+    set initial [expr {abs($lp - $ln)}]
+
+    # eq. 7: latch NMOS at the branch current and latch PMOS at threshold
+    set drop [expr {max(0.05, $level - $dp)}]
+    set vgs [gate_for_current $context MLN1 $i1 $drop [expr {min($dp, $reach)}]]
+    set gm_n [device $context MLN1 gm $vgs $drop [expr {min($dp, $reach)}]]
+    set gm_p [device $context MLP1 gm $vthp $vthp 0]
+    set gm_eff [expr {$gm_n + $gm_p}]
+    set latch [expr {max($step, $initial >= $vdd / 2 ? 0.0 : $c_diff / $gm_eff * log($vdd / 2 / $initial))}]
+
+    return [finish [dict create i1 $i1 vs $vs vthn $vthn vthp $vthp c_l $c_l c_d $c_d \
+        c_cross $c_cross c_diff $c_diff source_reset $source_reset settle $settle lift $lift \
+        drain_reset $drain_reset] [dict create discharge $time initial $initial \
+        gm_eff $gm_eff latch $latch vstart $vthp vdp $dp]]
+}
+
+# Times in ns, the total, and every figure of the bias.
+proc karlatch::model::finish {bias terms} {
+    set result [dict merge $bias $terms]
+    foreach term {discharge latch control} {
+        if {![dict exists $result $term]} {
+            continue
+        }
+        dict set result $term [expr {[dict get $result $term] * 1e9}]
+    }
+    dict set result total [expr {[dict get $result discharge] + [dict get $result latch]}]
+    return $result
+}
+
+package provide karlatch::model 0.1
