@@ -117,6 +117,20 @@ $(TABLES): $(LIMITS) lib/karlatch/tables.tcl bin/karlatch
 	$(KARLATCH) tables $(LIMITS) $(BUILD)/tables
 
 # ------------------------------------------------------------------------------
+# Model proof
+# ------------------------------------------------------------------------------
+
+# The sign-off run writes the extracted netlist.
+EXTRACTED := $(BUILD)/signoff/comparator/netlists/comparator.spice
+
+.PHONY: agree agree-extracted
+agree: $(NETLISTS) $(TABLES)
+	$(KARLATCH) agree schematic
+
+agree-extracted: $(TABLES)
+	$(KARLATCH) agree extracted $(EXTRACTED)
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
@@ -133,4 +147,6 @@ signoff: build
 test: build
 	$(TCLSH) tests/all.tcl
 	$(TCLSH) tests/layout_nf.tcl
+	$(MAKE) agree
 	signoff run signoff/comparator.toml
+	$(MAKE) agree-extracted
