@@ -202,16 +202,42 @@ proc karlatch::proof::tables {root corner} {
 # case name to the case with its bench figures and judgement.
 proc karlatch::proof::judge {build prepared} {
     variable causes
+    variable terms
     set specs [dict create]
     dict for {name case} $prepared {
         dict set specs $name [dict get $case spec]
     }
-    set figures [karlatch::agree::run $build $specs]
+
+    # A failed batch is run again case by case, so that one bench without a
+    # figure fails its own terms only.
+    set failed [dict create]
+    if {[catch {karlatch::agree::run $build $specs} figures]} {
+        set figures [dict create]
+        dict for {name spec} $specs {
+            if {[catch {karlatch::agree::bench $build $name $spec} bench]} {
+                dict set failed $name $bench
+            } else {
+                dict set figures $name $bench
+            }
+        }
+    }
+
     set judged [dict create]
     dict for {name case} $prepared {
-        set bench [dict get $figures $name]
-        dict set case bench $bench
-        dict set case judgement [karlatch::agree::judge [dict get $case prediction] $bench $causes]
+        if {[dict exists $failed $name]} {
+            set message [dict get $failed $name]
+            set judgement [dict create pass 0 worst {}]
+            foreach term $terms {
+                dict set case bench $term 0.0
+                dict set judgement ratio $term 0.0
+                dict set judgement passed $term 0
+                dict set judgement line $term "no bench figure: $message"
+            }
+        } else {
+            dict set case bench [dict get $figures $name]
+            set judgement [karlatch::agree::judge [dict get $case prediction] [dict get $case bench] $causes]
+        }
+        dict set case judgement $judgement
         dict set judged $name $case
     }
     return $judged
