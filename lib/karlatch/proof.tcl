@@ -208,12 +208,21 @@ proc karlatch::proof::judge {build prepared} {
         dict set specs $name [dict get $case spec]
     }
 
-    # A failed batch is run again case by case, so that one bench without a
-    # figure fails its own terms only.
+    # Cases run two at a time, and a failed pair is run again case by case,
+    # so that one bench without a figure fails its own terms only.
     set failed [dict create]
-    if {[catch {karlatch::agree::run $build $specs} figures]} {
-        set figures [dict create]
-        dict for {name spec} $specs {
+    set figures [dict create]
+    set names [dict keys $specs]
+    for {set i 0} {$i < [llength $names]} {incr i 2} {
+        set pair [dict create]
+        foreach name [lrange $names $i $i+1] {
+            dict set pair $name [dict get $specs $name]
+        }
+        if {![catch {karlatch::agree::run $build $pair} results]} {
+            set figures [dict merge $figures $results]
+            continue
+        }
+        dict for {name spec} $pair {
             if {[catch {karlatch::agree::bench $build $name $spec} bench]} {
                 dict set failed $name $bench
             } else {
