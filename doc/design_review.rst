@@ -99,10 +99,14 @@ in the project now or waits for a later part, and which pending row holds it.
      - Swapping C_outp and C_Lfp can leave the total delay within 1.5x, so the
        fault is not caught.
      - Discharge time, latch time and their sum are each held within 1.5x.
-     - Waits for the model agreement (``karlatch:sizing:agreement``). The delay
-       bench already prints the discharge and latch parts of each edge apart
-       (``discharge_p_ns``, ``latch_p_ns``, ``discharge_n_ns``,
-       ``latch_n_ns``).
+     - ``karlatch agree schematic`` in CI (``make agree``) holds the three
+       terms apart, and the ``delay_cap_swap`` fault runs it with C_out and
+       C_Lf exchanged. ``tests/agree.test`` checks the judge at 1.49x and
+       1.51x on each term, above and below one, the worst term in both
+       orders, and missing or garbled bench figures. On the swap the
+       modified cell's latch time moved 3.95x and its total 1.89x, and the
+       agreement failed (doc/model.md, section 5.2). Three schematic latch
+       terms are outside the band and listed (``karlatch:sizing:agreement``).
    * - 10
      - minor
      - The ideal clock source charges the clocked gates, which VDD never sees.
@@ -300,15 +304,21 @@ findings in the table below.
        netlist.
      - The schematic cases gate CI and carry the fault, and an extracted term
        outside the band is a listed miss.
-     - Waits for the model agreement (``karlatch:sizing:agreement``).
+     - ``karlatch agree extracted`` runs after the sign-off run in CI. Every
+       extracted discharge time lies within 1.25x and every total within
+       1.5x. Six latch terms at tt, ff_cold and ff_hot and the ss_cold 50 mV
+       case without bench figures are listed misses (doc/model.md, section
+       5.1).
    * - 19
      - major
      - With MEQ kept, the shipped cell is no longer the paper's modified
        double-tail.
      - The modified double-tail is also drawn without MEQ, and the agreement
        runs on both forms.
-     - MEQ is kept (section 4). The two forms wait for the model agreement
-       (``karlatch:sizing:schematics``, ``karlatch:sizing:agreement``).
+     - MEQ is kept (section 4). design/modified is the shipped cell without
+       MEQ, its sizes derived from the shipped ones and checked before
+       netlisting. The agreement runs on both forms, and every term of both
+       lies within 1.11x at tt (doc/model.md, section 5).
    * - 20
      - major
      - Comparing the Vth column with the model's vth passes whatever the

@@ -2,7 +2,7 @@
 
 karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, with a source-node equaliser between sn and sp during reset) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
 
-The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit and the low-end study exist (`karlatch tables`, `mismatch-fit`, `lowend`); the model and the sizer are not written yet.
+The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit, the low-end study and the delay model of the three topologies exist (`karlatch tables`, `mismatch-fit`, `lowend`, `agree`, doc/model.md). The offset, noise and common-mode parts of the model and the sizer are not written yet.
 
 Three reference topologies are drawn and netlisted beside the comparator, but not laid out: the conventional dynamic comparator, the conventional double-tail comparator and the modified double-tail without MEQ, whose sizes are generated from the comparator's (doc/topologies.md).
 
@@ -13,7 +13,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlist, the layout and the device tables (build/tables) from source and runs `signoff run signoff/comparator.toml` |
-| `make test` | builds the same, runs the project's tests and then the same sign-off run (this is what .ci/run calls) |
+| `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests and the model agreement on the schematics (`make agree`), then the same sign-off run, and last the agreement on the extracted netlist that the run wrote (`make agree-extracted`). This is what .ci/run calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
 
@@ -47,7 +47,7 @@ The folders of the project are listed in the table below.
 | benches/ | ngspice decks that `signoff` runs on the extracted netlist, and the timing bench of `karlatch agree` (timing.sp) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, reference topologies, design review table |
+| doc/ | first-cut sizing, reference topologies, delay model, design review table |
 
 ## 4 Specification
 

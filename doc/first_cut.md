@@ -291,7 +291,7 @@ The generator places the sn and sp verticals in the first free column inside the
 
 ## 9 Device tables
 
-`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, and each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd and css per um of width. The ten tables took 19 s of wall time on this machine with the three sessions in parallel, and 28 s under `taskset -c 0,1 make -B tables`.
+`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, except that the source-body voltage runs to 0.6 V in 0.2 V steps, because the delay model reads the input devices with their sources at 0.52 V in reset and the latch PMOS with their top node below VDD. Each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd, css, cjd and cjs per um of width. Every device is drawn with the drain and source diffusions of one finger as the kit's xschem symbols give them (ad = as = 0.29 W, pd = ps = 2 (W + 0.29 um)), so cdd and css hold the junctions, and cjd and cjs hold the junction parts alone for devices whose fingers share diffusions. Before this the decks gave no diffusion, and the kit's model then adds only a small default junction (0.11 fF/um of drain junction at 5/0.5 against 0.42 fF/um with the diffusion). The ten tables took 24 s of wall time on this machine with the three sessions in parallel (`make tables`, two source-body voltages more than the 19 s run before).
 
 The AC runs decided what the capacitance columns hold. cgg is the op cgg plus the three overlaps, cgd is cgdo minus the op cdg, cgs is cgso minus the op csg, cdd is the op cdd plus cgdo and the drain junction, and css is the op css plus cgso and the source junction. The op cgs and cgd of BSIM4 in ngspice are not the gate couplings and are not used.
 
@@ -305,8 +305,8 @@ tests/tables.test compares each kind of figure at one point with a second ngspic
 | id at ss_hot, 5/0.5 | VGS 0.6 V, VDS 0.6 V, fresh session at 125 C | 17.896 uA | 17.896 uA | 1.000 |
 | nfet vth, 5/0.5 | VDS 0.05 V, extrapolated at peak gm | 0.530 V | 0.518 V | 0.977 |
 | pfet vth, 5/0.5 | VSD 0.05 V, extrapolated at peak gm | 0.596 V | 0.409 V | 0.686 |
-| nfet cgg, cgs, cgd, cdd, css, 5/0.5 | VGS 0.9 V, VDS 0.6 V, AC at 1 MHz | 16.35, 7.95, 5.99, 1.95, 10.09 fF | 16.49, 8.16, 5.93, 1.95, 10.37 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
-| pfet cgg, cgs, cgd, cdd, css, 5/0.5 | VSG 0.9 V, VSD 0.6 V, AC at 1 MHz | 15.33, 7.34, 5.14, 1.01, 10.47 fF | 15.49, 7.57, 5.11, 1.00, 10.77 fF | 0.99, 0.97, 1.01, 1.01, 0.97 |
+| nfet cgg, cgs, cgd, cdd, css, 5/0.5 with the diffusions of one finger | VGS 0.9 V, VDS 0.6 V, AC at 1 MHz | 16.35, 7.93, 6.01, 3.50, 11.97 fF | 16.49, 8.16, 5.93, 3.50, 12.30 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
+| pfet cgg, cgs, cgd, cdd, css, 5/0.5 with the diffusions of one finger | VSG 0.9 V, VSD 0.6 V, AC at 1 MHz | 15.33, 7.33, 5.16, 2.34, 12.05 fF | 15.49, 7.57, 5.11, 2.34, 12.39 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
 | pfet off current, 8/0.5 nf 2 at ff_hot | VSG 0, VSD 1.2 V, the lone MTAIL2 deck of tests/handcalc.test | 0.511 uA | 0.466 uA | 1.096 |
 
 The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
@@ -402,13 +402,13 @@ The input device at each corner is listed in the table below, against the table 
 
 | Corner | ID at VDS 1.2 V (nA/um) | Architecture (nA/um) | Ratio | ID at VDS 0.6 V (nA/um) | MINP at VDS 0.6 V (uA) | cdd (aF/um) | cdd of MINP on fn (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | 168.6 | 161 | 1.047 | 141.5 | 4.245 | 368.3 | 11.05 |
-| ss_cold | 15.52 | 14.8 | 1.049 | 12.38 | 0.372 | 375.5 | 11.26 |
-| ss_hot | 408.4 | 377 | 1.083 | 358.5 | 10.756 | 377.0 | 11.31 |
-| ff_cold | 73.61 | 72 | 1.022 | 59.20 | 1.776 | 358.8 | 10.76 |
-| ff_hot | 965.2 | 915 | 1.055 | 861.4 | 25.843 | 360.7 | 10.82 |
+| tt | 168.6 | 161 | 1.047 | 141.5 | 4.245 | 677.9 | 20.34 |
+| ss_cold | 15.52 | 14.8 | 1.049 | 12.38 | 0.372 | 719.9 | 21.60 |
+| ss_hot | 408.4 | 377 | 1.083 | 358.5 | 10.756 | 745.5 | 22.36 |
+| ff_cold | 73.61 | 72 | 1.022 | 59.20 | 1.776 | 609.9 | 18.30 |
+| ff_hot | 965.2 | 915 | 1.055 | 861.4 | 25.843 | 629.4 | 18.88 |
 
-The tables give 2 to 8 % more current than the architecture at every corner, and the same ratios against tt (0.44, 0.092, 2.4 and 5.7). The drain capacitance of MINP on fn is 10.8 to 11.3 fF, against the 13 fF that the architecture, section 4.3, gives for the first cut. The command picks ss_cold as the corner of the lowest input current, where MINP carries 0.37 uA, a twelfth of its current at tt.
+The tables give 2 to 8 % more current than the architecture at every corner, and the same ratios against tt (0.44, 0.092, 2.4 and 5.7). The drain capacitance of MINP on fn, read with the junction of one finger per um as the tables now hold it, is 18.3 to 22.4 fF, against the 13 fF that the architecture, section 4.3, gives for the first cut. Its four fingers share two drains, so the delay model keeps half of the drain junction (section 3.2 of doc/model.md). The study printed 10.8 to 11.3 fF before the tables held junctions. The command picks ss_cold as the corner of the lowest input current, where MINP carries 0.37 uA, a twelfth of its current at tt.
 
 The release device against the latch tail is listed in the table below. The last column is the tail current over the conductance of MRP, the drain voltage at which MRP alone would sink the whole tail current in its linear region.
 

@@ -119,9 +119,43 @@ The model's own discharge time at the same point is 0.378 ns and the bench gives
 
 ## 5 Agreement
 
-`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run on commit COMMIT are listed in the table below.
+`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run on commit b8644a6 are listed in the table below.
 
-RESULTS
+| Cell | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total model / bench (ns) | Ratio |
+|---|---|---|---|---|---|---|---|
+| conventional | 10 mV | 0.308 / 0.321 | 1.04 | 0.002 / 0.078 | 39.1 (miss) | 0.310 / 0.400 | 1.29 |
+| conventional | 50 mV | 0.226 / 0.256 | 1.13 | 0.002 / 0.031 | 15.5 (miss) | 0.228 / 0.286 | 1.26 |
+| double_tail | 10 mV | 0.280 / 0.319 | 1.14 | 0.142 / 0.123 | 0.87 | 0.422 / 0.443 | 1.05 |
+| double_tail | 50 mV | 0.224 / 0.254 | 1.13 | 0.033 / 0.019 | 0.58 (miss) | 0.257 / 0.273 | 1.06 |
+| modified | 10 mV | 0.378 / 0.413 | 1.09 | 0.087 / 0.097 | 1.11 | 0.465 / 0.510 | 1.10 |
+| modified | 50 mV | 0.294 / 0.327 | 1.11 | 0.026 / 0.026 | 1.02 | 0.320 / 0.353 | 1.11 |
+| comparator | 10 mV | 0.380 / 0.413 | 1.09 | 0.087 / 0.097 | 1.11 | 0.467 / 0.510 | 1.09 |
+| comparator | 50 mV | 0.296 / 0.328 | 1.11 | 0.026 / 0.026 | 1.03 | 0.322 / 0.354 | 1.10 |
+
+The ratio is bench over model. 21 of the 24 terms lie within the band. The three misses are listed in tests/misses and stand under the pending row karlatch:sizing:agreement. Both latch misses of the conventional dynamic cell come from its output difference at the start of regeneration (0.58 V in the model against 0.42 V on the bench at 10 mV), which leaves almost nothing for the logarithm of eq. 7. The conventional double-tail at 50 mV starts its latch with 0.42 V in the model against 0.49 V on the bench, because fn and fp rise 0.3 to 0.5 V above VDD at the clock edge in that cell, more than the model's lift. Every discharge time and every total lies within 1.3x.
+
+### 5.1 Extracted cell
+
+`karlatch agree extracted build/signoff/comparator/netlists/comparator.spice` runs the shipped cell's extracted netlist at every corner of the specification, with the wiring capacitance of lp and fn added to C_out and C_Lf. Terms outside the band are listed misses there and do not fail CI. The run on the extraction left by the sign-off run of commit 6552c41 (no layout, size or generator file has changed since) gave the figures in the table below.
+
+| Corner | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total ratio |
+|---|---|---|---|---|---|---|
+| tt | 10 mV | 0.502 / 0.578 | 1.15 | 0.097 / 0.182 | 1.87 (miss) | 1.27 |
+| tt | 50 mV | 0.382 / 0.464 | 1.21 | 0.030 / 0.055 | 1.84 (miss) | 1.26 |
+| ss_cold | 10 mV | 0.824 / 0.836 | 1.02 | 0.002 / 0.003 | 1.49 | 1.02 |
+| ss_cold | 50 mV | 0.588 / none | - | 0.002 / none | - | - (miss) |
+| ss_hot | 10 mV | 0.524 / 0.584 | 1.11 | 0.280 / 0.366 | 1.31 | 1.18 |
+| ss_hot | 50 mV | 0.428 / 0.502 | 1.17 | 0.112 / 0.154 | 1.38 | 1.22 |
+| ff_cold | 10 mV | 0.464 / 0.535 | 1.15 | 0.042 / 0.082 | 1.95 (miss) | 1.22 |
+| ff_cold | 50 mV | 0.338 / 0.416 | 1.23 | 0.011 / 0.023 | 2.10 (miss) | 1.26 |
+| ff_hot | 10 mV | 0.338 / 0.391 | 1.16 | 0.605 / 0.298 | 0.49 (miss) | 0.73 |
+| ff_hot | 50 mV | 0.332 / 0.346 | 1.04 | 0.409 / 0.163 | 0.40 (miss) | 0.69 |
+
+Every discharge time lies within 1.25x and every total within 1.5x. The latch term is out of the band at tt, ff_cold and ff_hot. At ss_cold and 50 mV the outputs are already more than VDD/2 apart when lp reaches V_thn, so the bench finds no end of the latch time and the case has no figures.
+
+### 5.2 Swapped capacitances
+
+The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit b8644a6 with the patch applied, the modified cell's prediction at 10 mV changed by 1.41x in the discharge time, 3.95x in the latch time and 1.89x in the total, and its latch and total left the band, so the agreement failed. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.86x to 0.96x only. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both.
 
 ## 6 Limits
 
