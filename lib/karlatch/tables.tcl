@@ -457,7 +457,7 @@ proc karlatch::tables::column {quantity} {
     variable columns
     set index [lsearch -exact [lrange $columns 4 end] $quantity]
     if {$index < 0} {
-        fail "no column $quantity; columns are [lrange $columns 5 end]"
+        fail "no column $quantity; columns are [lrange $columns 4 end]"
     }
     return $index
 }
