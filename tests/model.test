@@ -153,11 +153,9 @@ foreach {name vsb vds vgs message} {
     } -returnCodes error -result $message
 }
 
-# Tcl takes nan for a double. It passes the number check and fails in the
-# arithmetic after it.
 test per_um-garbled-nan {a drain voltage of nan fails} -body {
     karlatch::model::per_um $hand id 0.15 1 0.1 nan 1.2
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {model: id: drain voltage is not a number: nan}
 
 # ==============================================================================
 # Bracket and width column
@@ -238,7 +236,12 @@ test device-no-table {a model with no table fails} -body {
 test device-garbled-width {a garbled width fails} -body {
     set context [context {MX {model nfet_01v8_lvt w 1u l 0.15 nf 1}}]
     karlatch::model::device $context MX id 1.2 0.5 0
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {model: MX: w is missing or not a positive number}
+
+test device-no-fingers {a device without nf fails} -body {
+    set context [context {MX {model nfet_01v8_lvt w 1 l 0.15}}]
+    karlatch::model::device $context MX id 1.2 0.5 0
+} -returnCodes error -result {model: MX: nf is missing or not a positive number}
 
 # ==============================================================================
 # Solves
@@ -285,7 +288,13 @@ foreach key {vdd vcm dvin} {
 
 test predict-garbled-vdd {a garbled vdd fails} -body {
     karlatch::model::predict double_tail [dict replace [built double_tail] vdd 1.2V]
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {model: vdd is not a number: 1.2V}
+
+foreach dvin {0 -0.01} {
+    test predict-dvin-$dvin "an input of $dvin V fails" -body {
+        karlatch::model::predict double_tail [dict replace [built double_tail] dvin $dvin]
+    } -returnCodes error -result "model: dvin must be positive, got $dvin"
+}
 
 foreach cell {conventional double_tail modified comparator} {
     test predict-$cell "one prediction of $cell at tt and 10 mV" -body {

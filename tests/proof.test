@@ -114,6 +114,15 @@ test wiring-short {a capacitor without its value fails} -body {
     karlatch::proof::wiring [file join $cases wiring_short.spice] {lp fn}
 } -returnCodes error -match glob -result {*wiring_short.spice: unreadable capacitor: C0 lp__label2xn1 VSS}
 
+test wiring-continued {a capacitor continued on a + line fails} -body {
+    karlatch::proof::wiring [file join $cases wiring_continued.spice] {lp fn}
+} -returnCodes error -match glob -result {*wiring_continued.spice: continued capacitor line: C1 fn__label0xn4 VSS 2f}
+
+# C2 joins lp and fn; C5 lies on ln alone.
+test coupling-pairs {coupling of lp to fn and of lp to ln by hand} -body {
+    femto [karlatch::proof::coupling [file join $cases wiring.spice] {{lp fn} {lp ln}}]
+} -result {lp-fn 0.3 lp-ln 0}
+
 test wiring-none {a netlist without capacitors fails} -body {
     karlatch::proof::wiring [file join $cases wiring_none.spice] {lp fn}
 } -returnCodes error -match glob -result {*wiring_none.spice: no capacitors}

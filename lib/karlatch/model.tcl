@@ -27,6 +27,10 @@ proc karlatch::model::fail {message} {
     return -code error -errorcode {KARLATCH MODEL} "model: $message"
 }
 
+proc karlatch::model::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # ==============================================================================
 # Device figures
 # ==============================================================================
@@ -38,7 +42,7 @@ proc karlatch::model::per_um {table quantity l w vsb vds vgs} {
     set drains [karlatch::tables::axis $table 3]
     set bodies [karlatch::tables::axis $table 2]
     foreach {name value axis} [list "drain voltage" $vds $drains "body voltage" $vsb $bodies] {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             fail "$quantity: $name is not a number: $value"
         }
         if {$value > [lindex $axis end] + 1e-9} {
@@ -112,6 +116,11 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
         fail "no table of $model"
     }
     set table [dict get $context tables $model]
+    foreach key {w l nf} {
+        if {![dict exists $entry $key] || ![number [dict get $entry $key]] || [dict get $entry $key] <= 0} {
+            fail "$name: $key is missing or not a positive number"
+        }
+    }
     set w  [dict get $entry w]
     set l  [dict get $entry l]
     set nf [dict get $entry nf]
@@ -134,6 +143,19 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
         }
     }
     return [expr {$value * $w}]
+}
+
+# Wiring capacitance of an extracted netlist on a node, or between two nodes
+# named a-b, which the context may carry in extra.
+proc karlatch::model::wiring {context node} {
+    if {![dict exists $context extra $node]} {
+        return 0.0
+    }
+    set value [dict get $context extra $node]
+    if {![string is double -strict $value] || $value < 0} {
+        fail "wiring capacitance of $node is not a capacitance: $value"
+    }
+    return $value
 }
 
 proc karlatch::model::table_of {context name} {
@@ -291,12 +313,8 @@ proc karlatch::model::double_tail_bias {context modified} {
         [device $context MLN2 cgg $half $half 0] +
         [device $context MOPN cgg $half $vdd 0] +
         [device $context MOPP cgg [expr {$vdd - $half}] 0.05 0]}]
-    foreach {node extra} [dict get $context extra] {
-        switch -- $node {
-            fn { set lf [expr {$lf + $extra}] }
-            lp { set out [expr {$out + $extra}] }
-        }
-    }
+    set out [expr {$out + [wiring $context lp]}]
+    set lf  [expr {$lf + [wiring $context fn]}]
 
     # Start of evaluation. In reset the input devices pull their sources up
     # until they carry no more than the tail leaks; the tail must pull them
@@ -314,6 +332,7 @@ proc karlatch::model::double_tail_bias {context modified} {
     if {[dict exists $context sizes MEQ]} {
         set source_nodes [expr {$source_nodes + [device $context MEQ cdd 0 0 0] + [device $context MEQ css 0 0 0]}]
     }
+    set source_nodes [expr {$source_nodes + 2 * [wiring $context sn] + [wiring $context tail]}]
     set pull [device $context MTAIL1 id $vdd [expr {$source_reset / 2}] 0]
     set settle [expr {$source_nodes * ($source_reset - $vs) / $pull}]
     # Half the channel charge of the reset PMOS lands on fn as it turns off
@@ -326,16 +345,19 @@ proc karlatch::model::double_tail_bias {context modified} {
     set c_top [expr {[device $context MTAIL2 cdd $vdd 0.2 0] +
         [device $context MLP1 css [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
         [device $context MLP2 css [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]]}]
+    set c_top [expr {$c_top + [wiring $context top]}]
 
     # lp to ln coupling counts twice in the difference mode
     set cross [expr {
         [device $context MLP1 cgd [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
         [device $context MLP2 cgd [expr {$top - $half}] [expr {$top - $half}] [expr {$vdd - $top}]] +
-        [device $context MLN1 cgd $half $half 0] + [device $context MLN2 cgd $half $half 0]}]
+        [device $context MLN1 cgd $half $half 0] + [device $context MLN2 cgd $half $half 0] +
+        [wiring $context lp-ln]}]
+    set first_cross [wiring $context fn-fp]
 
     set gmin [device $context MINP gm [expr {[dict get $context vcm] - $vs}] [expr {$vdd - $vs}] $vs]
     return [dict create i1 $i1 vs $vs vt $vt vthn $vthn ib $ib top $top \
-        c_out $out c_lf $lf c_cross $cross gm_in $gmin \
+        c_out $out c_lf $lf c_cross $cross c_first_cross $first_cross gm_in $gmin \
         source_reset $source_reset c_source $source_nodes settle $settle lift $lift \
         vthp_latch $vthp_latch c_top $c_top]
 }
@@ -362,6 +384,12 @@ proc karlatch::model::predict {cell context} {
         if {![dict exists $context $key]} {
             fail "no $key given"
         }
+        if {![number [dict get $context $key]]} {
+            fail "$key is not a number: [dict get $context $key]"
+        }
+    }
+    if {[dict get $context dvin] <= 0} {
+        fail "dvin must be positive, got [dict get $context dvin]"
     }
     if {![dict exists $context extra]} {
         dict set context extra {}
@@ -374,7 +402,7 @@ proc karlatch::model::predict {cell context} {
 # them, and in the modified form their difference grows as eq. 10 once the
 # control PMOS turns on. Returns the time at which the first output reaches
 # the latch threshold and the output difference then (eq. 6, 9 and 12).
-proc karlatch::model::release {context bias spread_at} {
+proc karlatch::model::release {context bias first} {
     variable step
     dict with bias {}
     set vdd [dict get $context vdd]
@@ -386,6 +414,7 @@ proc karlatch::model::release {context bias spread_at} {
     # While it is below VDD less the tables' reach, the latch PMOS are taken
     # at that body voltage, which slightly overstates their current.
     set node $vthp_latch
+    set spread 0.0
     set c_ground [expr {$c_out - $c_cross}]
     set c_diff [expr {$c_out + $c_cross}]
     set reach [lindex [karlatch::tables::axis [table_of $context MLP1] 2] end]
@@ -394,7 +423,14 @@ proc karlatch::model::release {context bias spread_at} {
             fail "the latch outputs never reach the threshold of [format %.3f $vthn] V"
         }
         set fall [expr {$time < $settle ? -$lift : $i1 * ($time - $settle) / $c_lf - $lift}]
-        set spread [expr {$time < $settle ? 0.0 : [{*}$spread_at [expr {$time - $settle}]]}]
+        if {$time >= $settle} {
+            set gain 0.0
+            set vsg [expr {$fall}]
+            if {[dict get $first control] ne "" && $vsg > 0} {
+                set gain [device $context [dict get $first control] gm [expr {min($vsg, $vdd)}] [expr {min($vsg, $vdd)}] 0]
+            }
+            set spread [expr {$spread + ([dict get $first difference] + $gain * $spread) * $step / [dict get $first capacitance]}]
+        }
         set fn [expr {max(0.0, min($vdd, $vdd - $fall - $spread / 2))}]
         set fp [expr {max(0.0, min($vdd, $vdd - $fall + $spread / 2))}]
         set body [expr {min($vdd - $node, $reach)}]
@@ -410,7 +446,7 @@ proc karlatch::model::release {context bias spread_at} {
         set node [expr {min($vdd, $node + ($feed - $up_lp - $up_ln) * $step / $c_top)}]
         set time [expr {$time + $step}]
     }
-    return [dict create discharge $time initial [expr {abs($lp - $ln)}] vfn $fn vfp $fp]
+    return [dict create discharge $time initial [expr {abs($lp - $ln)}] vfn $fn vfp $fp spread $spread]
 }
 
 # Branch current difference of eq. 5, I_N1 - I_N2, taken from the tables at
@@ -440,10 +476,11 @@ proc karlatch::model::regenerate {context bias initial} {
 # Conventional double-tail: eq. 1, 5, 6 and 7.
 proc karlatch::model::predict_double_tail {context} {
     set bias [double_tail_bias $context 0]
-    set slope [expr {[input_difference $context $bias] / [dict get $bias c_lf]}]
-    set first [release $context $bias [list apply {{slope time} {expr {$slope * $time}}} $slope]]
-    set second [regenerate $context $bias [dict get $first initial]]
-    return [finish $bias [dict merge $first $second [dict create vstart [dict get $bias vthn]]]]
+    set first [dict create difference [input_difference $context $bias] control {} \
+        capacitance [expr {[dict get $bias c_lf] + [dict get $bias c_first_cross]}]]
+    set result [release $context $bias $first]
+    set second [regenerate $context $bias [dict get $result initial]]
+    return [finish $bias [dict merge $result $second [dict create vstart [dict get $bias vthn]]]]
 }
 
 # Modified double-tail: eq. 8 to 15.
@@ -453,22 +490,21 @@ proc karlatch::model::predict_modified {context} {
     set vdd  [dict get $context vdd]
     set dvin [dict get $context dvin]
 
-    # eq. 11: the faster node turns its control PMOS on
+    # Eq. 11 gives the time at which the faster node turns its control PMOS
+    # on, printed for reference. The integration keeps the input current
+    # difference after that time, which eq. 10 drops, and takes the gm of
+    # the control PMOS at the first-stage level of each step.
     set vthp [device $context MCP vth 0.6 0.3 0]
     set control [expr {$c_lf * $vthp / $i1}]
-    set slope [expr {[input_difference $context $bias] / $c_lf}]
-    set gm_c [device $context MCP gm $vthp $vthp 0]
-    set spread_at [list apply {{slope control gm_c c_lf time} {
-        if {$time <= $control} {
-            return [expr {$slope * $time}]
-        }
-        expr {$slope * $control * exp($gm_c * ($time - $control) / $c_lf)}
-    }} $slope $control $gm_c $c_lf]
+    set difference [input_difference $context $bias]
+    set spread_at_control [expr {$vthp * $difference / $i1}]
+    set first [dict create difference $difference control MCP \
+        capacitance [expr {$c_lf + $c_first_cross}]]
 
-    set first [release $context $bias $spread_at]
-    set second [regenerate $context $bias [dict get $first initial]]
-    return [finish $bias [dict merge $first $second [dict create vthp $vthp \
-        control $control gm_c $gm_c vstart $vthn]]]
+    set result [release $context $bias $first]
+    set second [regenerate $context $bias [dict get $result initial]]
+    return [finish $bias [dict merge $result $second [dict create vthp $vthp \
+        control $control spread_at_control $spread_at_control vstart $vthn]]]
 }
 
 # Conventional dynamic comparator: eq. 1 to 4 with the latch PMOS threshold,
@@ -517,12 +553,9 @@ proc karlatch::model::predict_conventional {context} {
     set c_d [expr {
         [device $context MINP cdd [expr {$vcm - $vs}] [expr {$half - $vs}] $vs] +
         [device $context MLN1 css [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]]}]
-    foreach {node extra} [dict get $context extra] {
-        switch -- $node {
-            lp { set c_l [expr {$c_l + $extra}] }
-            dp { set c_d [expr {$c_d + $extra}] }
-        }
-    }
+    set c_l [expr {$c_l + [wiring $context lp]}]
+    set c_d [expr {$c_d + [wiring $context dp]}]
+    set c_cross [expr {$c_cross + [wiring $context lp-ln]}]
 
     # start: the tail pulls the sources down, the reset PMOS lift the outputs
     set c_source [expr {2 * [device $context MINP css 0 [expr {$drain_reset - $source_reset}] $source_reset] +

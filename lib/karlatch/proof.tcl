@@ -13,8 +13,10 @@ namespace eval karlatch::proof {
     variable inputs {0.01 0.05}
     variable terms  {discharge latch total}
 
-    # nets whose wiring capacitance the extracted prediction adds
-    variable nets {lp fn}
+    # nets whose wiring capacitance the extracted prediction adds, and the
+    # pairs whose coupling counts twice in their difference mode
+    variable nets  {lp fn top sn tail}
+    variable pairs {{lp ln} {fn fp}}
 
     variable causes {
         discharge {
@@ -81,7 +83,12 @@ proc karlatch::proof::wiring {netlist nets} {
         dict set totals $net 0.0
     }
     set count 0
+    set previous ""
     foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [regexp -nocase {^c\S*\s} $previous]} {
+            fail "$netlist: continued capacitor line: $previous"
+        }
+        set previous $line
         if {![regexp -nocase {^c\S*\s} $line]} {
             continue
         }
@@ -108,6 +115,36 @@ proc karlatch::proof::wiring {netlist nets} {
     }
     if {$count == 0} {
         fail "$netlist: no capacitors"
+    }
+    return $totals
+}
+
+# Wiring capacitance between the two nets of each pair, keyed a-b.
+proc karlatch::proof::coupling {netlist pairs} {
+    set totals [dict create]
+    foreach pair $pairs {
+        dict set totals [join $pair -] 0.0
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c\S*\s} $line]} {
+            continue
+        }
+        lassign [regexp -all -inline {\S+} $line] name first second value
+        set value [spice_number $value]
+        if {$value eq {}} {
+            fail "$netlist: unreadable capacitor value: $line"
+        }
+        set first  [lindex [split [string map {__ \x01} $first] \x01] 0]
+        set second [lindex [split [string map {__ \x01} $second] \x01] 0]
+        foreach pair $pairs {
+            lassign $pair a b
+            if {($first eq $a && $second eq $b) || ($first eq $b && $second eq $a)} {
+                dict set totals [join $pair -] [expr {[dict get $totals [join $pair -]] + $value}]
+            }
+        }
     }
     return $totals
 }
@@ -171,8 +208,9 @@ proc karlatch::proof::schematic_cases {root corner} {
 proc karlatch::proof::extracted_cases {root netlist} {
     variable inputs
     variable nets
+    variable pairs
     set sizes [karlatch::schematic::read_sizes [file join $root design comparator sizes.tcl]]
-    set extra [wiring $netlist $nets]
+    set extra [dict merge [wiring $netlist $nets] [coupling $netlist $pairs]]
     set cases [dict create]
     dict for {corner setting} [karlatch::tables::corners [file join $root signoff comparator.limits.toml]] {
         lassign $setting process temp
