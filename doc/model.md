@@ -87,7 +87,7 @@ Each node capacitance is the sum of the table capacitances of the devices on the
 | C_d (dp, conventional) | MINP drain, MLN1 source | dp halfway between its reset level and the tail |
 | C_x | cgd of MLP1, MLP2, MLN1 and MLN2 | as C_out |
 
-C_x counts once in C_out. In the difference mode of lp and ln it counts twice, so the difference charges C_out + C_x and the common mode C_out - C_x. For the extracted cell, every wiring capacitor with one end on lp is added to C_out, and every one on fn to C_Lf.
+C_x counts once in C_out. In the difference mode of lp and ln it counts twice, so the difference charges C_out + C_x and the common mode C_out - C_x. For the extracted cell, every wiring capacitor with one end on lp is added to C_out, every one on fn to C_Lf, and those on top, sn and tail to the top node and the source nodes of section 3.3. The wiring between lp and ln is added to C_x, and that between fn and fp to the difference mode of the first stage.
 
 ### 3.3 Discharge time of the double-tail forms
 
@@ -95,7 +95,7 @@ The model steps time in 2 ps from the 50 % point of the clock edge.
 
 1. The input device sources sit in reset where MINP carries what MTAIL1 leaks (0.52 V at tt). The tail pulls them and the tail node (capacitance C_s) down to the evaluation level V_s in t_s = C_s (V_s,reset - V_s) / I_MTAIL1, and fn does not fall before.
 2. The reset PMOS puts half its channel charge on fn as it turns off, so fn starts at VDD + (C_gg,MRSTN (VDD - \|V_thp\|)/2 + VDD C_gd,MRSTN) / C_Lf.
-3. After t_s, fn and fp fall at I_1/C_Lf, apart by eq. 5 with I_N1 - I_N2 from the tables at both gate voltages. In the modified form their difference follows eq. 10 once t - t_s passes t_c.
+3. After t_s, fn and fp fall at I_1/C_Lf. Their difference grows as (C_Lf + C_fx) dΔV_f/dt = (I_N1 - I_N2) + G_m ΔV_f, with I_N1 - I_N2 from the tables at both gate voltages (eq. 5) and C_fx the fn to fp coupling. In the modified form G_m is the gm of the control PMOS at the source-gate voltage that the common fall of fn and fp has reached, which is eq. 10 with its input current kept. Eq. 10 drops that current after t_c, and at ff and 125 C, where the control PMOS threshold is near 0.03 V, t_c is 12 ps and the first-stage difference of eq. 10 then hardly grows at all. In the conventional double-tail G_m is zero.
 4. lp and ln are charged by MLP1 and MLP2 from the top node and discharged by MRP (gate fn), MRN (gate fp) and the opposite latch NMOS. The top node starts at the latch PMOS threshold and is charged by MTAIL2.
 5. t_d is the time at which the first output reaches V_thn, and ΔV_0 is |lp - ln| then.
 
@@ -115,47 +115,47 @@ On the modified cell at tt, Vcm 0.6 V and 10 mV, the model takes C_out = 17.59 f
 
     t_d = C_out V_thn / I_B = 17.59 fF x 0.6187 V / 49.51 uA = 0.220 ns
 
-The model's own discharge time at the same point is 0.378 ns and the bench gives 0.413 ns. The 0.16 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn is near 0.66 V, 0.54 V below VDD plus its lift of 0.14 V, or about 0.37 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8.
+The model's own discharge time at the same point is 0.370 ns and the bench gives 0.413 ns. The 0.15 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn has fallen some 0.5 V from VDD plus its lift of 0.14 V, or about 0.35 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8.
 
 ## 5 Agreement
 
-`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run on commit b8644a6 are listed in the table below.
+`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run of commit 402ce6e's model are listed in the table below.
 
 | Cell | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total model / bench (ns) | Ratio |
 |---|---|---|---|---|---|---|---|
 | conventional | 10 mV | 0.308 / 0.321 | 1.04 | 0.002 / 0.078 | 39.1 (miss) | 0.310 / 0.400 | 1.29 |
 | conventional | 50 mV | 0.226 / 0.256 | 1.13 | 0.002 / 0.031 | 15.5 (miss) | 0.228 / 0.286 | 1.26 |
-| double_tail | 10 mV | 0.280 / 0.319 | 1.14 | 0.142 / 0.123 | 0.87 | 0.422 / 0.443 | 1.05 |
-| double_tail | 50 mV | 0.224 / 0.254 | 1.13 | 0.033 / 0.019 | 0.58 (miss) | 0.257 / 0.273 | 1.06 |
-| modified | 10 mV | 0.378 / 0.413 | 1.09 | 0.087 / 0.097 | 1.11 | 0.465 / 0.510 | 1.10 |
-| modified | 50 mV | 0.294 / 0.327 | 1.11 | 0.026 / 0.026 | 1.02 | 0.320 / 0.353 | 1.11 |
-| comparator | 10 mV | 0.380 / 0.413 | 1.09 | 0.087 / 0.097 | 1.11 | 0.467 / 0.510 | 1.09 |
-| comparator | 50 mV | 0.296 / 0.328 | 1.11 | 0.026 / 0.026 | 1.03 | 0.322 / 0.354 | 1.10 |
+| double_tail | 10 mV | 0.280 / 0.319 | 1.14 | 0.141 / 0.123 | 0.87 | 0.421 / 0.443 | 1.05 |
+| double_tail | 50 mV | 0.224 / 0.254 | 1.13 | 0.032 / 0.019 | 0.59 (miss) | 0.256 / 0.273 | 1.07 |
+| modified | 10 mV | 0.370 / 0.413 | 1.12 | 0.075 / 0.097 | 1.29 | 0.445 / 0.510 | 1.14 |
+| modified | 50 mV | 0.290 / 0.327 | 1.13 | 0.023 / 0.026 | 1.14 | 0.313 / 0.353 | 1.13 |
+| comparator | 10 mV | 0.372 / 0.413 | 1.11 | 0.075 / 0.097 | 1.29 | 0.447 / 0.510 | 1.14 |
+| comparator | 50 mV | 0.292 / 0.328 | 1.12 | 0.023 / 0.026 | 1.15 | 0.315 / 0.354 | 1.12 |
 
-The ratio is bench over model. 21 of the 24 terms lie within the band. The three misses are listed in tests/misses and stand under the pending row karlatch:sizing:agreement. Both latch misses of the conventional dynamic cell come from its output difference at the start of regeneration (0.58 V in the model against 0.42 V on the bench at 10 mV), which leaves almost nothing for the logarithm of eq. 7. The conventional double-tail at 50 mV starts its latch with 0.42 V in the model against 0.49 V on the bench, because fn and fp rise 0.3 to 0.5 V above VDD at the clock edge in that cell, more than the model's lift. Every discharge time and every total lies within 1.3x.
+The ratio is bench over model. 21 of the 24 terms lie within the band. The three misses are listed in tests/misses and stand under the pending row karlatch:sizing:agreement. Both latch misses of the conventional dynamic cell come from its output difference at the start of regeneration (0.58 V in the model against 0.42 V on the bench at 10 mV), which leaves almost nothing for the logarithm of eq. 7. Most of the 0.16 V is the lift of the outputs by the reset PMOS, which the model puts at 0.42 V and the bench at 0.30 V. The conventional double-tail at 50 mV starts its latch with 0.42 V in the model against 0.49 V on the bench, because fn and fp rise 0.3 to 0.5 V above VDD at the clock edge in that cell, more than the model's lift. Every discharge time and every total lies within 1.3x.
 
 ### 5.1 Extracted cell
 
-`karlatch agree extracted build/signoff/comparator/netlists/comparator.spice` runs the shipped cell's extracted netlist at every corner of the specification, with the wiring capacitance of lp and fn added to C_out and C_Lf. Terms outside the band are listed misses there and do not fail CI. The run on the extraction left by the sign-off run of commit 6552c41 (no layout, size or generator file has changed since) gave the figures in the table below.
+`karlatch agree extracted build/signoff/comparator/netlists/comparator.spice` runs the shipped cell's extracted netlist at every corner of the specification, with the wiring capacitance of lp and fn added to C_out and C_Lf. Terms outside the band are listed misses there and do not fail CI. The run of commit 402ce6e's model on the extraction left by the sign-off run of commit 6552c41 (no layout, size or generator file has changed since) gave the figures in the table below.
 
 | Corner | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total ratio |
 |---|---|---|---|---|---|---|
-| tt | 10 mV | 0.502 / 0.578 | 1.15 | 0.097 / 0.182 | 1.87 (miss) | 1.27 |
-| tt | 50 mV | 0.382 / 0.464 | 1.21 | 0.030 / 0.055 | 1.84 (miss) | 1.26 |
-| ss_cold | 10 mV | 0.824 / 0.836 | 1.02 | 0.002 / 0.003 | 1.49 | 1.02 |
-| ss_cold | 50 mV | 0.588 / none | - | 0.002 / none | - | - (miss) |
-| ss_hot | 10 mV | 0.524 / 0.584 | 1.11 | 0.280 / 0.366 | 1.31 | 1.18 |
-| ss_hot | 50 mV | 0.428 / 0.502 | 1.17 | 0.112 / 0.154 | 1.38 | 1.22 |
-| ff_cold | 10 mV | 0.464 / 0.535 | 1.15 | 0.042 / 0.082 | 1.95 (miss) | 1.22 |
-| ff_cold | 50 mV | 0.338 / 0.416 | 1.23 | 0.011 / 0.023 | 2.10 (miss) | 1.26 |
-| ff_hot | 10 mV | 0.338 / 0.391 | 1.16 | 0.605 / 0.298 | 0.49 (miss) | 0.73 |
-| ff_hot | 50 mV | 0.332 / 0.346 | 1.04 | 0.409 / 0.163 | 0.40 (miss) | 0.69 |
+| tt | 10 mV | 0.508 / 0.578 | 1.14 | 0.104 / 0.182 | 1.75 (miss) | 1.24 |
+| tt | 50 mV | 0.396 / 0.464 | 1.17 | 0.034 / 0.055 | 1.63 (miss) | 1.21 |
+| ss_cold | 10 mV | 0.856 / 0.836 | 0.98 | 0.002 / 0.003 | 1.49 | 0.98 |
+| ss_cold | 50 mV | 0.614 / none | - | 0.002 / none | - | - (miss) |
+| ss_hot | 10 mV | 0.522 / 0.584 | 1.12 | 0.264 / 0.366 | 1.39 | 1.21 |
+| ss_hot | 50 mV | 0.430 / 0.502 | 1.17 | 0.106 / 0.154 | 1.45 | 1.22 |
+| ff_cold | 10 mV | 0.472 / 0.535 | 1.13 | 0.047 / 0.082 | 1.74 (miss) | 1.19 |
+| ff_cold | 50 mV | 0.352 / 0.416 | 1.18 | 0.013 / 0.023 | 1.79 (miss) | 1.20 |
+| ff_hot | 10 mV | 0.324 / 0.391 | 1.21 | 0.284 / 0.298 | 1.05 | 1.13 |
+| ff_hot | 50 mV | 0.284 / 0.346 | 1.22 | 0.148 / 0.163 | 1.10 | 1.18 |
 
-Every discharge time lies within 1.25x and every total within 1.5x. The latch term is out of the band at tt, ff_cold and ff_hot. At ss_cold and 50 mV the outputs are already more than VDD/2 apart when lp reaches V_thn, so the bench finds no end of the latch time and the case has no figures.
+Every discharge time lies within 1.25x and every total within 1.25x. The latch term is out of the band at tt and ff_cold, where the bench regenerates more slowly than on the schematic (a time constant of 170 ps against 112 ps at tt and 10 mV) while the model's grows only with the added wiring capacitance (121 ps against 91 ps). The resistance of the extracted nets is not in the model. At ss_cold and 50 mV the outputs are already more than VDD/2 apart when lp reaches V_thn, so the bench finds no end of the latch time and the case has no figures. An earlier form of the model, which followed eq. 10 after t_c without the input current, put the ff_hot latch time at 0.49x and 0.40x.
 
 ### 5.2 Swapped capacitances
 
-The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit b8644a6 with the patch applied, the modified cell's prediction at 10 mV changed by 1.41x in the discharge time, 3.95x in the latch time and 1.89x in the total, and its latch and total left the band, so the agreement failed. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.86x to 0.96x only. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both.
+The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit 402ce6e with the patch applied and the clean run's predictions in build/agree, the shipped cell's prediction at 10 mV changed by 1.12x in the discharge time, 0.53x in the latch time and 1.03x in the total, and at 50 mV by 1.22x, 1.17x and 1.22x. Its latch time at 10 mV then lay 2.43x from the bench, and the modified cell's 2.40x, so the agreement failed (exit 1, AGREEMENT FAIL). The total stayed within 1.15x of the bench in every case, which is the case of design review finding 9: only the terms judged apart catch the swap. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.86x to 0.97x only.
 
 ## 6 Limits
 
