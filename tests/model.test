@@ -276,6 +276,34 @@ test gate_for_current-above {a current just past what the device carries fails} 
 # Predictions
 # ==============================================================================
 
+# The lift of fn by MRSTN of the shipped cell into 36 fF. A 1 fs edge leaves
+# the conductance no time, so the lift is half the change of channel charge
+# plus the overlap, summed by hand; a 200 ps edge gives back some of it.
+test injection-fast {a very fast edge puts half the channel charge on the node} -body {
+    set context [dict replace [built comparator] edge 1e-15]
+    set vdd 1.2
+    set off [karlatch::model::device $context MRSTN cgg 0 0.05 0]
+    set overlap [karlatch::model::device $context MRSTN cgd 0 0.05 0]
+    set charge [expr {$overlap * $vdd}]
+    set steps 1200
+    for {set i 0} {$i < $steps} {incr i} {
+        set vsg [expr {$vdd - ($i + 0.5) * $vdd / $steps}]
+        set channel [expr {max(0.0, [karlatch::model::device $context MRSTN cgg $vsg 0.05 0] - $off)}]
+        set charge [expr {$charge + $channel / 2 * $vdd / $steps}]
+    }
+    set hand [expr {$charge / 36e-15}]
+    set lift [karlatch::model::injection $context MRSTN 36e-15]
+    puts [format "injection: fast edge %.4f V, hand %.4f V" $lift $hand]
+    expr {abs($lift / $hand - 1) < 0.01}
+} -result 1
+
+test injection-slow {a slower edge leaves less on the node} -body {
+    set fast [karlatch::model::injection [built comparator] MRSTN 36e-15]
+    set slow [karlatch::model::injection [dict replace [built comparator] edge 200e-12] MRSTN 36e-15]
+    puts [format "injection: 20 ps edge %.4f V, 200 ps edge %.4f V" $fast $slow]
+    expr {$slow < 0.8 * $fast && $slow > 0}
+} -result 1
+
 test predict-cell {an unknown cell fails} -body {
     karlatch::model::predict strongarm [dict create vdd 1.2 vcm 0.6 dvin 0.01]
 } -returnCodes error -result {model: no topology for cell strongarm}

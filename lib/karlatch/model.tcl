@@ -19,8 +19,9 @@ namespace eval karlatch::model {
     # bisection steps of the bias solves
     variable steps 40
 
-    # time step of the release interval, s
+    # time step of the release interval, s, and steps of the clock edge
     variable step 2e-12
+    variable ramp_steps 200
 }
 
 proc karlatch::model::fail {message} {
@@ -156,6 +157,29 @@ proc karlatch::model::wiring {context node} {
         fail "wiring capacitance of $node is not a capacitance: $value"
     }
     return $value
+}
+
+# Lift of a node by a reset PMOS whose gate ramps from 0 to VDD within the
+# clock edge. While the device is on, its channel puts half the change of
+# its charge on the node and conducts the node back toward VDD, so a slow
+# edge leaves less than the fast-edge half. The overlap couples throughout.
+proc karlatch::model::injection {context reset node_capacitance} {
+    variable ramp_steps
+    set vdd [dict get $context vdd]
+    set edge [expr {[dict exists $context edge] ? [dict get $context edge] : 20e-12}]
+    set dt [expr {$edge / $ramp_steps}]
+    set slope [expr {$vdd / $edge}]
+    set overlap [device $context $reset cgd 0 0.05 0]
+    set off [device $context $reset cgg 0 0.05 0]
+    set lift 0.0
+    for {set i 0} {$i < $ramp_steps} {incr i} {
+        set vsg [expr {$vdd - ($i + 0.5) * $dt * $slope}]
+        set channel [expr {max(0.0, [device $context $reset cgg $vsg 0.05 0] - $off)}]
+        set conductance [device $context $reset gds $vsg 0.05 0]
+        set charge [expr {($channel / 2 + $overlap) * $slope * $dt - $conductance * $lift * $dt}]
+        set lift [expr {$lift + $charge / $node_capacitance}]
+    }
+    return $lift
 }
 
 proc karlatch::model::table_of {context name} {
@@ -335,10 +359,7 @@ proc karlatch::model::double_tail_bias {context modified} {
     set source_nodes [expr {$source_nodes + 2 * [wiring $context sn] + [wiring $context tail]}]
     set pull [device $context MTAIL1 id $vdd [expr {$source_reset / 2}] 0]
     set settle [expr {$source_nodes * ($source_reset - $vs) / $pull}]
-    # Half the channel charge of the reset PMOS lands on fn as it turns off
-    set vthp_reset [device $context MRSTN vth $vdd 0.05 0]
-    set channel [expr {[device $context MRSTN cgg $vdd 0.05 0] * ($vdd - $vthp_reset)}]
-    set lift [expr {($channel / 2 + $vdd * [device $context MRSTN cgd 0 0 0]) / $lf}]
+    set lift [injection $context MRSTN $lf]
 
     # top node of the latch
     set vthp_latch [device $context MLP1 vth $vdd 0.6 0]
@@ -562,9 +583,7 @@ proc karlatch::model::predict_conventional {context} {
         [device $context MTAIL cdd 0 $source_reset 0]}]
     set pull [device $context MTAIL id $vdd [expr {$source_reset / 2}] 0]
     set settle [expr {$c_source * ($source_reset - $vs) / $pull}]
-    set vthp_reset [device $context MRSTP vth $vdd 0.05 0]
-    set channel [expr {[device $context MRSTP cgg $vdd 0.05 0] * ($vdd - $vthp_reset)}]
-    set lift [expr {($channel / 2 + $vdd * [device $context MRSTP cgd 0 0 0]) / $c_l}]
+    set lift [injection $context MRSTP $c_l]
 
     # charge balance of the four nodes
     set c_ground [expr {$c_l - $c_cross}]
@@ -605,9 +624,13 @@ proc karlatch::model::predict_conventional {context} {
     set initial [expr {abs($lp - $ln)}]
 
     # eq. 7: latch NMOS at the branch current and latch PMOS at threshold
+    # The latch NMOS sits on the input device as a cascode, so its gate moves
+    # the branch current only as far as the input device's gds lets it.
     set drop [expr {max(0.05, $level - $dp)}]
     set vgs [gate_for_current $context MLN1 $i1 $drop [expr {min($dp, $reach)}]]
-    set gm_n [device $context MLN1 gm $vgs $drop [expr {min($dp, $reach)}]]
+    set gm_cascode [device $context MLN1 gm $vgs $drop [expr {min($dp, $reach)}]]
+    set gds_in [device $context MINP gds [expr {$vcm + $dvin / 2 - $vs}] [expr {min($vdd, max(0.05, $dp - $vs))}] $vs]
+    set gm_n [expr {$gm_cascode * $gds_in / ($gds_in + $gm_cascode)}]
     set gm_p [device $context MLP1 gm $vthp $vthp 0]
     set gm_eff [expr {$gm_n + $gm_p}]
     set latch [expr {max($step, $initial >= $vdd / 2 ? 0.0 : $c_diff / $gm_eff * log($vdd / 2 / $initial))}]
@@ -615,7 +638,7 @@ proc karlatch::model::predict_conventional {context} {
     return [finish [dict create i1 $i1 vs $vs vthn $vthn vthp $vthp c_l $c_l c_d $c_d \
         c_cross $c_cross c_diff $c_diff source_reset $source_reset settle $settle lift $lift \
         drain_reset $drain_reset] [dict create discharge $time initial $initial \
-        gm_eff $gm_eff latch $latch vstart $vthp vdp $dp]]
+        gm_eff $gm_eff gm_cascode $gm_cascode gds_in $gds_in latch $latch vstart $vthp vdp $dp]]
 }
 
 # Times in ns, the total, and every figure of the bias.
