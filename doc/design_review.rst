@@ -104,7 +104,7 @@ in the project now or waits for a later part, and which pending row holds it.
        C_Lf exchanged. ``tests/agree.test`` checks the judge at 1.49x and
        1.51x on each term, above and below one, the worst term in both
        orders, and missing or garbled bench figures. On the swap the
-       shipped cell's latch time at 10 mV moved 0.53x while its total moved
+       shipped cell's latch time at 10 mV moved 0.45x while its total moved
        1.03x, the latch term left the band and the agreement failed
        (doc/model.md, section 5.2). Three schematic latch
        terms are outside the band and listed (``karlatch:sizing:agreement``).
@@ -306,9 +306,9 @@ findings in the table below.
      - The schematic cases gate CI and carry the fault, and an extracted term
        outside the band is a listed miss.
      - ``karlatch agree extracted`` runs after the sign-off run in CI. Every
-       extracted discharge time and every total lies within 1.25x. Four
-       latch terms at tt and ff_cold and the ss_cold 50 mV case without
-       bench figures are listed misses (doc/model.md, section 5.1).
+       extracted discharge time and every total lies within 1.3x. Two latch
+       terms at tt and ff_cold (1.56x and 1.53x) and the ss_cold 50 mV case
+       without bench figures are listed misses (doc/model.md, section 5.1).
    * - 19
      - major
      - With MEQ kept, the shipped cell is no longer the paper's modified
@@ -318,7 +318,7 @@ findings in the table below.
      - MEQ is kept (section 4). design/modified is the shipped cell without
        MEQ, its sizes derived from the shipped ones and checked before
        netlisting. The agreement runs on both forms, and every term of both
-       lies within 1.3x at tt (doc/model.md, section 5).
+       lies within 1.2x at tt (doc/model.md, section 5).
    * - 20
      - major
      - Comparing the Vth column with the model's vth passes whatever the
