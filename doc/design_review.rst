@@ -318,7 +318,7 @@ findings in the table below.
      - MEQ is kept (section 4). design/modified is the shipped cell without
        MEQ, its sizes derived from the shipped ones and checked before
        netlisting. The agreement runs on both forms, and every term of both
-       lies within 1.2x at tt (doc/model.md, section 5).
+       lies within 1.21x at tt (doc/model.md, section 5).
    * - 20
      - major
      - Comparing the Vth column with the model's vth passes whatever the
