@@ -45,14 +45,8 @@ proc karlatch::proof::fail {message} {
 # Misses of the agreement listed in tests/misses, as a dict of case and term
 # to reason. Their file column is "agree".
 proc karlatch::proof::misses {file} {
-    if {![file readable $file]} {
-        fail "no list of misses $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
     set misses [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [text $file "list of misses"] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -67,24 +61,24 @@ proc karlatch::proof::misses {file} {
     return $misses
 }
 
-# Wiring capacitance on each net of an extracted netlist, summed over every
-# capacitor with one end on one of the net's nodes. Node names carry the net
-# name before a double underscore.
-proc karlatch::proof::wiring {netlist nets} {
-    if {![file readable $netlist]} {
-        fail "no extracted netlist $netlist"
+proc karlatch::proof::text {file what} {
+    if {![file readable $file]} {
+        fail "no $what $file"
     }
-    set channel [open $netlist r]
+    set channel [open $file r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
-    set totals [dict create]
-    foreach net $nets {
-        dict set totals $net 0.0
-    }
+# Capacitors of an extracted netlist as a list of net, net and value, with
+# the net of a node taken as its name before a double underscore.
+# Capacitors within one net are left out.
+proc karlatch::proof::capacitors {netlist} {
+    set found {}
     set count 0
     set previous ""
-    foreach line [split $text \n] {
+    foreach line [split [text $netlist "extracted netlist"] \n] {
         if {[string index $line 0] eq "+" && [regexp -nocase {^c\S*\s} $previous]} {
             fail "$netlist: continued capacitor line: $previous"
         }
@@ -101,20 +95,33 @@ proc karlatch::proof::wiring {netlist nets} {
         if {$value eq {}} {
             fail "$netlist: unreadable capacitor value: $line"
         }
+        incr count
         set first  [lindex [split [string map {__ \x01} $first] \x01] 0]
         set second [lindex [split [string map {__ \x01} $second] \x01] 0]
-        if {$first eq $second} {
-            continue
+        if {$first ne $second} {
+            lappend found [list $first $second $value]
         }
+    }
+    if {$count == 0} {
+        fail "$netlist: no capacitors"
+    }
+    return $found
+}
+
+# Wiring capacitance on each net, summed over every capacitor with one end
+# on the net.
+proc karlatch::proof::wiring {netlist nets} {
+    set totals [dict create]
+    foreach net $nets {
+        dict set totals $net 0.0
+    }
+    foreach capacitor [capacitors $netlist] {
+        lassign $capacitor first second value
         foreach net $nets {
             if {$first eq $net || $second eq $net} {
                 dict set totals $net [expr {[dict get $totals $net] + $value}]
             }
         }
-        incr count
-    }
-    if {$count == 0} {
-        fail "$netlist: no capacitors"
     }
     return $totals
 }
@@ -125,24 +132,13 @@ proc karlatch::proof::coupling {netlist pairs} {
     foreach pair $pairs {
         dict set totals [join $pair -] 0.0
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^c\S*\s} $line]} {
-            continue
-        }
-        lassign [regexp -all -inline {\S+} $line] name first second value
-        set value [spice_number $value]
-        if {$value eq {}} {
-            fail "$netlist: unreadable capacitor value: $line"
-        }
-        set first  [lindex [split [string map {__ \x01} $first] \x01] 0]
-        set second [lindex [split [string map {__ \x01} $second] \x01] 0]
+    foreach capacitor [capacitors $netlist] {
+        lassign $capacitor first second value
         foreach pair $pairs {
             lassign $pair a b
             if {($first eq $a && $second eq $b) || ($first eq $b && $second eq $a)} {
-                dict set totals [join $pair -] [expr {[dict get $totals [join $pair -]] + $value}]
+                set key [join $pair -]
+                dict set totals $key [expr {[dict get $totals $key] + $value}]
             }
         }
     }
