@@ -46,7 +46,7 @@ proc karlatch::proof::fail {message} {
 # to reason. Their file column is "agree".
 proc karlatch::proof::misses {file} {
     set misses [dict create]
-    foreach line [split [text $file "list of misses"] \n] {
+    foreach line [split [karlatch::tables::slurp $file "list of misses"] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -61,16 +61,6 @@ proc karlatch::proof::misses {file} {
     return $misses
 }
 
-proc karlatch::proof::text {file what} {
-    if {![file readable $file]} {
-        fail "no $what $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Capacitors of an extracted netlist as a list of net, net and value, with
 # the net of a node taken as its name before a double underscore.
 # Capacitors within one net are left out.
@@ -78,7 +68,7 @@ proc karlatch::proof::capacitors {netlist} {
     set found {}
     set count 0
     set previous ""
-    foreach line [split [text $netlist "extracted netlist"] \n] {
+    foreach line [split [karlatch::tables::slurp $netlist "extracted netlist"] \n] {
         if {[string index $line 0] eq "+" && [regexp -nocase {^c\S*\s} $previous]} {
             fail "$netlist: continued capacitor line: $previous"
         }
