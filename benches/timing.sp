@@ -58,7 +58,15 @@ let sample  = period - edge
 * edges
 meas tran t_clk   when v(CLK)=$&half rise=1
 meas tran t_start when leader=$&vstart rise=1
-meas tran t_end   when spread=$&half rise=1 from=$&t_start
+
+* Outputs already VDD/2 apart at the start have no latch time left.
+meas tran spread_start find spread at=$&t_start
+if spread_start ge half
+  let t_end = t_start
+else
+  meas tran t_end when spread=$&half rise=1 from=$&t_start
+end
+
 meas tran t_out   when v(OUTP_B)=$&half fall=1 from=$&t_clk
 
 * decision at the end of evaluation, and any fall of OUTN_B before it

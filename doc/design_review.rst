@@ -307,8 +307,9 @@ findings in the table below.
        outside the band is a listed miss.
      - ``karlatch agree extracted`` runs after the sign-off run in CI. Every
        extracted discharge time and every total lies within 1.3x. Two latch
-       terms at tt and ff_cold (1.56x and 1.53x) and the ss_cold 50 mV case
-       without bench figures are listed misses (doc/model.md, section 5.1).
+       terms at tt and ff_cold (1.56x and 1.53x) and the zero latch time of
+       the bench at ss_cold and 50 mV are listed misses (doc/model.md,
+       section 5.1).
    * - 19
      - major
      - With MEQ kept, the shipped cell is no longer the paper's modified

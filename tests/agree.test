@@ -228,6 +228,12 @@ test judge-nan {a predicted term of nan fails} -body {
     karlatch::agree::judge [dict replace $predicted total nan] $predicted $causes
 } -returnCodes error -result {predicted total is not a number: nan}
 
+test judge-bench-zero {a bench latch time of zero fails its term and is the worst} -body {
+    set result [karlatch::agree::judge $predicted [dict replace $predicted latch 0.0 total 0.9] $causes]
+    list [dict get $result pass] [dict get $result worst] [dict get $result passed latch] \
+        [dict get $result line latch]
+} -result {0 latch 0 {latch time 0x short: gm at the metastable point above the table value}}
+
 test judge-zero {a predicted term of zero fails} -body {
     karlatch::agree::judge [dict replace $predicted discharge 0] $predicted $causes
 } -returnCodes error -result {predicted discharge is not positive: 0}
@@ -245,6 +251,15 @@ test judge-cause {a term without its short cause fails} -body {
 test read-good {the figures of a good run} -body {
     karlatch::agree::figures good [fixture good]
 } -result {discharge 3.2454500e-01 latch 1.8554700e-01 total 5.1009200e-01 delay 5.2772900e-01}
+
+# Outputs already VDD/2 apart at the start of regeneration: no latch time
+test read-started {a latch time of zero is read} -body {
+    karlatch::agree::figures started [fixture started]
+} -result {discharge 3.2454500e-01 latch 0.0000000e+00 total 3.2454500e-01 delay 5.2772900e-01}
+
+test read-no-discharge {a discharge time of zero fails} -body {
+    karlatch::agree::figures no_discharge [fixture no_discharge]
+} -returnCodes error -result {no_discharge: discharge_ns is not positive: 0.0000000e+00}
 
 test read-missing {a missing figure fails} -body {
     karlatch::agree::figures missing [fixture missing]

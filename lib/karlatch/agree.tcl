@@ -208,7 +208,7 @@ proc karlatch::agree::figures {case log} {
         if {[catch {karlatch::handcalc::figure $log $name} value]} {
             fail "$case: $value$error"
         }
-        if {$value <= 0} {
+        if {$value < 0 || ($value == 0 && $name ne "latch_ns")} {
             fail "$case: $name is not positive: $value"
         }
         dict set result [string range $name 0 end-3] $value
@@ -330,7 +330,7 @@ proc karlatch::agree::judge {predicted simulated causes} {
             if {![number $value]} {
                 fail "$what $term is not a number: $value"
             }
-            if {$value <= 0} {
+            if {$value < 0 || ($value == 0 && $what eq "predicted")} {
                 fail "$what $term is not positive: $value"
             }
         }
@@ -341,7 +341,8 @@ proc karlatch::agree::judge {predicted simulated causes} {
         }
 
         set ratio [expr {double([dict get $simulated $term]) / [dict get $predicted $term]}]
-        set factor [expr {max($ratio, 1.0 / $ratio)}]
+        # a bench term of zero is out of any band
+        set factor [expr {$ratio > 0 ? max($ratio, 1.0 / $ratio) : Inf}]
         set passed [expr {$factor <= $band * (1 + 1e-12)}]
         set side [expr {$ratio > 1 ? "long" : $ratio < 1 ? "short" : ""}]
         set line [string trimright [format "%s %.3gx %s" [dict get $titles $term] $ratio $side]]

@@ -341,8 +341,9 @@ proc karlatch::model::double_tail_bias {context modified} {
     set lf  [expr {$lf + [wiring $context fn]}]
 
     # Start of evaluation. In reset the input devices pull their sources up
-    # until they carry no more than the tail leaks; the tail must pull them
-    # down before fn moves, and the clock edge lifts fn over the reset gate.
+    # until they carry no more than the tail leaks, so the tail must pull
+    # them down before fn moves. The reset PMOS lifts fn above VDD as the
+    # clock edge turns it off.
     set source_reset [reset_source $context]
     if {$modified} {
         set source_nodes [expr {2 * (

@@ -147,7 +147,7 @@ Earlier forms of the model, run during this work, are recorded here because they
 | tt | 10 mV | 0.486 / 0.578 | 1.19 | 0.116 / 0.181 | 1.56 (miss) | 1.26 |
 | tt | 50 mV | 0.380 / 0.464 | 1.22 | 0.038 / 0.055 | 1.43 | 1.24 |
 | ss_cold | 10 mV | 0.814 / 0.836 | 1.03 | 0.003 / 0.003 | 0.95 | 1.03 |
-| ss_cold | 50 mV | 0.576 / none | - | 0.002 / none | - | - (miss) |
+| ss_cold | 50 mV | 0.576 / 0.639 | 1.11 | 0.002 / 0 | 0 (miss) | 1.11 |
 | ss_hot | 10 mV | 0.496 / 0.584 | 1.18 | 0.288 / 0.366 | 1.27 | 1.21 |
 | ss_hot | 50 mV | 0.414 / 0.502 | 1.21 | 0.115 / 0.153 | 1.34 | 1.24 |
 | ff_cold | 10 mV | 0.448 / 0.535 | 1.19 | 0.054 / 0.082 | 1.53 (miss) | 1.23 |
@@ -155,7 +155,7 @@ Earlier forms of the model, run during this work, are recorded here because they
 | ff_hot | 10 mV | 0.304 / 0.391 | 1.28 | 0.302 / 0.298 | 0.99 | 1.14 |
 | ff_hot | 50 mV | 0.268 / 0.346 | 1.29 | 0.159 / 0.163 | 1.02 | 1.19 |
 
-Every discharge time lies within 1.3x and every total within 1.3x. The latch term is just out of the band at tt and ff_cold at 10 mV, where the bench regenerates more slowly than on the schematic (a time constant of 170 ps against 112 ps at tt) while the model's grows only with the added wiring capacitance. The resistance of the extracted nets is not in the model. At ss_cold and 50 mV the outputs are already more than VDD/2 apart when lp reaches V_thn, so the bench finds no end of the latch time and the case has no figures.
+Every discharge time lies within 1.3x and every total within 1.3x. The latch term is just out of the band at tt and ff_cold at 10 mV, where the bench regenerates more slowly than on the schematic (a time constant of 170 ps against 112 ps at tt) while the model's grows only with the added wiring capacitance. The resistance of the extracted nets is not in the model. At ss_cold and 50 mV the outputs are already 0.67 V apart, more than VDD/2, when lp reaches V_thn, so the bench's latch time is zero, against the model's one time step. A first form of the bench found no end of the latch time there and gave the case no figures.
 
 ### 5.2 Swapped capacitances
 
