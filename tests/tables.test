@@ -12,6 +12,8 @@ set built [file join $root build tables]
 lappend auto_path [file join $root lib]
 package require karlatch::tables
 package require karlatch::handcalc
+package require karlatch::model
+package require karlatch::schematic
 
 set pdk [file join $::env(PDK_ROOT) sky130A]
 set limits [file join $root signoff comparator.limits.toml]
@@ -304,6 +306,47 @@ foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {
         return ok
     } -result ok
 }
+
+# The drain charge column against a fresh op run of a lone device, with the
+# PMOS at mirrored voltages and so of opposite sign.
+foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {
+    test check-qd-$device "drain charge column of $device against an op run" -body {
+        set output [spice_run qd_$device tt 27 [join [list \
+            "Vg g 0 [expr {0.8 * $polarity}]" "Vd d 0 [expr {0.8 * $polarity}]" \
+            "Vs s 0 [expr {0.2 * $polarity}]" \
+            "X1 d g s 0 sky130_fd_pr__$device w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58" \
+            ".control" "set num_threads=1" "op" \
+            "let qd_fc = @m.x1.msky130_fd_pr__$device\[qd\] * 1e15" "print qd_fc" ".endc"] \n]]
+        set measured [expr {$polarity * [karlatch::handcalc::figure $output qd_fc]}]
+        set tabulated [expr {5e15 * [karlatch::tables::lookup [table $device tt] qd 0.5 5 0.2 0.6 0.6]}]
+        puts [format "check-qd %s: op %.4f fC, table %.4f fC" $device $measured $tabulated]
+        if {$measured * $tabulated <= 0} {
+            error "$device qd: op $measured fC and table $tabulated fC differ in sign"
+        }
+        karlatch::handcalc::within "$device qd (fC)" [expr {abs($measured)}] [expr {abs($tabulated)}] 0.99 1.01
+        return ok
+    } -result ok
+}
+
+# The charge the model takes as drawn from fn by MINP of the shipped cell as
+# its source falls from 0.5 V to 0.02 V, against a DC sweep of the source of a
+# lone 30/0.5 device with four fingers.
+test check-drawn {drawn charge of the input device against a source sweep} -body {
+    set output [spice_run drawn tt 27 [join [list \
+        "Vg g 0 0.6" "Vd d 0 1.2" "Vs s 0 0.5" \
+        "X1 d g s 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4" \
+        ".control" "set num_threads=1" \
+        "op" "let first_fc = @m.x1.msky130_fd_pr__nfet_01v8_lvt\[qd\] * 1e15" "print first_fc" \
+        "alter vs dc=0.02" "op" "let last_fc = @m.x1.msky130_fd_pr__nfet_01v8_lvt\[qd\] * 1e15" \
+        "print last_fc" ".endc"] \n]]
+    set measured [expr {[karlatch::handcalc::figure $output first_fc] - [karlatch::handcalc::figure $output last_fc]}]
+    set sizes [karlatch::schematic::read_sizes [file join $root design comparator sizes.tcl]]
+    set context [dict create sizes $sizes tables [dict create nfet_01v8_lvt [table nfet_01v8_lvt tt]]]
+    set modelled [expr {1e15 * [karlatch::model::drawn $context MINP 0.6 1.2 0.5 0.02]}]
+    puts [format "check-drawn: op %.3f fC, model %.3f fC" $measured $modelled]
+    karlatch::handcalc::within "drawn charge (fC)" $measured $modelled 0.9 1.1
+    return ok
+} -result ok
 
 # The same lone-device deck as the standby test of handcalc.test: MTAIL2 at
 # ff 125 C with the whole supply across it.

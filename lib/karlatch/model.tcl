@@ -182,6 +182,28 @@ proc karlatch::model::injection {context reset node_capacitance} {
     return $lift
 }
 
+# Charge an input device draws from its drain as its source falls from
+# before to after, with its gate at gate and its drain at drain. Positive
+# when the drain node is left with more positive charge.
+proc karlatch::model::drawn {context name gate drain before after} {
+    set start [device $context $name qd [expr {$gate - $before}] [expr {$drain - $before}] $before]
+    set end   [device $context $name qd [expr {$gate - $after}] [expr {$drain - $after}] $after]
+    return [expr {$start - $end}]
+}
+
+# Charge that a gate takes as its gate-source voltage rises from low to high
+# with the drain at the source, from the cgg column.
+proc karlatch::model::gate_charge {context name low high vsb} {
+    set steps 50
+    set step [expr {($high - $low) / $steps}]
+    set charge 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set vgs [expr {$low + ($i + 0.5) * $step}]
+        set charge [expr {$charge + [device $context $name cgg $vgs 0.05 $vsb] * $step}]
+    }
+    return $charge
+}
+
 proc karlatch::model::table_of {context name} {
     set model [dict get $context sizes $name model]
     return [dict get $context tables $model]
@@ -360,7 +382,16 @@ proc karlatch::model::double_tail_bias {context modified} {
     set source_nodes [expr {$source_nodes + 2 * [wiring $context sn] + [wiring $context tail]}]
     set pull [device $context MTAIL1 id $vdd [expr {$source_reset / 2}] 0]
     set settle [expr {$source_nodes * ($source_reset - $vs) / $pull}]
-    set lift [injection $context MRSTN $lf]
+
+    # As the sources fall, the input device draws its channel charge partly
+    # from fn, which lifts fn further, and in the modified form the gate of
+    # MSWP takes charge from fn as its source and drain fall.
+    set drawn [drawn $context MINP [dict get $context vcm] $vdd $source_reset $vs]
+    set taken 0.0
+    if {$modified} {
+        set taken [gate_charge $context MSWP [expr {$vdd - $source_reset}] [expr {$vdd - $vt}] $vt]
+    }
+    set lift [expr {[injection $context MRSTN $lf] + ($drawn - $taken) / $lf}]
 
     # top node of the latch
     set vthp_latch [device $context MLP1 vth $vdd 0.6 0]
@@ -381,6 +412,7 @@ proc karlatch::model::double_tail_bias {context modified} {
     return [dict create i1 $i1 vs $vs vt $vt vthn $vthn ib $ib top $top \
         c_out $out c_lf $lf c_cross $cross c_first_cross $first_cross gm_in $gmin \
         source_reset $source_reset c_source $source_nodes settle $settle lift $lift \
+        drawn $drawn taken $taken \
         vthp_latch $vthp_latch c_top $c_top]
 }
 
@@ -586,12 +618,17 @@ proc karlatch::model::predict_conventional {context} {
     set settle [expr {$c_source * ($source_reset - $vs) / $pull}]
     set lift [injection $context MRSTP $c_l]
 
+    # The input device draws its channel charge partly from dp as its source
+    # falls, which lifts dp. The latch NMOS is not taken to conduct back from
+    # dp to the output while dp sits above it.
+    set drawn [drawn $context MINP $vcm $drain_reset $source_reset $vs]
+
     # charge balance of the four nodes
     set c_ground [expr {$c_l - $c_cross}]
     set c_diff [expr {$c_l + $c_cross}]
     set lp [expr {$vdd + $lift}]
     set ln $lp
-    set dp [expr {$drain_reset + $lift}]
+    set dp [expr {$drain_reset + $lift + $drawn / $c_d}]
     set dn $dp
     set time 0.0
     set level [expr {$vdd - $vthp}]
@@ -638,7 +675,7 @@ proc karlatch::model::predict_conventional {context} {
 
     return [finish [dict create i1 $i1 vs $vs vthn $vthn vthp $vthp c_l $c_l c_d $c_d \
         c_cross $c_cross c_diff $c_diff source_reset $source_reset settle $settle lift $lift \
-        drain_reset $drain_reset] [dict create discharge $time initial $initial \
+        drain_reset $drain_reset drawn $drawn] [dict create discharge $time initial $initial \
         gm_eff $gm_eff gm_cascode $gm_cascode gds_in $gds_in latch $latch vstart $vthp vdp $dp]]
 }
 

@@ -18,11 +18,12 @@ namespace eval karlatch::tables {
     variable gate_top    1.2
 
     # operating-point quantities saved from each device
-    variable saved {id gm gds gmbs vth cgg cgso cgdo cgbo cdg csg cdd capbd css capbs}
+    variable saved {id gm gds gmbs vth cgg cgso cgdo cgbo cdg csg cdd capbd css capbs qd}
 
     # columns of a table, all but the sweep axes per um of width
-    variable columns {l w vsb vds vgs id gm gds gmb vth cgg cgs cgd cdd css cjd cjs}
+    variable columns {l w vsb vds vgs id gm gds gmb vth cgg cgs cgd cdd css cjd cjs qd}
 
+    # qd is the intrinsic drain charge, without the overlap and the junction.
     # Drain and source diffusions of one finger as the kit's xschem symbols
     # draw them, so that cdd and css hold the junctions. cjd and cjs hold the
     # junction parts alone, for devices whose fingers share diffusions.
@@ -202,6 +203,9 @@ proc karlatch::tables::rows {folder device temp} {
     set spec [dict get $devices $device]
     set polarity [dict get $spec polarity]
     set points [expr {int(round($gate_top / $gate_step)) + 1}]
+
+    # a PMOS at mirrored voltages holds charge of the opposite sign
+    set sign [expr {$polarity eq "p" ? -1 : 1}]
     set rows {}
     foreach vds $drains {
         set sweep [read_sweep [file join $folder sweep_${temp}_$vds.txt]]
@@ -242,7 +246,8 @@ proc karlatch::tables::rows {folder device temp} {
                             [expr {($cdd + $cgdo + $capbd) / $width}] \
                             [expr {($css + $cgso + $capbs) / $width}] \
                             [expr {$capbd / $width}] \
-                            [expr {$capbs / $width}]]
+                            [expr {$capbs / $width}] \
+                            [expr {$sign * $qd / $width}]]
                     }
                 }
             }
