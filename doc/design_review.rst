@@ -106,8 +106,8 @@ in the project now or waits for a later part, and which pending row holds it.
        orders, and missing or garbled bench figures. On the swap the
        shipped cell's latch time at 10 mV moved 0.45x while its total moved
        1.03x, the latch term left the band and the agreement failed
-       (doc/model.md, section 5.2). Three schematic latch
-       terms are outside the band and listed (``karlatch:sizing:agreement``).
+       (doc/model.md, section 5.2). One schematic latch term is outside the
+       band and listed (``karlatch:sizing:agreement``).
    * - 10
      - minor
      - The ideal clock source charges the clocked gates, which VDD never sees.
@@ -307,9 +307,9 @@ findings in the table below.
        outside the band is a listed miss.
      - ``karlatch agree extracted`` runs after the sign-off run in CI. Every
        extracted discharge time and every total lies within 1.3x. Two latch
-       terms at tt and ff_cold (1.56x and 1.53x) and the zero latch time of
-       the bench at ss_cold and 50 mV are listed misses (doc/model.md,
-       section 5.1).
+       terms at tt and ff_cold (1.60x and 1.52x) and the latch terms at
+       ss_cold, a few picoseconds or zero on the bench, are listed misses
+       (doc/model.md, section 5.1).
    * - 19
      - major
      - With MEQ kept, the shipped cell is no longer the paper's modified

@@ -71,7 +71,7 @@ In eq. 10 the exponent is siemens times seconds over farads, which is a pure num
 
 ### 3.1 Why it departs
 
-The paper's closed forms assume that the release devices MRP and MRN let go of the latch outputs at the clock edge, that the latch tail delivers I_tail2 from the first picosecond and that the first stage starts to discharge at once. None of this holds in the cells here. A 0.6/0.15 MRP sinks about 50 uA at the clock edge, as much as the latch branch delivers, so lp stays near 0.1 V until fn has fallen by some 0.3 V. The top node of the latch starts at the latch PMOS threshold and needs about 100 ps to come up. The sources of the input devices start at 0.52 V and must be pulled down before fn moves, and the reset PMOS lifts fn above VDD as it turns off. On the shipped cell at tt and 10 mV, eq. 8 gives 0.220 ns against 0.413 ns on the bench (section 4).
+The paper's closed forms assume that the release devices MRP and MRN let go of the latch outputs at the clock edge, that the latch tail delivers I_tail2 from the first picosecond and that the first stage starts to discharge at once. None of this holds in the cells here. A 0.6/0.15 MRP sinks about 50 uA at the clock edge, as much as the latch branch delivers, so lp stays near 0.1 V until fn has fallen by some 0.3 V. The top node of the latch starts at the latch PMOS threshold and needs about 100 ps to come up. The sources of the input devices start at 0.52 V and must be pulled down before fn moves. The reset PMOS lifts fn above VDD as it turns off, and the input devices, as their channels form, draw charge from fn and lift it further. On the shipped cell at tt and 10 mV, eq. 8 gives 0.220 ns against 0.413 ns on the bench (section 4).
 
 The model therefore integrates the charge balance that eq. 1 and eq. 8 state, with the currents that the paper leaves out, and takes t_d and ΔV_0 from the integration instead of from eq. 6, 9 and 12. It keeps the paper's currents, capacitances and thresholds, its first-stage discharge (eq. 5), its control-pair regeneration (eq. 10 and 11) and its latch time (eq. 7 and 14).
 
@@ -94,7 +94,7 @@ C_x counts once in C_out. In the difference mode of lp and ln it counts twice, s
 The model steps time in 2 ps from the 50 % point of the clock edge.
 
 1. The input device sources sit in reset where MINP carries what MTAIL1 leaks (0.52 V at tt). The tail pulls them and the tail node (capacitance C_s) down to the evaluation level V_s in t_s = C_s (V_s,reset - V_s) / I_MTAIL1, and fn does not fall before.
-2. The reset PMOS lifts fn above VDD as its gate ramps from 0 to VDD in the 20 ps clock edge. The model steps the ramp in 200 parts. At each, the change of channel charge (cgg less its off value) is shared half and half between source and drain, the overlap cgd couples the whole gate step, and the channel conductance (gds at VSD 0.05 V) returns part of the lift to VDD while the device is on. On the shipped cell this gives 0.075 V, against 0.077 V for an edge too fast for the channel to conduct.
+2. The reset PMOS lifts fn above VDD as its gate ramps from 0 to VDD in the 20 ps clock edge. The model steps the ramp in 200 parts. At each, the change of channel charge (cgg less its off value) is shared half and half between source and drain, the overlap cgd couples the whole gate step, and the channel conductance (gds at VSD 0.05 V) returns part of the lift to VDD while the device is on. On the shipped cell this gives 0.075 V, against 0.077 V for an edge too fast for the channel to conduct. As the tail pulls the sources down, MINP forms its channel and draws part of the charge from its drain, which the tables give as the change of the intrinsic drain charge qd between the two biases (6.1 fC on the shipped cell). In the modified form the gate of MSWP, on fn, takes charge as its source and drain fall, the integral of its cgg over the change of its gate-source voltage (5.7 fC). Both act on C_Lf, so fn starts 0.084 V above VDD on the shipped cell and 0.55 V above it on the conventional double-tail, which has no switch.
 3. After t_s, fn and fp fall at I_1/C_Lf. Their difference grows as (C_Lf + C_fx) dΔV_f/dt = (I_N1 - I_N2) + G_m ΔV_f, with I_N1 - I_N2 from the tables at both gate voltages (eq. 5) and C_fx the fn to fp coupling. In the modified form G_m is the gm of the control PMOS at the source-gate voltage that the common fall of fn and fp has reached, which is eq. 10 with its input current kept. Eq. 10 drops that current after t_c, and at ff and 125 C, where the control PMOS threshold is near 0.03 V, t_c is 12 ps and the first-stage difference of eq. 10 then hardly grows at all. In the conventional double-tail G_m is zero.
 4. lp and ln are charged by MLP1 and MLP2 from the top node and discharged by MRP (gate fn), MRN (gate fp) and the opposite latch NMOS. The top node starts at the latch PMOS threshold and is charged by MTAIL2.
 5. t_d is the time at which the first output reaches V_thn, and ΔV_0 is |lp - ln| then.
@@ -107,7 +107,7 @@ The latch time follows eq. 7 and eq. 14 with the capacitance of the difference m
 
 ### 3.5 Conventional dynamic comparator
 
-lp, ln, dp and dn are stepped together. The outputs start at VDD plus the lift of their reset PMOS (section 3.3), dp and dn start where the latch NMOS carry what the tail leaks (0.98 V at tt) plus the same lift, and the input devices conduct after the same start interval as above. t_d is the time at which the first output falls to VDD - \|V_thp\|. The latch time follows eq. 7 with g_m,eff the gm of the latch PMOS at its threshold plus that of the latch NMOS. The latch NMOS sits on the input device as a cascode, so its gate moves the branch current only through the input device's output conductance, and it counts as gm_n gds_in / (gm_n + gds_in), with gm_n at the branch current I_1 (20 uS against 380 uS for the bare device at tt). Where dp rises above VDD, the input device is read at VDS 1.2 V, the top of the tables, which is deep in saturation, and the latch NMOS body is read at no more than 0.6 V.
+lp, ln, dp and dn are stepped together. The outputs start at VDD plus the lift of their reset PMOS (section 3.3). dp and dn start where the latch NMOS carry what the tail leaks (0.98 V at tt), plus the same lift and the charge that the input device draws from them over C_d, and the input devices conduct after the same start interval as above. The latch NMOS is not taken to conduct back from dp to the output while dp sits above it. t_d is the time at which the first output falls to VDD - \|V_thp\|. The latch time follows eq. 7 with g_m,eff the gm of the latch PMOS at its threshold plus that of the latch NMOS. The latch NMOS sits on the input device as a cascode, so its gate moves the branch current only through the input device's output conductance, and it counts as gm_n gds_in / (gm_n + gds_in), with gm_n at the branch current I_1 (20 uS against 380 uS for the bare device at tt). Where dp rises above VDD, the input device is read at VDS 1.2 V, the top of the tables, which is deep in saturation, and the latch NMOS body is read at no more than 0.6 V.
 
 ## 4 Hand calculation
 
@@ -115,52 +115,52 @@ On the modified cell at tt, Vcm 0.6 V and 10 mV, the model takes C_out = 17.59 f
 
     t_d = C_out V_thn / I_B = 17.59 fF x 0.6187 V / 49.51 uA = 0.220 ns
 
-The model's own discharge time at the same point is 0.348 ns and the bench gives 0.413 ns. The 0.13 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn has fallen about 0.5 V from VDD plus its lift of 0.075 V, or about 0.33 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8. It also holds the lift of fn to a sum by hand in the limit of a very fast edge.
+The model's own discharge time at the same point is 0.350 ns and the bench gives 0.413 ns. The 0.13 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn has fallen about 0.5 V from VDD plus its lift of 0.084 V, or about 0.33 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8. It also holds the lift of fn by the reset PMOS to a sum by hand in the limit of a very fast edge, and tests/tables.test holds the drawn charge of MINP to a pair of op runs of a lone 30/0.5 device with four fingers (6.06 fC against 6.11 fC).
 
 ## 5 Agreement
 
-`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run of commit c9aa039's model are listed in the table below.
+`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run of commit f69f569's model are listed in the table below.
 
 | Cell | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total model / bench (ns) | Ratio |
 |---|---|---|---|---|---|---|---|
-| conventional | 10 mV | 0.270 / 0.321 | 1.19 | 0.126 / 0.078 | 0.62 (miss) | 0.396 / 0.400 | 1.01 |
-| conventional | 50 mV | 0.200 / 0.256 | 1.28 | 0.049 / 0.031 | 0.63 (miss) | 0.249 / 0.286 | 1.15 |
-| double_tail | 10 mV | 0.272 / 0.319 | 1.17 | 0.174 / 0.123 | 0.71 | 0.446 / 0.443 | 0.99 |
-| double_tail | 50 mV | 0.218 / 0.254 | 1.17 | 0.049 / 0.019 | 0.39 (miss) | 0.267 / 0.273 | 1.02 |
-| modified | 10 mV | 0.348 / 0.413 | 1.19 | 0.087 / 0.097 | 1.10 | 0.435 / 0.509 | 1.17 |
-| modified | 50 mV | 0.272 / 0.327 | 1.20 | 0.029 / 0.026 | 0.92 | 0.300 / 0.353 | 1.18 |
-| comparator | 10 mV | 0.350 / 0.413 | 1.18 | 0.087 / 0.097 | 1.11 | 0.437 / 0.510 | 1.17 |
-| comparator | 50 mV | 0.274 / 0.328 | 1.20 | 0.028 / 0.026 | 0.94 | 0.302 / 0.354 | 1.17 |
+| conventional | 10 mV | 0.336 / 0.321 | 0.96 | 0.086 / 0.078 | 0.91 | 0.422 / 0.400 | 0.95 |
+| conventional | 50 mV | 0.254 / 0.256 | 1.01 | 0.052 / 0.031 | 0.60 (miss) | 0.306 / 0.286 | 0.94 |
+| double_tail | 10 mV | 0.306 / 0.319 | 1.04 | 0.110 / 0.123 | 1.12 | 0.416 / 0.443 | 1.06 |
+| double_tail | 50 mV | 0.248 / 0.254 | 1.02 | 0.022 / 0.019 | 0.88 | 0.270 / 0.273 | 1.01 |
+| modified | 10 mV | 0.350 / 0.413 | 1.18 | 0.086 / 0.097 | 1.12 | 0.436 / 0.509 | 1.17 |
+| modified | 50 mV | 0.274 / 0.327 | 1.19 | 0.028 / 0.026 | 0.94 | 0.302 / 0.353 | 1.17 |
+| comparator | 10 mV | 0.352 / 0.413 | 1.17 | 0.086 / 0.097 | 1.13 | 0.438 / 0.510 | 1.17 |
+| comparator | 50 mV | 0.276 / 0.328 | 1.19 | 0.028 / 0.026 | 0.95 | 0.304 / 0.354 | 1.17 |
 
-The ratio is bench over model. 21 of the 24 terms lie within the band, and every discharge time and every total within 1.3x. The three misses are listed in tests/misses and stand under the pending row karlatch:sizing:agreement. The conventional dynamic cell regenerates faster on the bench than eq. 7 with the model's g_m,eff (40 uS at 10 mV) allows. At the start the latch PMOS is only at its threshold and the latch NMOS is a cascode on the input device, and both open up as the outputs part, which a transconductance at one bias cannot follow. The conventional double-tail at 50 mV starts its latch with 0.35 V in the model against 0.49 V on the bench, because fn and fp rise 0.3 to 0.5 V above VDD at the clock edge in that cell. The reset PMOS accounts for 0.16 V of that in the model, and the rest comes as the input devices turn on while their sources are pulled down, which the model leaves out.
+The ratio is bench over model. 23 of the 24 terms lie within the band, and every discharge time and every total within 1.2x. The one miss, the conventional dynamic latch time at 50 mV, is listed in tests/misses and stands under the pending row karlatch:sizing:agreement. The model takes g_m,eff at the start of regeneration, where the latch PMOS is only at its threshold and the latch NMOS is a cascode on the input device (about 40 uS together), and both open up as the outputs part, which one transconductance cannot follow.
 
-The discharge time comes out 17 to 28 % short in every cell, and in the extracted cell at every corner as well. The model leaves out the delay of the clock inverter before MTAIL2, the charge that the input devices draw from fn and fp as they turn on, and the current of the control PMOS that slows the common fall of fn and fp in the modified form.
+The discharge time of the two modified forms comes out 17 to 19 % short, and that of the extracted cell 6 to 25 % short. The model leaves out the delay of the clock inverter before MTAIL2 and the current of the control PMOS that slows the common fall of fn and fp once they conduct.
 
-Earlier forms of the model, run during this work, are recorded here because they show which terms matter. With the paper's closed forms (eq. 8, 9 and 14 as printed) the shipped cell's discharge time came out 0.220 ns against 0.413 ns and its latch time at 50 mV negative, because ΔV_0 exceeded VDD/2. With the reset PMOS taken to put half its channel charge on the node, the conventional dynamic cell's outputs started 0.42 V above VDD against 0.30 V on the bench, and its latch time came out at one time step (39x and 15x short). With eq. 10 followed after t_c without the input current, the extracted cell's latch time at ff_hot came out 0.49x and 0.40x.
+Earlier forms of the model, run during this work, are recorded here because they show which terms matter. With the paper's closed forms (eq. 8, 9 and 14 as printed) the shipped cell's discharge time came out 0.220 ns against 0.413 ns and its latch time at 50 mV negative, because ΔV_0 exceeded VDD/2. With the reset PMOS taken to put half its channel charge on the node and no drawn charge, the conventional dynamic cell's latch time came out at one time step (39x and 15x short) and the conventional double-tail's at 50 mV 0.59x. With the lift integrated over the edge but still no drawn charge, the conventional double-tail's latch time at 50 mV came out 0.39x. With eq. 10 followed after t_c without the input current, the extracted cell's latch time at ff_hot came out 0.49x and 0.40x.
 
 ### 5.1 Extracted cell
 
-`karlatch agree extracted build/signoff/comparator/netlists/comparator.spice` runs the shipped cell's extracted netlist at every corner of the specification, with the wiring capacitance of lp and fn added to C_out and C_Lf. Terms outside the band are listed misses there and do not fail CI. The run of commit c9aa039's model on the extraction left by the sign-off run of commit 6552c41 (no layout, size or generator file has changed since) gave the figures in the table below.
+`karlatch agree extracted build/signoff/comparator/netlists/comparator.spice` runs the shipped cell's extracted netlist at every corner of the specification, with the wiring capacitance of lp and fn added to C_out and C_Lf. Terms outside the band are listed misses there and do not fail CI. The run of commit f69f569's model on the extraction left by the sign-off run of commit 6552c41 (no layout, size or generator file has changed since) gave the figures in the table below.
 
 | Corner | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total ratio |
 |---|---|---|---|---|---|---|
-| tt | 10 mV | 0.486 / 0.578 | 1.19 | 0.116 / 0.181 | 1.56 (miss) | 1.26 |
-| tt | 50 mV | 0.380 / 0.464 | 1.22 | 0.038 / 0.055 | 1.43 | 1.24 |
-| ss_cold | 10 mV | 0.814 / 0.836 | 1.03 | 0.003 / 0.003 | 0.95 | 1.03 |
-| ss_cold | 50 mV | 0.576 / 0.639 | 1.11 | 0.002 / 0 | 0 (miss) | 1.11 |
-| ss_hot | 10 mV | 0.496 / 0.584 | 1.18 | 0.288 / 0.366 | 1.27 | 1.21 |
-| ss_hot | 50 mV | 0.414 / 0.502 | 1.21 | 0.115 / 0.153 | 1.34 | 1.24 |
-| ff_cold | 10 mV | 0.448 / 0.535 | 1.19 | 0.054 / 0.082 | 1.53 (miss) | 1.23 |
-| ff_cold | 50 mV | 0.334 / 0.416 | 1.25 | 0.015 / 0.023 | 1.47 | 1.26 |
-| ff_hot | 10 mV | 0.304 / 0.391 | 1.28 | 0.302 / 0.298 | 0.99 | 1.14 |
-| ff_hot | 50 mV | 0.268 / 0.346 | 1.29 | 0.159 / 0.163 | 1.02 | 1.19 |
+| tt | 10 mV | 0.490 / 0.578 | 1.18 | 0.114 / 0.181 | 1.60 (miss) | 1.26 |
+| tt | 50 mV | 0.382 / 0.464 | 1.21 | 0.038 / 0.055 | 1.45 | 1.24 |
+| ss_cold | 10 mV | 0.788 / 0.836 | 1.06 | 0.0066 / 0.0030 | 0.46 (miss) | 1.06 |
+| ss_cold | 50 mV | 0.554 / 0.639 | 1.15 | 0.0020 / 0.0000 | 0.00 (miss) | 1.15 |
+| ss_hot | 10 mV | 0.510 / 0.584 | 1.15 | 0.274 / 0.366 | 1.34 | 1.21 |
+| ss_hot | 50 mV | 0.422 / 0.502 | 1.19 | 0.110 / 0.153 | 1.39 | 1.23 |
+| ff_cold | 10 mV | 0.446 / 0.535 | 1.20 | 0.054 / 0.082 | 1.52 (miss) | 1.23 |
+| ff_cold | 50 mV | 0.332 / 0.416 | 1.25 | 0.016 / 0.023 | 1.44 | 1.26 |
+| ff_hot | 10 mV | 0.316 / 0.391 | 1.24 | 0.291 / 0.298 | 1.02 | 1.14 |
+| ff_hot | 50 mV | 0.278 / 0.346 | 1.24 | 0.152 / 0.163 | 1.07 | 1.18 |
 
-Every discharge time lies within 1.3x and every total within 1.3x. The latch term is just out of the band at tt and ff_cold at 10 mV, where the bench regenerates more slowly than on the schematic (a time constant of 170 ps against 112 ps at tt) while the model's grows only with the added wiring capacitance. The resistance of the extracted nets is not in the model. At ss_cold and 50 mV the outputs are already 0.67 V apart, more than VDD/2, when lp reaches V_thn, so the bench's latch time is zero, against the model's one time step. A first form of the bench found no end of the latch time there and gave the case no figures.
+Every discharge time and every total lies within 1.3x. The latch term is out of the band at tt and ff_cold at 10 mV, where the bench regenerates more slowly than on the schematic (a time constant of 170 ps against 112 ps at tt) while the model's grows only with the added wiring capacitance. The resistance of the extracted nets is not in the model. At ss_cold the outputs are already 0.59 V apart at 10 mV and 0.67 V at 50 mV when lp reaches V_thn, so the latch time is a few picoseconds or zero on the bench, and the ratio of two such small times says little. All four are listed misses.
 
 ### 5.2 Swapped capacitances
 
-The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit c9aa039 with the patch applied and the clean run's predictions in build/agree, the shipped cell's prediction at 10 mV changed by 1.17x in the discharge time, 0.45x in the latch time and 1.03x in the total, and at 50 mV by 1.29x, 0.95x and 1.26x. Its latch time at 10 mV then lay 2.46x from the bench, and the modified cell's 2.56x, so the agreement failed (exit 1, AGREEMENT FAIL). The total stayed within 1.14x of the bench in every case, which is the case of design review finding 9: only the terms judged apart catch the swap. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.82x to 0.95x only.
+The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit f69f569 with the patch applied and the clean run's predictions in build/agree, the shipped cell's prediction at 10 mV changed by 1.17x in the discharge time, 0.45x in the latch time and 1.03x in the total, and at 50 mV by 1.28x, 0.97x and 1.25x. Its latch time at 10 mV then lay 2.51x from the bench, and the modified cell's 2.48x, so the agreement failed (exit 1, AGREEMENT FAIL). The total stayed within 1.14x of the bench in every case, which is the case of design review finding 9: only the terms judged apart catch the swap. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.85x to 1.00x only.
 
 ## 6 Limits
 
-The model is built for the cells here and their sizes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The rise of fn and fp as the input devices turn on is left out, and so is the resistance of the extracted nets. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
+The model is built for the cells here and their sizes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
