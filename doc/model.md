@@ -27,7 +27,7 @@ MEQ is off during evaluation, so the shipped cell and the cell without it share 
 | g_m,in | input device transconductance | MINP at the start of evaluation |
 | g_mR | release device transconductance | MRP |
 | g_m,eff | latch transconductance at the start of regeneration | section 3.4 |
-| G_m,eff | first-stage regeneration of the control pair | gm of MCP at VSG = \|V_thp\| |
+| G_m,eff | first-stage regeneration of the control pair | gm of MCP at the source-gate voltage that fn and fp have fallen to |
 
 ## 2 The paper's equations
 
@@ -71,7 +71,7 @@ In eq. 10 the exponent is siemens times seconds over farads, which is a pure num
 
 ### 3.1 Why it departs
 
-The paper's closed forms assume that the release devices MRP and MRN let go of the latch outputs at the clock edge, that the latch tail delivers I_tail2 from the first picosecond and that the first stage starts to discharge at once. None of this holds in the cells here. A 0.6/0.15 MRP sinks about 50 uA at the clock edge, as much as the latch branch delivers, so lp stays near 0.1 V until fn has fallen by some 0.3 V. The top node of the latch starts at the latch PMOS threshold and needs about 100 ps to come up. The sources of the input devices start at 0.52 V and must be pulled down before fn moves. The reset PMOS lifts fn above VDD as it turns off, and the input devices, as their channels form, draw charge from fn and lift it further. On the shipped cell at tt and 10 mV, eq. 8 gives 0.220 ns against 0.413 ns on the bench (section 4).
+The paper's closed forms assume that the release devices MRP and MRN let go of the latch outputs at the clock edge, that the latch tail delivers I_tail2 from the first picosecond and that the first stage starts to discharge at once. None of this holds in the cells here. A 0.6/0.15 MRP sinks about 50 uA at the clock edge, as much as the latch branch delivers, so lp stays below 0.3 V until fn has fallen by some 0.3 V. The top node of the latch starts at the latch PMOS threshold and needs about 100 ps to come up. The sources of the input devices start at 0.52 V and must be pulled down before fn moves. The reset PMOS lifts fn above VDD as it turns off, and the input devices, as their channels form, draw charge from fn and lift it further. On the shipped cell at tt and 10 mV, eq. 8 gives 0.220 ns against 0.413 ns on the bench (section 4).
 
 The model therefore integrates the charge balance that eq. 1 and eq. 8 state, with the currents that the paper leaves out, and takes t_d and ΔV_0 from the integration instead of from eq. 6, 9 and 12. It keeps the paper's currents, capacitances and thresholds, its first-stage discharge (eq. 5), its control-pair regeneration (eq. 10 and 11) and its latch time (eq. 7 and 14).
 
@@ -103,7 +103,7 @@ The model steps time in 2 ps from the 50 % point of the clock edge.
 
 ### 3.4 Latch time
 
-The latch time follows eq. 7 and eq. 14 with the capacitance of the difference mode, C_out + C_x. g_m,eff is the gm of the latch PMOS at its share I_B of the latch tail current plus the gm of the latch NMOS at V_thn. The g_mR term of eq. 14 is left out, because at the start of regeneration neither fn nor fp has returned to VDD in these cells (the model puts fp at 0.72 V on the shipped cell at tt and 10 mV, and the bench shows 0.78 V). When ΔV_0 already exceeds VDD/2, the latch time is one time step.
+The latch time follows eq. 7 and eq. 14 with the capacitance of the difference mode, C_out + C_x. g_m,eff is the gm of the latch PMOS at its share I_B of the latch tail current plus the gm of the latch NMOS at V_thn. The g_mR term of eq. 14 is left out, because at the start of regeneration neither fn nor fp has returned to VDD in these cells (the model puts fp at 0.75 V on the shipped cell at tt and 10 mV, and the bench shows 0.78 V). When ΔV_0 already exceeds VDD/2, the latch time is one time step.
 
 ### 3.5 Conventional dynamic comparator
 
@@ -115,7 +115,7 @@ On the modified cell at tt, Vcm 0.6 V and 10 mV, the model takes C_out = 17.59 f
 
     t_d = C_out V_thn / I_B = 17.59 fF x 0.6187 V / 49.51 uA = 0.220 ns
 
-The model's own discharge time at the same point is 0.350 ns and the bench gives 0.413 ns. The 0.13 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn has fallen about 0.5 V from VDD plus its lift of 0.084 V, or about 0.33 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8. It also holds the lift of fn by the reset PMOS to a sum by hand in the limit of a very fast edge, and tests/tables.test holds the drawn charge of MINP to a pair of op runs of a lone 30/0.5 device with four fingers (6.06 fC against 6.11 fC).
+The model's own discharge time at the same point is 0.350 ns and the bench gives 0.413 ns. The 0.13 ns between eq. 8 and the model are the release interval and the start interval of section 3.3. The first stage falls at I_1/C_Lf = 66.7 uA / 36.55 fF = 1.83 V/ns, and lp crosses V_thn when fn has come down to 0.60 V, 0.68 V below its lifted start of VDD + 0.084 V, which takes 0.335 ns after the start interval of 17 ps. tests/model.test repeats the eq. 8 figure from the model's own C_out, V_thn and I_B, sums C_out independently from the tables, and checks that the model's discharge time lies between one and three times eq. 8. It also holds the lift of fn by the reset PMOS to a sum by hand in the limit of a very fast edge, and tests/tables.test holds the drawn charge of MINP to a pair of op runs of a lone 30/0.5 device with four fingers (6.06 fC against 6.11 fC).
 
 ## 5 Agreement
 
