@@ -10,10 +10,5 @@ package require karlatch::draw
 
 set generator design/comparator/draw_schematic.tcl
 source [file join $here circuit.tcl]
-set sizes [karlatch::schematic::read_sizes [file join $here sizes.tcl]]
-
-karlatch::draw::write_file [file join $here comparator.sch] \
-    [karlatch::draw::schematic comparator "modified double-tail comparator" \
-        $generator $sizes $devices $titles]
-karlatch::draw::write_file [file join $here comparator.sym] \
-    [karlatch::draw::symbol comparator "symbol of the double-tail comparator" $generator]
+karlatch::draw::cell $here comparator "modified double-tail comparator" \
+    "symbol of the double-tail comparator" $generator $devices $titles

@@ -45,11 +45,5 @@ set titles {
 # Schematic and symbol
 # ------------------------------------------------------------------------------
 
-set sizes [karlatch::schematic::read_sizes [file join $here sizes.tcl]]
-
-karlatch::draw::write_file [file join $here conventional.sch] \
-    [karlatch::draw::schematic conventional "conventional dynamic comparator" \
-        $generator $sizes $devices $titles]
-karlatch::draw::write_file [file join $here conventional.sym] \
-    [karlatch::draw::symbol conventional "symbol of the conventional dynamic comparator" \
-        $generator]
+karlatch::draw::cell $here conventional "conventional dynamic comparator" \
+    "symbol of the conventional dynamic comparator" $generator $devices $titles

@@ -48,11 +48,5 @@ set titles {
 # Schematic and symbol
 # ------------------------------------------------------------------------------
 
-set sizes [karlatch::schematic::read_sizes [file join $here sizes.tcl]]
-
-karlatch::draw::write_file [file join $here double_tail.sch] \
-    [karlatch::draw::schematic double_tail "conventional double-tail comparator" \
-        $generator $sizes $devices $titles]
-karlatch::draw::write_file [file join $here double_tail.sym] \
-    [karlatch::draw::symbol double_tail "symbol of the conventional double-tail comparator" \
-        $generator]
+karlatch::draw::cell $here double_tail "conventional double-tail comparator" \
+    "symbol of the conventional double-tail comparator" $generator $devices $titles

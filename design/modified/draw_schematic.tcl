@@ -14,11 +14,5 @@ set generator design/modified/draw_schematic.tcl
 # in anything else.
 source [file join $root design comparator circuit.tcl]
 set devices [karlatch::draw::without $devices MEQ]
-set sizes [karlatch::schematic::read_sizes [file join $here sizes.tcl]]
-
-karlatch::draw::write_file [file join $here modified.sch] \
-    [karlatch::draw::schematic modified "modified double-tail comparator without MEQ" \
-        $generator $sizes $devices $titles]
-karlatch::draw::write_file [file join $here modified.sym] \
-    [karlatch::draw::symbol modified "symbol of the modified double-tail without MEQ" \
-        $generator]
+karlatch::draw::cell $here modified "modified double-tail comparator without MEQ" \
+    "symbol of the modified double-tail without MEQ" $generator $devices $titles

@@ -203,4 +203,13 @@ proc karlatch::draw::symbol {cell description generator} {
     return $text
 }
 
+# Schematic and symbol of a cell into its folder, with the sizes of its
+# sizes.tcl.
+proc karlatch::draw::cell {folder cell description symbol_description generator devices titles} {
+    set sizes [karlatch::schematic::read_sizes [file join $folder sizes.tcl]]
+    write_file [file join $folder $cell.sch] \
+        [schematic $cell $description $generator $sizes $devices $titles]
+    write_file [file join $folder $cell.sym] [symbol $cell $symbol_description $generator]
+}
+
 package provide karlatch::draw 0.1
