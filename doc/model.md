@@ -111,7 +111,7 @@ lp, ln, dp and dn are stepped together. The outputs start at VDD plus the lift o
 
 ## 4 Hand calculation
 
-On the modified cell at tt, Vcm 0.6 V and 10 mV, the model takes C_out = 17.59 fF, V_thn = 0.6187 V and I_B = 49.51 uA. The paper's discharge time of eq. 8 is then
+On the modified cell at tt, Vcm 0.6 V and 10 mV, the model of commit f69f569 takes C_out = 17.59 fF, V_thn = 0.6187 V and I_B = 49.51 uA (printed by tests/model.test). The paper's discharge time of eq. 8 is then
 
     t_d = C_out V_thn / I_B = 17.59 fF x 0.6187 V / 49.51 uA = 0.220 ns
 
