@@ -477,14 +477,16 @@ proc karlatch::model::release {context bias first} {
             fail "the latch outputs never reach the threshold of [format %.3f $vthn] V"
         }
         set fall [expr {$time < $settle ? -$lift : $i1 * ($time - $settle) / $c_lf - $lift}]
+        # the control PMOS sees the common fall of fn and fp
         if {$time >= $settle} {
             set gain 0.0
-            set vsg [expr {$fall}]
-            if {[dict get $first control] ne "" && $vsg > 0} {
-                set gain [device $context [dict get $first control] gm [expr {min($vsg, $vdd)}] [expr {min($vsg, $vdd)}] 0]
+            if {[dict get $first control] ne "" && $fall > 0} {
+                set vsg [expr {min($fall, $vdd)}]
+                set gain [device $context [dict get $first control] gm $vsg $vsg 0]
             }
             set spread [expr {$spread + ([dict get $first difference] + $gain * $spread) * $step / [dict get $first capacitance]}]
         }
+        # fn above VDD drives the release device as VDD, the top of the tables
         set fn [expr {max(0.0, min($vdd, $vdd - $fall - $spread / 2))}]
         set fp [expr {max(0.0, min($vdd, $vdd - $fall + $spread / 2))}]
         set body [expr {min($vdd - $node, $reach)}]
