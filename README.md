@@ -39,7 +39,7 @@ The folders of the project are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| bin/ | `karlatch` (schematic size writer and checker, derived sizes), `xschem-netlist`, `setup-tools` |
+| bin/ | `karlatch` (schematic size writer and checker, derived sizes, device tables, mismatch fit, low-end study, model agreement), `xschem-netlist`, `setup-tools` |
 | lib/karlatch/ | Tcl package |
 | design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
 | design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
