@@ -69,14 +69,10 @@ check-schematic:
 
 netlist: $(NETLISTS)
 
-# A schematic whose sizes lag behind sizes.tcl stops the netlist here.
-$(NETLIST): $(SCHEMATIC) $(SYMBOL) $(SIZES) bin/xschem-netlist lib/karlatch/schematic.tcl
-	$(KARLATCH) check-schematic $(SIZES) $(SCHEMATIC)
-	KARLATCH_BUILD=$(abspath $(BUILD)) sh bin/xschem-netlist $(SCHEMATIC) $@
-
+# A schematic whose sizes lag behind its sizes.tcl stops the netlist here.
 .SECONDEXPANSION:
-$(filter-out $(NETLIST),$(NETLISTS)): $(BUILD)/netlist/%.spice: design/%/$$*.sch \
-        design/%/$$*.sym design/%/sizes.tcl bin/xschem-netlist lib/karlatch/schematic.tcl
+$(NETLISTS): $(BUILD)/netlist/%.spice: design/%/$$*.sch design/%/$$*.sym \
+        design/%/sizes.tcl bin/xschem-netlist lib/karlatch/schematic.tcl
 	$(KARLATCH) check-schematic design/$*/sizes.tcl design/$*/$*.sch
 	KARLATCH_BUILD=$(abspath $(BUILD)) sh bin/xschem-netlist design/$*/$*.sch $@
 
