@@ -330,6 +330,17 @@ test run-failed {a run ngspice cannot load fails} -body {
     karlatch::agree::run $build [dict create unloaded [dict replace $spec process xx]]
 } -returnCodes error -match glob -result {unloaded: ngspice failed, see *unloaded/run.log: *}
 
+# One good and one wrong case side by side: each keeps its own outcome.
+test outcomes-mixed {a failed case leaves the other case's figures} -body {
+    global vstart
+    set outcomes [karlatch::agree::outcomes $build [dict create \
+        good    [list netlist $netlist dvin 0.01 vstart $vstart process tt temp 27] \
+        swapped [list netlist [swapped] form rising dvin 0.01 vstart $vstart process tt temp 27]]]
+    list [lindex [dict get $outcomes good] 0] [dict keys [lindex [dict get $outcomes good] 1]] \
+        [lindex [dict get $outcomes swapped] 0] \
+        [string match "swapped: wrong or late decision*" [lindex [dict get $outcomes swapped] 1]]
+} -result {ok {discharge latch total delay} failed 1}
+
 test run-wrong {the shipped cell with swapped inputs decides wrong} -body {
     set file [swapped]
     set began [clock milliseconds]

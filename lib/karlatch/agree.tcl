@@ -6,7 +6,7 @@ package require Tcl 8.6
 package require karlatch::handcalc
 
 namespace eval karlatch::agree {
-    namespace export run bench figures judge
+    namespace export run outcomes bench figures judge
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable deck [file join $root benches timing.sp]
@@ -246,9 +246,9 @@ proc karlatch::agree::finish {pipe case folder} {
 }
 
 # Runs every case of a dict of case name to spec in its own folder under
-# build, two at a time, and returns a dict of case name to figures. Every
-# run is waited for before a failure is raised, with one line per failed case.
-proc karlatch::agree::run {build cases} {
+# build, two at a time, and returns a dict of case name to its outcome: ok
+# and its figures, or failed and the message.
+proc karlatch::agree::outcomes {build cases} {
     variable parallel
     variable ended
 
@@ -263,14 +263,13 @@ proc karlatch::agree::run {build cases} {
     }
 
     set running [dict create]
-    set results [dict create]
-    set failures {}
+    set outcomes [dict create]
     set ended {}
     while {[llength $waiting] > 0 || [dict size $running] > 0} {
         while {[dict size $running] < $parallel && [llength $waiting] > 0} {
             set waiting [lassign $waiting case folder]
             if {[catch {start $folder $ngspice} pipe]} {
-                lappend failures "$case: ngspice did not start: $pipe"
+                dict set outcomes $case [list failed "$case: ngspice did not start: $pipe"]
                 continue
             }
             fconfigure $pipe -blocking 0
@@ -287,18 +286,33 @@ proc karlatch::agree::run {build cases} {
             lassign [dict get $running $pipe] case folder
             dict unset running $pipe
             if {[catch {finish $pipe $case $folder} figures]} {
-                lappend failures $figures
+                dict set outcomes $case [list failed $figures]
             } else {
-                dict set results $case $figures
+                dict set outcomes $case [list ok $figures]
             }
         }
         set ended {}
     }
+    return [dict map {case spec} $cases {dict get $outcomes $case}]
+}
 
+# The same, returning a dict of case name to figures. Every run is waited
+# for before a failure is raised, with one line per failed case.
+proc karlatch::agree::run {build cases} {
+    set failures {}
+    set results [dict create]
+    dict for {case outcome} [outcomes $build $cases] {
+        lassign $outcome state value
+        if {$state eq "ok"} {
+            dict set results $case $value
+        } else {
+            lappend failures $value
+        }
+    }
     if {[llength $failures] > 0} {
         fail [join $failures \n]
     }
-    return [dict map {case spec} $cases {dict get $results $case}]
+    return $results
 }
 
 # One case alone.

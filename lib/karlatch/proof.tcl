@@ -232,26 +232,15 @@ proc karlatch::proof::judge {build prepared} {
         dict set specs $name [dict get $case spec]
     }
 
-    # Cases run two at a time, and a failed pair is run again case by case,
-    # so that one bench without a figure fails its own terms only.
+    # A bench without a figure fails its own terms only.
     set failed [dict create]
     set figures [dict create]
-    set names [dict keys $specs]
-    for {set i 0} {$i < [llength $names]} {incr i 2} {
-        set pair [dict create]
-        foreach name [lrange $names $i $i+1] {
-            dict set pair $name [dict get $specs $name]
-        }
-        if {![catch {karlatch::agree::run $build $pair} results]} {
-            set figures [dict merge $figures $results]
-            continue
-        }
-        dict for {name spec} $pair {
-            if {[catch {karlatch::agree::bench $build $name $spec} bench]} {
-                dict set failed $name $bench
-            } else {
-                dict set figures $name $bench
-            }
+    dict for {name outcome} [karlatch::agree::outcomes $build $specs] {
+        lassign $outcome state value
+        if {$state eq "ok"} {
+            dict set figures $name $value
+        } else {
+            dict set failed $name $value
         }
     }
 
