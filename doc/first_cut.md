@@ -291,13 +291,13 @@ The generator places the sn and sp verticals in the first free column inside the
 
 ## 9 Device tables
 
-`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, except that the source-body voltage runs to 0.6 V in 0.2 V steps, because the delay model reads the input devices with their sources at 0.52 V in reset and the latch PMOS with their top node below VDD. Each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd, css, cjd, cjs and qd per um of width. qd is the intrinsic drain charge as ngspice reports it for BSIM4, without the overlap and the junction, with the sign turned for the PMOS at mirrored voltages. The delay model takes the charge that an input device draws from its drain as its source falls from the change of qd (doc/model.md, section 3.3), and tests/tables.test holds the column to an op run of a lone device at VGS 0.8 V, VDS 0.6 V and VSB 0.2 V (-0.996 fC for the nfet and 0.334 fC for the pfet at 5/0.5, equal to four digits). Every device is drawn with the drain and source diffusions of one finger as the kit's xschem symbols give them (ad = as = 0.29 W, pd = ps = 2 (W + 0.29 um)), so cdd and css hold the junctions, and cjd and cjs hold the junction parts alone for devices whose fingers share diffusions. Before this the decks gave no diffusion, and the kit's model then adds only a small default junction (0.11 fF/um of drain junction at 5/0.5 against 0.42 fF/um with the diffusion). The ten tables took 24 s of wall time on this machine with the three sessions in parallel (`make tables`, two source-body voltages more than the 19 s run before).
+`make tables` runs `karlatch tables signoff/comparator.limits.toml build/tables`, which writes one table per device and corner. It starts one ngspice session per process (tt, ss and ff) from the kit's spinit, loads libs.tech/combined/sky130.lib.spice once, and sets each temperature of the process with `option temp` before its sweeps. All devices of a process sit in one netlist, so a DC sweep of VGS from 0 to 1.2 V in 25 mV steps gives every length, width and body voltage at one VDS. The axes are those of the architecture, section 5.1, except that the source-body voltage runs to 0.6 V in 0.2 V steps, because the delay model reads the input devices with their sources at 0.52 V in reset and the latch PMOS with their top node below VDD. Each row holds id, gm, gds, gmb, vth, cgg, cgs, cgd, cdd, css, cjd, cjs and qd per um of width. qd is the intrinsic drain charge as ngspice reports it for BSIM4, without the overlap and the junction, with the sign turned for the PMOS at mirrored voltages. The delay model takes the charge that an input device draws from its drain as its source falls from the change of qd (doc/model.md, section 3.3), and tests/tables.test holds the column to an op run of a lone device at VGS 0.8 V, VDS 0.6 V and VSB 0.2 V (-0.996 fC for the nfet and 0.334 fC for the pfet at 5/0.5, equal to four digits, run on commit f69f569). Every device is drawn with the drain and source diffusions of one finger as the kit's xschem symbols give them (ad = as = 0.29 W, pd = ps = 2 (W + 0.29 um)), so cdd and css hold the junctions, and cjd and cjs hold the junction parts alone for devices whose fingers share diffusions. Before this the decks gave no diffusion, and the kit's model then adds only a small default junction (0.11 fF/um of drain junction at 5/0.5 against 0.42 fF/um with the diffusion). The ten tables took 24 s of wall time on this machine with the three sessions in parallel (`make tables`, two source-body voltages more than the 19 s run before).
 
 The AC runs decided what the capacitance columns hold. cgg is the op cgg plus the three overlaps, cgd is cgdo minus the op cdg, cgs is cgso minus the op csg, cdd is the op cdd plus cgdo and the drain junction, and css is the op css plus cgso and the source junction. The op cgs and cgd of BSIM4 in ngspice are not the gate couplings and are not used.
 
 ### 9.1 Second simulations
 
-tests/tables.test compares each kind of figure at one point with a second ngspice run, at tt unless noted. The comparisons are listed in the table below.
+tests/tables.test compares each kind of figure at one point with a second ngspice run, at tt unless noted. The comparisons are listed in the table below. The capacitance rows come from the run on commit 692fbff, whose tables first held the junctions, and the other rows from the runs of the earlier table commits, whose columns they share.
 
 | Figure | Point | Second run | Table | Ratio |
 |---|---|---|---|---|
@@ -396,7 +396,7 @@ tests/mismatch.test repeats the fit in CI and holds each coefficient within 0.8 
 
 ### 9.3 Low end from the tables
 
-`karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
+`karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. The figures below are from its run on the tables of commit 692fbff (junctions of one finger in cdd). Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
 
 The input device at each corner is listed in the table below, against the table of the architecture, section 4.3.
 
