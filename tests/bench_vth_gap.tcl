@@ -16,7 +16,6 @@ package require karlatch::tables
 set pdk      [file join $::env(PDK_ROOT) sky130A]
 set models   [file join $pdk libs.tech combined continuous models_fet.spice]
 set folder   [file join $root build bench vth_gap]
-set output   [file join $root tests bench_vth_gap.txt]
 set process  tt
 set temp     27
 set width    5
@@ -25,6 +24,19 @@ set lengths  {0.35 0.5 1.0 2.0}
 set drain    0.05
 set step     0.005
 set top      1.2
+
+# an optional gate top other than 1.2 V writes its own report
+if {[llength $argv] > 1 || ([llength $argv] == 1 && ![string is double -strict [lindex $argv 0]])} {
+    puts stderr "usage: tclsh tests/bench_vth_gap.tcl ?TOP?"
+    exit 1
+}
+set stem bench_vth_gap
+if {[llength $argv] == 1 && [lindex $argv 0] != $top} {
+    set top [lindex $argv 0]
+    append stem _$top
+}
+set output [file join $root tests $stem.txt]
+set folder [file join $folder $top]
 
 # model parameters set in the copy, one variant a line
 set variants {
@@ -338,7 +350,7 @@ set columns [format "%-22s   %7s %7s %7s %6s   %7s %7s %7s %6s" \
     variant vth extrap gap peak vth extrap gap peak]
 set lines [list \
     "# ------------------------------------------------------------------------------" \
-    "# bench_vth_gap.txt  written by tests/bench_vth_gap.tcl" \
+    "# $stem.txt  written by tests/bench_vth_gap.tcl" \
     "# ------------------------------------------------------------------------------" \
     "" \
     [format "# %s, %s C, W %s um, VDS %s V, VGS 0 to %s V in %s V steps" \

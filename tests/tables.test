@@ -348,6 +348,64 @@ test check-drawn {drawn charge of the input device against a source sweep} -body
     return ok
 } -result ok
 
+# Terminal derivatives of a lone device from currents 5 mV either side of
+# the point, in the magnitude of the drain current.
+proc derivative_deck {device polarity width length vgs vds extra} {
+    set lines [list "Vg g 0 [expr {$vgs * $polarity}]" "Vd d 0 [expr {$vds * $polarity}]" \
+        "X1 d g 0 0 sky130_fd_pr__$device w=$width l=$length $extra" \
+        ".control" "set num_threads=1"]
+    set index 0
+    foreach {source value} [list vd [expr {$vds + 0.005}] vd [expr {$vds - 0.005}] \
+            vd $vds vg [expr {$vgs + 0.005}] vg [expr {$vgs - 0.005}]] {
+        lappend lines "alter $source dc=[expr {$value * $polarity}]" "op" \
+            "let i$index = [expr {-$polarity}] * i(Vd)"
+        incr index
+    }
+    lappend lines \
+        "let gds_us = (op1.i0 - op2.i1) / 0.01 * 1e6 / $width" \
+        "let gm_us = (op4.i3 - op5.i4) / 0.01 * 1e6 / $width" \
+        "print gds_us gm_us" ".endc"
+    return [join $lines \n]
+}
+
+# gm and gds in saturation at the point of check-id, 5/0.5, per um.
+foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {
+    test check-gm-gds-$device "gm and gds columns of $device against terminal derivatives" -body {
+        set output [spice_run gm_gds_$device tt 27 \
+            [derivative_deck $device $polarity 5 0.5 0.6 0.6 "ad=1.45 as=1.45 pd=10.58 ps=10.58"]]
+        set table [table $device tt]
+        foreach {column figure} {gm gm_us gds gds_us} {
+            set measured [karlatch::handcalc::figure $output $figure]
+            set tabulated [expr {1e6 * [karlatch::tables::lookup $table $column 0.5 5 0 0.6 0.6]}]
+            puts [format "check-gm-gds %s %s: op %.4f uS/um, table %.4f uS/um, ratio %.3f" \
+                $device $column $measured $tabulated [expr {$measured / $tabulated}]]
+            karlatch::handcalc::within "$device $column (uS/um)" $measured $tabulated 0.9 1.1
+        }
+        return ok
+    } -result ok
+}
+
+# gds at the release device's bias, 1/0.15 fully on at VDS 0.05 V. The op gds
+# is that of the channel, and the kit's drain and source diffusion
+# resistances (nrd and nrs of 0.14/w squares by default) lie outside it, so
+# the terminal conductance is lower. With nrd and nrs set to 0 the two must
+# agree.
+foreach {case extra low high} {
+    release ""              0.8  1.25
+    channel "nrd=0 nrs=0"   0.99 1.01
+} {
+    test check-gds-$case "gds column at the release bias against terminal derivatives, $case" -body {
+        set output [spice_run gds_$case tt 27 \
+            [derivative_deck nfet_01v8_lvt 1 1 0.15 1.2 0.05 "ad=0.29 as=0.29 pd=2.58 ps=2.58 $extra"]]
+        set measured [karlatch::handcalc::figure $output gds_us]
+        set tabulated [expr {1e6 * [karlatch::tables::lookup [table nfet_01v8_lvt tt] gds 0.15 1 0 0.05 1.2]}]
+        puts [format "check-gds-%s: op %.2f uS/um, table %.2f uS/um, ratio %.3f" \
+            $case $measured $tabulated [expr {$measured / $tabulated}]]
+        karlatch::handcalc::within "gds $case (uS/um)" $measured $tabulated $low $high
+        return ok
+    } -result ok
+}
+
 # The same lone-device deck as the standby test of handcalc.test: MTAIL2 at
 # ff 125 C with the whole supply across it.
 test check-off {off current of the table against the lone MTAIL2 run} -body {
