@@ -308,8 +308,12 @@ tests/tables.test compares each kind of figure at one point with a second ngspic
 | nfet cgg, cgs, cgd, cdd, css, 5/0.5 with the diffusions of one finger | VGS 0.9 V, VDS 0.6 V, AC at 1 MHz | 16.35, 7.93, 6.01, 3.50, 11.97 fF | 16.49, 8.16, 5.93, 3.50, 12.30 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
 | pfet cgg, cgs, cgd, cdd, css, 5/0.5 with the diffusions of one finger | VSG 0.9 V, VSD 0.6 V, AC at 1 MHz | 15.33, 7.33, 5.16, 2.34, 12.05 fF | 15.49, 7.57, 5.11, 2.34, 12.39 fF | 0.99, 0.97, 1.01, 1.00, 0.97 |
 | pfet off current, 8/0.5 nf 2 at ff_hot | VSG 0, VSD 1.2 V, the lone MTAIL2 deck of tests/handcalc.test | 0.511 uA | 0.466 uA | 1.096 |
+| nfet gm and gds, 5/0.5 | VGS 0.6 V, VDS 0.6 V, currents 5 mV either side | 45.75, 0.5712 uS/um | 45.91, 0.5732 uS/um | 0.997, 0.996 |
+| pfet gm and gds, 5/0.5 | VSG 0.6 V, VSD 0.6 V, currents 5 mV either side | 19.22, 0.9021 uS/um | 19.32, 0.9071 uS/um | 0.995, 0.995 |
+| nfet gds, 1/0.15 | VGS 1.2 V, VDS 0.05 V, the bias of MRP while fn is high | 703.9 uS/um | 790.9 uS/um | 0.890 |
+| nfet gds, 1/0.15 with nrd = nrs = 0 | as above | 782.7 uS/um | 790.9 uS/um | 0.990 |
 
-The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
+The gm and gds rows were run on commit af5b9bd (cases check-gm-gds and check-gds of tests/tables.test). The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The gm and gds columns are the op values of the channel. The kit's subcircuit gives every device drain and source diffusion resistances (nrd = nrs = 0.14/w squares by default) that lie outside them, so a narrow device that is fully on has 11 % less terminal conductance than the column. With nrd and nrs set to 0 the terminal conductance comes within 1 % of the column but not to it, because the column is taken at the internal node voltages that the diffusion drops move. That case fails its 0.99 to 1.01 band and is listed in tests/misses as check-gds-channel. In saturation the two resistances cost less than 1 %. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
 
 The case check-vth-meaning of tests/tables.test shows what the pfet column holds. ngspice reports the op vth of the kit's pfet as a positive 0.4084 V at tt, 5/0.5, VSG 0.6 V and VSD 0.05 V, and the table holds the same figure. An instance delvto of 0.1 V lowers it to 0.3085 V and raises the current 1.55 times, and a source-body voltage of 0.2 V raises the column to 0.4587 V. The column is therefore the model's threshold, with the right sign and body voltage, and the table build does not alter it. The same comparison at every tabulated length of the 5 um column at tt is listed in the table below. It was printed from build/tables by a scratch Tcl script that calls the lookup of lib/karlatch/tables.tcl, which is not committed.
 
@@ -320,7 +324,7 @@ The case check-vth-meaning of tests/tables.test shows what the pfet column holds
 | 1.00 | 0.483 | 0.494 | 0.444 | 0.640 |
 | 2.00 | 0.457 | 0.469 | 0.436 | 0.660 |
 
-The nfet lies 11 to 12 mV below its extrapolation at every length, and the pfet 0.19 to 0.22 V. The pfet gap does not shrink with length, so series resistance does not explain it.
+The nfet lies 11 to 12 mV below its extrapolation at every length, and the pfet 0.19 to 0.22 V. The pfet gap does not shrink with length, so series resistance does not explain it. Nor does the top of the sweep. With the gate swept to 1.8 V (`tclsh tests/bench_vth_gap.tcl 1.8`, which writes tests/bench_vth_gap_1.8.txt) the pfet gm peaks inside the sweep, at VSG 1.16 V for L 0.35 um, 1.23 V for 0.5 um, 1.26 V for 1.0 um and 1.32 V for 2.0 um, and the tangent there leaves gaps of 0.190, 0.189, 0.200 and 0.239 V.
 
 The pfet gap comes from the mobility term ua of the kit's pfet cards. The combined library takes both devices from libs.tech/combined/continuous/models_fet.spice and not from the .pm3 files of libs.ref, and a 5/0.5 device uses bin 13 of plowvt_model or nlowvt_model. `taskset -c 2 tclsh tests/bench_vth_gap.tcl` runs outside CI in about 13 s and writes tests/bench_vth_gap.txt. It copies the bin from PDK_ROOT into a deck under build/bench/vth_gap, sets one or two parameters of the copy to a neutral value together with their length, width and area terms, and sweeps every copy beside the kit's device in one ngspice session per polarity from the kit's spinit. The sweep is at tt, 27 C, W 5 um, VDS 0.05 V and VGS 0 to 1.2 V in 5 mV steps. The unchanged copy gives the kit's current exactly at every length. The gap is the zero of the tangent at peak gm, less VDS/2, minus the op vth at the same point. The gaps at L 0.5 um are listed in the table below.
 
@@ -368,7 +372,7 @@ Mobility model 0 of BSIM4 divides u0 by 1 + (ua + uc Vbs) E + ub E², with E = (
 
 The pfet mobility rises 1.6 times from threshold to VSG 1.2 V. At 5/0.5 gm therefore grows over the whole sweep to 40.5 uS, and the tangent is taken at the last point, where it meets zero current 0.19 V above the threshold. The nfet divisor stays within 4 % over the sweep, and its gm peaks at 0.775 V. ub is the term that bounds the rise, which is why ub = 0 widens both gaps. ua also sets the pfet's current, which falls from 23.5 uA to 6.3 uA at VSG 1.2 V and VSD 0.05 V with ua = 0, so the neutralised copy is a diagnosis and not a model for sizing.
 
-The op vth that ngspice reports for BSIM4 4.5 is von, the Vth of the threshold equation, which b4v5ld.c of the ngspice sources (src/spicelib/devices/bsim4v5) stores before poly depletion and before Vgsteff is formed. voff, voffl and minv enter only Vgsteff, so the op vth holds neither the subthreshold offset nor the moderate-inversion offset, and the mobility terms do not reach it. A sizing step should take the pfet threshold from the extrapolation, because the current is what the circuit sees. Note that the pfet tangent lies at the top of the sweep, so that figure depends on where the sweep ends.
+The op vth that ngspice reports for BSIM4 4.5 is von, the Vth of the threshold equation, which b4v5ld.c of the ngspice sources (src/spicelib/devices/bsim4v5) stores before poly depletion and before Vgsteff is formed. voff, voffl and minv enter only Vgsteff, so the op vth holds neither the subthreshold offset nor the moderate-inversion offset, and the mobility terms do not reach it. A sizing step should take the pfet threshold from the extrapolation, because the current is what the circuit sees. At 5/0.5 the tangent of the table's own sweep lies at its top, 30 mV short of the true peak at 1.23 V, and the two extrapolations differ by 2 mV (0.596 and 0.598 V).
 
 ### 9.2 Mismatch
 
@@ -396,7 +400,7 @@ tests/mismatch.test repeats the fit in CI and holds each coefficient within 0.8 
 
 ### 9.3 Low end from the tables
 
-`karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. The figures below are from its run on the tables of commit 692fbff (junctions of one finger in cdd). Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
+`karlatch lowend signoff/comparator.limits.toml build/tables design/comparator/sizes.tcl` reads the tables of every corner of the limits together with the sizes and prints the figures of this section. The figures below are from its run on the tables of commit 692fbff (junctions of one finger in cdd), and its run on the tables of commit af5b9bd printed the same figures. Each device is read at the nearest tabulated length and in the nearer width column. MINP (7.5 um fingers) and MTAIL2 (4 um fingers) are read in the 5 um column, and MRP (0.6 um) in the 1 um column. The input device sits at VGS 0.45 V with its source and body at ground, with the drain at 0.6 V and, for the architecture's table, at 1.2 V. MRP is fully on at VGS 1.2 V and VDS 0.05 V, the smallest tabulated drain voltage, as a release device is while fn is still high. MTAIL2 sits at VSG 1.2 V and VSD 0.6 V.
 
 The input device at each corner is listed in the table below, against the table of the architecture, section 4.3.
 
@@ -430,25 +434,25 @@ tests/lowend.test holds the study to second ngspice runs of the lone devices at 
 | MTAIL2 current, 8/0.5 nf 2 | 265.80 uA | 265.96 uA | 0.999 |
 | MRP conductance, 0.6/0.15, from currents at VDS 0.045 and 0.055 V | 0.3998 mS | 0.4745 mS | 0.843 |
 
-MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. MRP is narrower than the 1 um column, and the study overstates its conductance by 19 % at tt. The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
+MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. The study overstates the conductance of MRP by 19 % at tt, for two reasons. The gds column leaves out the kit's diffusion resistances, which costs 11 % at this bias (section 9.1), and MRP is narrower than the 1 um column, which costs 5 % more (666 against 704 uS/um of terminal conductance at 0.6 and 1 um in a lone-device run). The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
 
 ### 9.4 Build time against one start per point
 
-`taskset -c 2,3 tclsh tests/bench_tables.tcl` runs outside CI. It builds the ten tables with `karlatch tables` into build/bench/tables, the work of `make -B tables`, and then runs 20 fixed points of tt, each as a fresh ngspice process with the kit's spinit, the tt library and one op of one device, two processes at a time. The one-start time of whole tables is extrapolated from those 20 points by the point count, and was not run. The figures are listed in the table below.
+`tclsh tests/bench_tables.tcl` runs outside CI on cores 2 and 3. It builds the ten tables with `karlatch tables` into build/bench/tables, the work of `make -B tables`, and then runs 20 fixed points of tt, each as a fresh ngspice process with the kit's spinit, the tt library and one op of one device, two processes at a time. The one-start time of whole tables is extrapolated from those 20 points by the point count, and was not run. The figures of its run on commit 5cfaed0, whose tables hold four source-body voltages, are listed in the table below.
 
 | Figure | Value |
 |---|---|
-| Table build, five corners, cores 2 and 3 | 24.7 s |
-| Points in the ten tables | 68600 |
-| Points in the two tt tables | 13720 |
-| One start, 20 points of tt | 95.7 s |
-| One start, per point | 4.78 s |
-| One start, tt tables, extrapolated | 65641 s |
-| One start, all tables, extrapolated | 328206 s |
-| Ratio of the two sides, all tables | 13300 |
+| Table build, five corners, cores 2 and 3 | 28.9 s |
+| Points in the ten tables | 137200 |
+| Points in the two tt tables | 27440 |
+| One start, 20 points of tt | 55.7 s |
+| One start, per point | 2.78 s |
+| One start, tt tables, extrapolated | 76383 s |
+| One start, all tables, extrapolated | 381917 s |
+| Ratio of the two sides, all tables | 13194 |
 
-One session per process is about 13300 times faster than one ngspice start per sweep point on two cores.
+One session per process is about 13200 times faster than one ngspice start per sweep point on two cores. An earlier run with two source-body voltages gave 24.7 s against an extrapolated 328206 s.
 
 ### 9.5 Not done
 
-check-vth-pfet_01v8_lvt stays a listed miss. Its gap is the negative ua of the kit's pfet cards (section 9.1), and neither the band nor the method of the test has been changed. The bench of section 9.1 covers tt at 27 C in the 5 um column only. The other corners, the 1 um column and a body voltage were not run. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
+check-vth-pfet_01v8_lvt stays a listed miss. Its gap is the negative ua of the kit's pfet cards (section 9.1), and neither the band nor the method of the test has been changed. The vth column holds the model's threshold, as check-vth-meaning shows, so the tables keep it, and the karlatch:sizing:device_tables row is off the pending list with this case listed. check-gds-channel is listed as well. The gm and gds columns are channel values without the diffusion resistances, and the tables hold no terminal conductance. The bench of section 9.1 covers tt at 27 C in the 5 um column only. The other corners, the 1 um column and a body voltage were not run. The low-end study reads MRP in the 1 um column, which overstates its conductance by 19 % at tt, and no narrower width is tabulated.
