@@ -313,7 +313,7 @@ tests/tables.test compares each kind of figure at one point with a second ngspic
 | nfet gds, 1/0.15 | VGS 1.2 V, VDS 0.05 V, the bias of MRP while fn is high | 703.9 uS/um | 790.9 uS/um | 0.890 |
 | nfet gds, 1/0.15 with nrd = nrs = 0 | as above | 782.7 uS/um | 790.9 uS/um | 0.990 |
 
-The gm and gds rows were run on commit af5b9bd (cases check-gm-gds and check-gds of tests/tables.test). The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The gm and gds columns are the op values of the channel. The kit's subcircuit gives every device drain and source diffusion resistances (nrd = nrs = 0.14/w squares by default) that lie outside them, so a narrow device that is fully on has 11 % less terminal conductance than the column. With nrd and nrs set to 0 the terminal conductance comes within 1 % of the column but not to it, because the column is taken at the internal node voltages that the diffusion drops move. That case fails its 0.99 to 1.01 band and is listed in tests/misses as check-gds-channel. In saturation the two resistances cost less than 1 %. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
+The gm and gds rows were run on commit af5b9bd (cases check-gm-gds and check-gds of tests/tables.test). The 30/0.5 device runs 9 % above the 5 um column because its fingers are 7.5 um wide. The gm and gds columns are the op values of the channel. The kit's subcircuit gives every device drain and source diffusion resistances (nrd = nrs = 0.14/w squares by default) that lie outside them, so a narrow device that is fully on has 11 % less terminal conductance than the column. With nrd and nrs set to 0 the terminal conductance still lies 1.0 % below the column (ratio 0.990), because the column is taken at the internal node voltages that the diffusion drops move. That case fails its 0.99 to 1.01 band and is listed in tests/misses as check-gds-channel. In saturation the two resistances cost less than 1 %. The vth column of pfet_01v8_lvt does not agree with the threshold extrapolated from the table's own current, so the case check-vth-pfet_01v8_lvt is listed in tests/misses.
 
 The case check-vth-meaning of tests/tables.test shows what the pfet column holds. ngspice reports the op vth of the kit's pfet as a positive 0.4084 V at tt, 5/0.5, VSG 0.6 V and VSD 0.05 V, and the table holds the same figure. An instance delvto of 0.1 V lowers it to 0.3085 V and raises the current 1.55 times, and a source-body voltage of 0.2 V raises the column to 0.4587 V. The column is therefore the model's threshold, with the right sign and body voltage, and the table build does not alter it. The same comparison at every tabulated length of the 5 um column at tt is listed in the table below. It was printed from build/tables by a scratch Tcl script that calls the lookup of lib/karlatch/tables.tcl, which is not committed.
 
