@@ -377,7 +377,7 @@ foreach {device polarity} {nfet_01v8_lvt 1 pfet_01v8_lvt -1} {
         foreach {column figure} {gm gm_us gds gds_us} {
             set measured [karlatch::handcalc::figure $output $figure]
             set tabulated [expr {1e6 * [karlatch::tables::lookup $table $column 0.5 5 0 0.6 0.6]}]
-            puts [format "check-gm-gds %s %s: op %.4f uS/um, table %.4f uS/um, ratio %.3f" \
+            puts [format "check-gm-gds %s %s: terminal %.4f uS/um, table %.4f uS/um, ratio %.3f" \
                 $device $column $measured $tabulated [expr {$measured / $tabulated}]]
             karlatch::handcalc::within "$device $column (uS/um)" $measured $tabulated 0.9 1.1
         }
@@ -399,7 +399,7 @@ foreach {case extra low high} {
             [derivative_deck nfet_01v8_lvt 1 1 0.15 1.2 0.05 "ad=0.29 as=0.29 pd=2.58 ps=2.58 $extra"]]
         set measured [karlatch::handcalc::figure $output gds_us]
         set tabulated [expr {1e6 * [karlatch::tables::lookup [table nfet_01v8_lvt tt] gds 0.15 1 0 0.05 1.2]}]
-        puts [format "check-gds-%s: op %.2f uS/um, table %.2f uS/um, ratio %.3f" \
+        puts [format "check-gds-%s: terminal %.2f uS/um, table %.2f uS/um, ratio %.3f" \
             $case $measured $tabulated [expr {$measured / $tabulated}]]
         karlatch::handcalc::within "gds $case (uS/um)" $measured $tabulated $low $high
         return ok
