@@ -434,7 +434,7 @@ tests/lowend.test holds the study to second ngspice runs of the lone devices at 
 | MTAIL2 current, 8/0.5 nf 2 | 265.80 uA | 265.96 uA | 0.999 |
 | MRP conductance, 0.6/0.15, from currents at VDS 0.045 and 0.055 V | 0.3998 mS | 0.4745 mS | 0.843 |
 
-MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. The study overstates the conductance of MRP by 19 % at tt, for two reasons. The gds column leaves out the kit's diffusion resistances, which costs 11 % at this bias (section 9.1), and MRP is narrower than the 1 um column, which costs 5 % more (666 against 704 uS/um of terminal conductance at 0.6 and 1 um in a lone-device run). The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
+MINP runs 12 % above the 5 um column, as the same device runs 9 % above it at VGS 0.6 V in section 9.1. The study overstates the conductance of MRP by 19 % at tt, for two reasons. The gds column leaves out the kit's diffusion resistances, which costs 11 % at this bias (section 9.1), and MRP is narrower than the 1 um column, which costs 5 % more (666 uS/um of terminal conductance at 0.6 um from check-release above, against 704 uS/um at 1 um from check-gds-release of tests/tables.test, both in the CI runs of commit 64b7a37). The tests also hold the input current at VDS 1.2 V within 0.8 to 1.25 of the architecture's at every corner, pick the lowest of two unequal figures in both orders, and require the command to fail on a garbled, a truncated and a missing table, on a corner of the limits that the tables do not hold, and on sizes without MRP.
 
 ### 9.4 Build time against one start per point
 
