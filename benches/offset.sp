@@ -50,11 +50,13 @@ Coutn  OUTN_B  0  {cload}
 * 0.21 V and recovered), so here the loser is judged at the sampling instant
 * and such steps are counted in dips. Within about 0.1 mV of the trip point
 * the latch may not part the outputs within the 2 ns phase; such a step is
-* run again with an evaluation of 10 ns and counted in late. A step decided
-* neither way then stops the search and prints nothing, and so does a
-* bracket that never leaves either edge of the window. The waveforms are
-* read as vectors, not with meas, so that the bench prints no figure but its
-* own.
+* run again with an evaluation of 10 ns and counted in late. A step still
+* decided neither way ends the search: once both edges have moved and the
+* bracket is below 1 mV, that step's input is the trip point (metastable is
+* set); earlier, it prints nothing, so a cell that never decides gives no
+* value. A bracket that never leaves either edge of the window prints
+* nothing either. The waveforms are read as vectors, not with meas, so that
+* the bench prints no figure but its own.
 .control
 set num_threads=1
 let low = -0.25
@@ -63,6 +65,7 @@ let step = 0
 let undecided = 0
 let dips = 0
 let late = 0
+let metastable = 0
 let longer = sample + 4 * period
 while step < steps
   let middle = (low + high) / 2
@@ -106,8 +109,14 @@ while step < steps
     let attempt = attempt + 1
   end
   if decided = 0
-    let undecided = 1
-    echo offset: step $&step at $&middle V decided neither way
+    if (low gt -0.25) and (high lt 0.25) and (high - low lt 0.001)
+      let metastable = 1
+      let low = middle
+      let high = middle
+    else
+      let undecided = 1
+      echo offset: step $&step at $&middle V decided neither way
+    end
     break
   end
   let step = step + 1
@@ -116,7 +125,7 @@ if undecided = 0
   if low > -0.25
     if high < 0.25
       let offset_mv = (low + high) / 2 * 1000
-      print offset_mv dips late
+      print offset_mv dips late metastable
     else
       echo offset: the trip point lies above +250 mV
     end

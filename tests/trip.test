@@ -107,6 +107,58 @@ test log-twice {two trip points in one log fail} -body {
 } -returnCodes error -result {trip: no offset_mv printed}
 
 # ==============================================================================
+# Bench on a behavioural cell
+# ==============================================================================
+
+# The bench's search on a stand-in cell whose trip point and undecided band
+# are set, in mV, each run in its own folder.
+proc fake_trip {name trip band} {
+    global build root spec
+    set netlist [file join $build fake_$name.spice]
+    spit $netlist [join [list "* fake comparator of case $name, written by trip.test" \
+        ".param trip=[expr {$trip / 1000.0}] band=[expr {$band / 1000.0}]" \
+        ".include [file join $root tests cases trip fake.spice]"] \n]\n
+    set cases [dict create $name [dict merge $spec [dict create netlist $netlist]]]
+    dict get [karlatch::trip::run [file join $build fake] $cases] $name
+}
+
+test fake-positive {a trip point of +3 mV is found within one bracket} -body {
+    set value [fake_trip positive 3.0 0]
+    expr {abs($value - 3.0) < 0.062}
+} -result 1
+
+test fake-negative {a trip point of -120 mV is found within one bracket} -body {
+    set value [fake_trip negative -120.0 0]
+    expr {abs($value + 120.0) < 0.062}
+} -result 1
+
+test fake-above {a trip point above the window gives no value} -body {
+    fake_trip above 300.0 0
+} -returnCodes error -match glob -result {*above: offset: the trip point lies above +250 mV*}
+
+test fake-below {a trip point below the window gives no value} -body {
+    fake_trip below -260.0 0
+} -returnCodes error -match glob -result {*below: offset: the trip point lies below -250 mV*}
+
+test fake-undecided {a cell that never decides gives no value} -body {
+    fake_trip undecided 0 1000.0
+} -returnCodes error -match glob -result {*undecided: offset: step 0 at 0 V decided neither way*}
+
+# With the trip point at 1.1 mV and a band of 0.05 mV, step 11 lands at
+# 1.099 mV inside the band with a bracket of 0.24 mV.
+test fake-metastable {an undecided step within a narrow bracket is the trip point} -body {
+    set value [fake_trip metastable 1.1 0.05]
+    set log [slurp [file join $build fake metastable run.log]]
+    list [expr {abs($value - 1.1) < 0.05}] [regexp -line {^metastable = 1} $log]
+} -result {1 1}
+
+# With the trip point at 1.0 mV and a band of 0.05 mV, step 8 lands at
+# 0.977 mV inside the band while the bracket is still 1.95 mV wide.
+test fake-early-band {an undecided step within a wide bracket gives no value} -body {
+    fake_trip early 1.0 0.05
+} -returnCodes error -match glob -result {*early: offset: step 8 at 0.000976562 V decided neither way*}
+
+# ==============================================================================
 # Judges
 # ==============================================================================
 

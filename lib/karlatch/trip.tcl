@@ -204,7 +204,7 @@ proc karlatch::trip::run {folder cases} {
             if {$failed} {
                 lappend errors "$name: ngspice failed: $message"
             } elseif {[catch {offset $log} value]} {
-                lappend errors "$name: $value"
+                lappend errors "$name: [regsub {^trip: } $value {}]"
             } else {
                 dict set results $name $value
             }
