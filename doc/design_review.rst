@@ -330,3 +330,65 @@ findings in the table below.
      - Covered by ``tests/tables.test`` (doc/first_cut.md, section 9.1). The
        ID check passes at a ratio of 1.093 and the nfet Vth at 0.977. The
        pfet Vth case fails at 0.686 and is a listed miss.
+
+6 Work items of the third review
+================================
+
+A reading of the five work items that followed the third review gave the
+findings in the table below, and the offset work brought up findings 26 to
+29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 21
+     - major
+     - An offset bench stepped with alterparam and ``reset`` rebuilds the
+       circuit at every step, about three times the cost of an ``alter``
+       and a new transient on the extracted netlist.
+     - benches/offset.sp steps both input sources with ``alter`` and runs a
+       new transient from the reset operating point, with no ``reset``, so
+       the mismatch sample stays the same by construction.
+     - Covered. ``tests/trip.test`` (sample-threshold) shows the threshold of
+       MINP equal before the first and after the last step of a sample on
+       the schematic. One extracted sample took 5.9 s at tt on one core, of
+       which loading took 0.45 s, and 7.1 s on average over the five corners
+       (doc/offset.md, section 2).
+   * - 26
+     - major
+     - Within a millivolt of the trip point both outputs fall before the
+       latch parts them, so the decide bench's rule (loser above VDD/2 over
+       the whole phase) left 17 of 40 schematic samples at tt without a
+       value. Within about 0.1 mV the latch can still be undecided after the
+       2 ns phase.
+     - The offset bench judges the loser at the sampling instant and counts
+       those steps, runs an undecided step again with a 10 ns evaluation, and
+       takes a step that stays undecided within a bracket below 1 mV as the
+       trip point.
+     - Covered by the behavioural-cell cases of ``tests/trip.test``. In the
+       sign-off run every one of the 200 extracted samples gave a value.
+   * - 27
+     - major
+     - The first cut's offset budget (4.9 mV by hand, 3.55 mV from a slow
+       input ramp on the schematic) was low. The bisection gives 6.50 mV on
+       the schematic at tt and 15.49 mV on the extracted cell at ss_cold.
+     - The rows stay pending with their figures. The offset model and its
+       shift check show which pairs carry the offset (doc/offset.md), and the
+       sizer re-sizes them.
+     - Rows ``offset_sigma`` and ``offset_spread`` pending;
+       ``offset_spread_tt`` gates CI.
+   * - 28
+     - minor
+     - MCP at half width, a survivor of the random fault draw, failed only a
+       pending row on the first cut.
+     - It now fails gating rows (common_mode_high_ss_cold 4 wrong of 8,
+       common_mode_high 3 of 8 at ss_hot, energy 0.692 pJ at ff_hot,
+       offset_spread_tt -24.07 mV), so it is planted.
+     - Covered by the ``draw_mcp_half_width`` fault on
+       ``common_mode_high_ss_cold``.

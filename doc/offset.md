@@ -1,0 +1,42 @@
+# Offset of the comparator
+
+## 1 Bench
+
+The offset is the input difference (INP less INN) at which the decision of the comparator flips. benches/offset.sp finds it by bisection over +/-250 mV in one ngspice run. Each of its 13 steps sets both input sources with `alter` about the common mode and runs a new transient of 200 ps of reset and a 2 ns evaluation, which starts from the reset operating point. The circuit is never rebuilt (no `reset`), so every step of a run sees the same mismatch sample. The last bracket is 61 uV wide and the bench prints its middle as offset_mv.
+
+A step is decided for INP when OUTP_B is below 0.2 VDD at the end of the evaluation and OUTN_B above VDD/2, and for INN the other way round. These are the two levels of the decide bench, but the decide bench holds the loser above VDD/2 over the whole phase. Within about a millivolt of the trip point both outputs start to fall before the latch parts them, so the loser is judged only at the sampling instant here, and the bench counts such steps in dips. Within about 0.1 mV of the trip point the latch may still be undecided at the end of the 2 ns phase. Such a step is run again with a 10 ns evaluation and counted in late. A step that is still undecided ends the search. Once both ends of the bracket have moved and the bracket is below 1 mV, that step's input is taken as the trip point (metastable = 1), and otherwise the bench prints no value, so a cell that never decides fails the row. A search that stays at either edge of the window prints no value either.
+
+The figures that the bench prints are listed in the table below.
+
+| Figure | Meaning |
+|---|---|
+| offset_mv | trip point, mV |
+| dips | steps whose loser fell below VDD/2 before it recovered |
+| late | steps decided only in the 10 ns evaluation |
+| metastable | 1 when an undecided step within a bracket below 1 mV ended the search |
+
+tests/trip.test runs the bench on a behavioural stand-in cell (tests/cases/trip/fake.spice) with set trip points of +3 and -120 mV, which it finds within one bracket, at +300 and -260 mV and with a cell that never decides, which give no value, and with an undecided band of 50 uV about 1.1 mV, which ends the search at step 11 as metastable. The same file shows on the schematic under `signoff sim --schematic` that the threshold of MINP at the reset operating point is the same before the first step and after the last step of a sample, to all ten printed digits, and differs between two samples.
+
+## 2 Cost
+
+On the extracted netlist at tt and on one core, one sample took 5.9 s, of which loading the deck took 0.45 s (ngspice 45 with KLU, the deck of `signoff sim`). Over the 200 samples of the five corners the mean was 7.1 s of processor time, because ss_cold needs the 10 ns evaluation in one to four steps of every sample. A 10 ps time step cut the tt sample to 4.6 s and moved its trip point by one bracket (61 uV), so the bench keeps the 5 ps step of the delay bench.
+
+## 3 Offset on the extracted cell
+
+The sigma of the trip point over 40 samples at each corner on the extracted R and C netlist of the shipped cell is listed in the table below (`signoff run signoff/comparator.toml` of commit 6a90a16). The mean is the middle of the offset_spread interval.
+
+| Corner | Sigma (mV) | Mean (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 7.21 | -0.91 | -22.55 | 20.72 |
+| ss_cold | 15.49 | -1.41 | -47.89 | 45.08 |
+| ss_hot | 7.53 | -0.98 | -23.57 | 21.61 |
+| ff_cold | 6.72 | -0.80 | -20.97 | 19.36 |
+| ff_hot | 3.15 | -0.31 | -9.75 | 9.14 |
+
+The offset_sigma row (at most 8 mV) and the offset_spread row (within +/-24 mV) are missed at ss_cold and met at the other four corners, so both stay on the pending list. The offset_spread_tt row holds offset_spread at tt alone and gates CI. On the schematic at tt the same 40 samples gave 6.50 mV.
+
+## 4 Faults
+
+The input_half_width fault draws MINP at 15 um against 30 um for MINN in the size file, so schematic and layout agree. It moves the mean trip point at tt to about 25 mV and offset_spread_tt to 5.2 and 45.2 mV, so the row fails (fault run of the same sign-off run).
+
+MCP at half the width of MCN survived the random fault draw of seed 20261225 on the first cut. Through the offset rows of the present layout it gives offset_spread_tt of -24.07 and +22.24 mV, just past the limit, and it also fails energy (0.692 pJ at ff_hot), common_mode_high_ss_cold (4 wrong of 8) and common_mode_high (3 wrong of 8 at ss_hot) (`signoff run --only spec` on a copy with the patch applied). It is planted as the draw_mcp_half_width fault on common_mode_high_ss_cold, whose 4 wrong decisions stand furthest from the limit.
