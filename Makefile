@@ -112,6 +112,15 @@ tables: $(TABLES)
 $(TABLES): $(LIMITS) lib/karlatch/tables.tcl bin/karlatch
 	$(KARLATCH) tables $(LIMITS) $(BUILD)/tables
 
+# mismatch coefficients from Monte Carlo pairs at tt
+MISMATCH  := $(BUILD)/tables/mismatch.txt
+
+.PHONY: mismatch
+mismatch: $(MISMATCH)
+
+$(MISMATCH): lib/karlatch/mismatch.tcl bin/karlatch
+	$(KARLATCH) mismatch-fit $(BUILD)/mismatch $@
+
 # ------------------------------------------------------------------------------
 # Model proof
 # ------------------------------------------------------------------------------
