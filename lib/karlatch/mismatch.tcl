@@ -104,10 +104,6 @@ proc karlatch::mismatch::quantity {output device polarity index pair side name} 
     return $value
 }
 
-proc karlatch::mismatch::threshold {output device polarity index pair side} {
-    quantity $output $device $polarity $index $pair $side vth
-}
-
 # Sample standard deviation of a list.
 proc karlatch::mismatch::deviation {values} {
     set count [llength $values]
