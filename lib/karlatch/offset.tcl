@@ -32,11 +32,12 @@ namespace eval karlatch::offset {
     # time step: first and longest, s, the largest node move and the largest
     # growth of the latch difference in one step
     variable first_step  1e-12
-    variable longest     50e-12
+    variable longest     200e-12
     variable move        0.05
     variable growth      0.3
 
-    # node moves, V, after which the capacitances are summed again
+    # move of the node that sets most of a capacitance, V, after which it is
+    # summed again; twice that for the other nodes on it
     variable recharge    0.15
 
     # Where the latch outputs stay below the latch NMOS threshold (Vcm
@@ -45,9 +46,10 @@ namespace eval karlatch::offset {
     # turned positive, when later sources no longer count.
     variable settled     7.0
 
-    # cached tables, curve sets and trajectories
+    # cached tables, curve sets, lines of bias and trajectories
     variable loaded      [dict create]
     variable curves      [dict create]
+    variable lines       [dict create]
     variable solved      [dict create]
 }
 
@@ -215,7 +217,42 @@ proc karlatch::offset::device_curves {context name} {
             set best $distance
         }
     }
-    return [list [curve_set $table [dict get $entry l] $column] $w $nf]
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
+    set key [list [dict get $table file] $stamp [dict get $entry l] $column $w $nf]
+    return [list [curve_set $table [dict get $entry l] $column] $w $nf $key]
+}
+
+# id, gm and gds of a device along one line of bias, sampled once: the gate
+# and the drain voltage are each either a fixed voltage or u, which runs from
+# 0 to span in even steps. Returns {span step values}.
+proc karlatch::offset::line {device gate drain span {points 120}} {
+    variable lines
+    set key [list [lindex $device 3] $gate $drain $span $points]
+    if {[dict exists $lines $key]} {
+        return [dict get $lines $key]
+    }
+    set step [expr {double($span) / $points}]
+    set values {}
+    for {set k 0} {$k <= $points} {incr k} {
+        set u [expr {$k * $step}]
+        set vgs [expr {$gate eq "u" ? $u : $gate}]
+        set vds [expr {$drain eq "u" ? $u : $drain}]
+        lappend values {*}[lrange [figures $device $vgs $vds 0] 0 2]
+    }
+    set result [list $span $step $values]
+    dict set lines $key $result
+    return $result
+}
+
+# id, gm and gds at u on a line, linear between its samples.
+proc karlatch::offset::along {line u} {
+    lassign $line span step values
+    set x [expr {min($span, max(0.0, $u)) / $step}]
+    set k [expr {min(int($x), int(round($span / $step)) - 1)}]
+    set w [expr {$x - $k}]
+    set base [expr {3 * $k}]
+    lassign [lrange $values $base [expr {$base + 5}]] i0 g0 d0 i1 g1 d1
+    list [expr {$i0 + $w * ($i1 - $i0)}] [expr {$g0 + $w * ($g1 - $g0)}] [expr {$d0 + $w * ($d1 - $d0)}]
 }
 
 # id, gm, gds and gmb of a whole device at VGS, VDS and VSB (VSG, VSD and VBS
@@ -435,7 +472,21 @@ proc karlatch::offset::context {root corner vcm {sizes {}}} {
     set context [dict create corner $corner vcm $vcm vdd $vdd sizes $entries \
         tables $tables extra {}]
     dict set context devices [devices $context]
+    dict set context lines [bias_lines $context]
     return $context
+}
+
+# Lines of bias of the devices whose bias follows one node: the control PMOS
+# and the latch NMOS with gate and drain together, the latch tail and the
+# first-stage tail fully on.
+proc karlatch::offset::bias_lines {context} {
+    dict with context {}
+    set reach [lindex [dict get $devices MTAIL1] 0 1 end]
+    dict create \
+        control [line [dict get $devices MCN] u u $vdd] \
+        down    [line [dict get $devices MLN1] u u $vdd] \
+        supply  [line [dict get $devices MTAIL2] $vdd u $vdd] \
+        tail    [line [dict get $devices MTAIL1] $vdd u $reach]
 }
 
 # Curves of every device that the model reads, keyed by name. Each must be
@@ -478,7 +529,7 @@ proc karlatch::offset::wiring {context node} {
 # ==============================================================================
 
 # Root of a rising function between low and high by bisection.
-proc karlatch::offset::bisect {function low high {steps 14}} {
+proc karlatch::offset::bisect {function low high {steps 11}} {
     for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {($low + $high) / 2}]
         if {[{*}$function $middle] < 0} {
@@ -665,6 +716,9 @@ proc karlatch::offset::trajectory {context} {
             MLN1 down MTAIL2 supply} {
         set $role [dict get $devices $name]
     }
+    foreach {name line} $lines {
+        set ${name}_line $line
+    }
     lassign [lindex $input 0] drains bodies start step count
     set gate_top [expr {$start + ($count - 1) * $step}]
     set drain_top [lindex $drains end]
@@ -723,17 +777,21 @@ proc karlatch::offset::trajectory {context} {
         set s_t [expr {min($reach, max(0.0, $vt))}]
         lassign [figures $switch [expr {min($gate_top, max(0.0, $high - $vt))}] \
             [expr {max(0.0, $sn - $vt)}] $s_t] i_sw gm_s gds_s gmb_s
-        lassign [figures $tail $clock [expr {max(0.0, $vt)}] 0] i_t gm_t gds_t
-        lassign [figures $control $fall $fall 0] i_c gm_c gds_c
+        if {$clock < $vdd} {
+            lassign [figures $tail $clock [expr {max(0.0, $vt)}] 0] i_t gm_t gds_t
+        } else {
+            lassign [along $tail_line $vt] i_t gm_t gds_t
+        }
+        lassign [along $control_line $fall] i_c gm_c gds_c
         set up_v [expr {min($gate_top, max(0.0, $top - $l))}]
         lassign [figures $up $up_v $up_v [expr {min($reach, max(0.0, $vdd - $top))}]] i_lp gm_lp gds_lp gmb_lp
         lassign [figures $release $high $l 0] i_r gm_r gds_r
-        lassign [figures $down $l $l 0] i_ln gm_ln gds_ln
+        lassign [along $down_line $l] i_ln gm_ln gds_ln
         if {$t < $equalised} {
             set i_t2 0.0
             set gds_t2 0.0
         } else {
-            lassign [figures $supply $vdd [expr {min($drain_top, $vdd - $top)}] 0] i_t2 gm_t2 gds_t2
+            lassign [along $supply_line [expr {$vdd - $top}]] i_t2 gm_t2 gds_t2
         }
 
         # Differential coefficients, taken at the middle of the step by
@@ -826,7 +884,7 @@ proc karlatch::offset::trajectory {context} {
         # As the sources fall MINP draws its channel charge partly from fn and
         # the gate of MSWP takes charge from it, both of which the node
         # currents above leave out.
-        if {abs($sn - $drawn_at) > $move || abs($vt - $taken_at) > $move} {
+        if {abs($sn - $drawn_at) > 0.01 || abs($vt - $taken_at) > 0.01} {
             set now [charge $input qd [expr {max(0.0, $vcm - $sn)}] \
                 [expr {min($drain_top, max(0.0, $fn - $sn))}] [expr {min($reach, $sn)}]]
             set fn [expr {$fn + ($drawn - $now - $c_swp * ($taken_at - $vt)) / $c_f}]
@@ -836,14 +894,14 @@ proc karlatch::offset::trajectory {context} {
         }
 
         # capacitances follow the nodes
-        if {abs($fn - [lindex $first_at 0]) > $recharge || abs($sn - [lindex $first_at 1]) > $recharge ||
-                abs($l - [lindex $first_at 2]) > $recharge} {
+        if {abs($fn - [lindex $first_at 0]) > $recharge || abs($sn - [lindex $first_at 1]) > 2 * $recharge ||
+                abs($l - [lindex $first_at 2]) > 2 * $recharge} {
             lassign [first_capacitance $context $fn [expr {min($reach, $sn)}] [expr {min($reach, $vt)}] $l] \
                 c_f c_fx c_s c_swp
             set first_at [list $fn $sn $l]
         }
-        if {abs($fn - [lindex $latch_at 0]) > $recharge || abs($l - [lindex $latch_at 1]) > $recharge ||
-                abs($top - [lindex $latch_at 2]) > $recharge} {
+        if {abs($fn - [lindex $latch_at 0]) > 2 * $recharge || abs($l - [lindex $latch_at 1]) > $recharge ||
+                abs($top - [lindex $latch_at 2]) > 2 * $recharge} {
             lassign [latch_capacitance $context $fn $l $top] c_out c_x
             set latch_at [list $fn $l $top]
         }
