@@ -61,12 +61,19 @@ foreach corner [dict keys [karlatch::offset::supplies $limits]] {
 # Report
 # ==============================================================================
 
+# The machine is shared, so its load goes into the report beside the times.
+set load unknown
+if {[file readable /proc/loadavg]} {
+    set load [lrange [karlatch::tables::slurp /proc/loadavg "load"] 0 2]
+}
+
 set header [list \
     "# ------------------------------------------------------------------------------" \
     "# bench_offset.txt  written by tests/bench_offset.tcl" \
     "# ------------------------------------------------------------------------------" \
     "" \
     "# command: taskset -c 2 tclsh tests/bench_offset.tcl, on [info hostname] with $runs runs a point" \
+    "# load average at the end: $load" \
     "# time of karlatch::offset::sigma in ms, every trajectory solved afresh" \
     "" \
     [format "%-8s %5s %8s %10s %10s %10s %10s" corner vcm steps median fastest slowest "sigma mV"]]

@@ -660,26 +660,33 @@ proc karlatch::offset::switch_ratio {gm_switch gds_switch gm_input gmb_input gds
     return [expr {$gm_switch * ($gm_input + $gmb_input + $gds_input) / ($gds_switch * $gm_input)}]
 }
 
-# Move of a node of capacitance C over a step dt, driven by a net current
-# that falls by G for each volt of its own rise and drifts with the other
-# nodes at the rate seen over the last step (exponential integrator of
-# second order). A stiff node relaxes towards its moving balance instead of
-# overshooting it, so steps can be longer than its time constant.
-proc karlatch::offset::advance {current load capacitance previous last dt previous_dt} {
-    set drift 0.0
+# Moves of two coupled nodes over a step dt, from their net currents f, the
+# derivatives j of the currents by the node voltages, their capacitances c,
+# and the currents and moves of the last step. The step is implicit in the
+# whole Jacobian, so two stiff nodes that feed each other do not ring, and
+# the drift of the currents with the other nodes is taken from the last
+# step. Its weight theta follows the exponential integrator of one node,
+# 1/2 for a slow node and 1 for a stiff one, which keeps the lag of a stiff
+# node behind its moving balance right and the step of second order.
+proc karlatch::offset::advance {f1 f2 j11 j12 j21 j22 c1 c2 previous last dt previous_dt} {
+    set drift1 0.0
+    set drift2 0.0
     if {$previous ne ""} {
-        set drift [expr {($current - $previous + $load * $last) / $previous_dt}]
+        lassign $previous p1 p2
+        lassign $last m1 m2
+        set drift1 [expr {($f1 - $p1 - $j11 * $m1 - $j12 * $m2) / $previous_dt}]
+        set drift2 [expr {($f2 - $p2 - $j21 * $m1 - $j22 * $m2) / $previous_dt}]
     }
-    set h [expr {$load * $dt / $capacitance}]
-    if {$h < 1e-4} {
-        set first [expr {1 - $h / 2}]
-        set second [expr {0.5 - $h / 6}]
-    } else {
-        set decay [expr {exp(-$h)}]
-        set first [expr {(1 - $decay) / $h}]
-        set second [expr {($h - 1 + $decay) / ($h * $h)}]
-    }
-    return [expr {$dt / $capacitance * ($current * $first + $drift * $dt * $second)}]
+    set h [expr {max(-$j11 * $dt / $c1, -$j22 * $dt / $c2)}]
+    set theta [expr {$h < 1e-3 ? 0.5 : (1 / ((1 - exp(-$h)) / $h) - 1) / $h}]
+    set r1 [expr {$f1 + $theta * $drift1 * $dt}]
+    set r2 [expr {$f2 + $theta * $drift2 * $dt}]
+    set a11 [expr {$c1 / $dt - $theta * $j11}]
+    set a12 [expr {-$theta * $j12}]
+    set a21 [expr {-$theta * $j21}]
+    set a22 [expr {$c2 / $dt - $theta * $j22}]
+    set determinant [expr {$a11 * $a22 - $a12 * $a21}]
+    list [expr {($r1 * $a22 - $a12 * $r2) / $determinant}] [expr {($a11 * $r2 - $a21 * $r1) / $determinant}]
 }
 
 # The balanced comparator from the clock edge to the start of regeneration,
@@ -754,8 +761,10 @@ proc karlatch::offset::trajectory {context} {
     set t 0.0
     set dt $first_step
     set previous_dt $dt
-    set previous_currents {}
-    set last_moves {}
+    set first_before {}
+    set second_before {}
+    set first_last {}
+    set second_last {}
     set then {}
     set steps 0
     set grown 0.0
@@ -853,22 +862,25 @@ proc karlatch::offset::trajectory {context} {
             set y($source) [expr {$y($source) * $rise + $uy / $c_d * $lead}]
         }
 
-        # balanced nodes
+        # Balanced nodes in two coupled pairs. The control PMOS and the
+        # switches take fp for their gates, which moves with fn here.
         set c_cm [expr {$c_out - $c_x}]
-        set currents [list [expr {$i_c - $i_in}] [expr {$i_in - $i_sw}] \
-            [expr {$i_lp - $i_r - $i_ln}] [expr {$i_t2 - 2 * $i_lp}]]
-        set loads [list [expr {$gds_c + $gds_i}] [expr {$g_in + $gds_s}] \
-            [expr {$gm_lp + $gds_lp + $gds_r + $gm_ln + $gds_ln}] \
-            [expr {$gds_t2 + 2 * ($gm_lp + $gds_lp + $gmb_lp)}]]
-        set moves {}
-        foreach current $currents load $loads capacitance [list $c_f $c_s $c_cm $c_top] \
-                previous $previous_currents last $last_moves {
-            lappend moves [advance $current $load $capacitance $previous $last $dt $previous_dt]
-        }
-        set previous_currents $currents
-        set last_moves $moves
+        set first [list [expr {$i_c - $i_in}] [expr {$i_in - $i_sw}]]
+        set second [list [expr {$i_lp - $i_r - $i_ln}] [expr {$i_t2 - 2 * $i_lp}]]
+        set first_moves [advance {*}$first [expr {-($gm_c + $gds_c + $gds_i)}] $g_in \
+            [expr {$gds_i - $gm_s}] [expr {-($g_in + $gds_s)}] $c_f $c_s \
+            $first_before $first_last $dt $previous_dt]
+        set second_moves [advance {*}$second [expr {-($gm_lp + $gds_lp + $gds_r + $gm_ln + $gds_ln)}] \
+            [expr {$gm_lp + $gds_lp + $gmb_lp}] [expr {2 * ($gm_lp + $gds_lp)}] \
+            [expr {-($gds_t2 + 2 * ($gm_lp + $gds_lp + $gmb_lp))}] $c_cm $c_top \
+            $second_before $second_last $dt $previous_dt]
+        set first_before $first
+        set second_before $second
+        set first_last $first_moves
+        set second_last $second_moves
         set previous_dt $dt
-        lassign $moves d_fn d_sn d_l d_top
+        lassign $first_moves d_fn d_sn
+        lassign $second_moves d_l d_top
         if {$t < $edge} {
             set d_fn [expr {$d_fn + $inject * $dt / $edge}]
         }
