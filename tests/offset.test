@@ -58,7 +58,16 @@ test figures-below {a drain voltage below the table's lowest} -body {
 
 test figures-drain-above {a drain voltage just above the table's top fails} -body {
     karlatch::offset::figures [lone 1] 1.2 0.500001 0
-} -returnCodes error -result {offset: VDS 0.5000 V above the table's 0.5 V}
+} -returnCodes error -result {offset: VDS 0.5000 V or VSB 0.0000 V above the table's 0.5 V and 0.2 V}
+
+test figures-body-above {a body voltage just above the table's top fails} -body {
+    karlatch::offset::figures [lone 1] 1.2 0.3 0.200001
+} -returnCodes error -result {offset: VDS 0.3000 V or VSB 0.2000 V above the table's 0.5 V and 0.2 V}
+
+# At vsb 0.2 V the hand table holds 20 uA at vds 0.1 V and 48 uA at 0.5 V.
+test figures-body-top {the top body voltage itself is read} -body {
+    figure [lindex [karlatch::offset::figures [lone 1] 1.2 0.3 0.2] 0]
+} -result 3.4e-05
 
 test figures-drain-top {the top drain voltage itself is read} -body {
     figure [lindex [karlatch::offset::figures [lone 1] 1.2 0.5 0] 0]

@@ -279,11 +279,9 @@ proc karlatch::offset::figures {device vgs vds vsb} {
     set bottom [lindex $drains 0]
     set below [expr {$vds < $bottom}]
     set read [expr {$below ? $bottom : $vds}]
-    if {$read > [lindex $drains end] + 1e-9} {
-        fail [format "VDS %.4f V above the table's %s V" $vds [lindex $drains end]]
-    }
-    if {$vsb > [lindex $bodies end] + 1e-9} {
-        fail [format "VSB %.4f V above the table's %s V" $vsb [lindex $bodies end]]
+    if {$read > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9} {
+        fail [format "VDS %.4f V or VSB %.4f V above the table's %s V and %s V" $vds $vsb \
+            [lindex $drains end] [lindex $bodies end]]
     }
     set d1 1
     set last [expr {[llength $drains] - 1}]
@@ -291,12 +289,17 @@ proc karlatch::offset::figures {device vgs vds vsb} {
     set d0 [expr {$d1 - 1}]
     set low [lindex $drains $d0]
     set p [expr {min(1.0, max(0.0, ($read - $low) / ([lindex $drains $d1] - $low)))}]
-    set b1 1
-    set last [expr {[llength $bodies] - 1}]
-    while {$b1 < $last && [lindex $bodies $b1] < $vsb} {incr b1}
-    set b0 [expr {$b1 - 1}]
-    set low [lindex $bodies $b0]
-    set q [expr {min(1.0, max(0.0, ($vsb - $low) / ([lindex $bodies $b1] - $low)))}]
+    if {$vsb <= 0} {
+        set b0 0
+        set q 0.0
+    } else {
+        set b1 1
+        set last [expr {[llength $bodies] - 1}]
+        while {$b1 < $last && [lindex $bodies $b1] < $vsb} {incr b1}
+        set b0 [expr {$b1 - 1}]
+        set low [lindex $bodies $b0]
+        set q [expr {min(1.0, max(0.0, ($vsb - $low) / ([lindex $bodies $b1] - $low)))}]
+    }
 
     lassign [lindex $signal $b0 $d0 $i] a0 a1 a2 a3 c0 c1 c2 c3
     lassign [lindex $signal $b0 $d1 $i] e0 e1 e2 e3 g0 g1 g2 g3
