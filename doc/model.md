@@ -1,4 +1,4 @@
-# karlatch delay model
+# karlatch delay and offset model
 
 ## 1 Model
 
@@ -161,6 +161,99 @@ Every discharge time and every total lies within 1.3x. The latch term is out of 
 
 The delay_cap_swap fault (tests/faults/delay_cap_swap.patch) exchanges C_out and C_Lf in the model of the double-tail forms. `karlatch agree` prints each prediction against the one of the previous run. On a copy of commit f69f569 with the patch applied and the clean run's predictions in build/agree, the shipped cell's prediction at 10 mV changed by 1.17x in the discharge time, 0.45x in the latch time and 1.03x in the total, and at 50 mV by 1.28x, 0.97x and 1.25x. Its latch time at 10 mV then lay 2.51x from the bench, and the modified cell's 2.48x, so the agreement failed (exit 1, AGREEMENT FAIL). The total stayed within 1.14x of the bench in every case, which is the case of design review finding 9: only the terms judged apart catch the swap. The discharge time moves far less than the ratio of the two capacitances (2.1 on the shipped cell), because the release interval of the model depends on both. On the conventional double-tail C_out and C_Lf are within 10 % of each other, so the swap moved its terms by 0.85x to 1.00x only.
 
-## 6 Limits
+## 6 Offset
 
-The model is built for the cells here and their sizes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
+### 6.1 Model
+
+The offset model (lib/karlatch/offset.tcl) gives the input-referred sensitivity S of each pair of the shipped cell to a threshold shift of one of its devices, and from it the sigma of the pair. A positive shift (delvto) makes an NMOS weaker and a PMOS stronger, because it lowers \|V_thp\|. The trip point is the input difference V_INP - V_INN at which the decision flips, and S is the shift of the trip point per volt of threshold shift, with its sign. OUTP_B falls when INP is above INN, that is when fn falls faster than fp and lp rises above ln. The pairs are listed in the table below.
+
+| Pair | Devices | Shifted device | A positive shift | Sign of S |
+|---|---|---|---|---|
+| input | MINP, MINN | MINP | lowers the current of the fn branch | + (exactly 1) |
+| switch | MSWN, MSWP | MSWN | lowers the current of the fn branch | + |
+| control | MCN, MCP | MCN | adds current into fn | + |
+| release | MRP, MRN | MRP | lets lp rise, as a lower fn would | - |
+| latch_n | MLN1, MLN2 | MLN1 | lets lp rise | - |
+| latch_p | MLP1, MLP2 | MLP1 | adds current into lp | - |
+
+The reference paper (Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 4) gives the offset of the control pair only, for a control PMOS at a fixed bias, in the project's notation as follows.
+
+    i_diff = g_m,c ΔV_th,c                                                     (eq. 18)
+    ΔV_in = g_m,c ΔV_th,c / g_m,in                                             (eq. 19)
+    I_D = (1/2) μC_ox (W/L) (V_GS - V_th)^2 (1 + λ V_DS)                       (eq. 20)
+    ΔV_in,β = (1/2) μC_ox (ΔW/L) (V_SG,c - |V_thp|)^2 / g_m,in = I_c (Δβ/β) / g_m,in   (eq. 21)
+    σ_total = sqrt( Σ_pairs (S A_VT sqrt(2/WL))^2 + (S_β A_β sqrt(2/WL))^2 )  (eq. 22, with every pair)
+
+In eq. 21 the printed denominator μ W (V_GS - V_thn) stands for g_m,in, and ΔW/W stands for the current factor Δβ/β, so S_β = I_c/g_m,in is in volts per unit of Δβ/β. In the cell the control pair turns on only as fn and fp fall, the switches move with fp and fn, and the latch takes the first-stage difference through MRP and MRN while its own devices act on lp and ln. A single bias point of eq. 19 therefore does not hold. The model instead follows the balanced comparator (both inputs at V_cm, no mismatch) from the clock edge, with the node equations of section 3.3 extended by the source node and the control current, and beside it the linear response of three differences to the input and to each shifted device: x = fp - fn, z = sp - sn and y = lp - ln.
+
+    C_Lf dfn/dt     = I_MCN - I_MINP
+    C_s dsn/dt      = I_MINP - I_MSWN                 (tail node where MTAIL1 carries 2 I_MSWN)
+    (C_out - C_x) dlp/dt = I_MLP1 - I_MRP - I_MLN1
+    C_top dtop/dt   = I_MTAIL2 - 2 I_MLP1
+
+    (C_Lf + C_fx) dx/dt = (g_m,c - g_ds,c - g_ds,in) x + G_in z + g_m,in ΔV_in + u_x
+    C_s dz/dt           = (g_m,sw + g_ds,in) x - (G_in + g_ds,sw) z - g_m,in ΔV_in + u_z
+    (C_out + C_x) dy/dt = (g_m,LP + g_m,LN - g_ds,LP - g_ds,LN - g_ds,R) y + g_mR x + u_y
+
+G_in is g_m,in + g_mb,in + g_ds,in, C_s is the capacitance of sn (the source of MINP, the drain of MSWN and MEQ), and C_fx is the fn to fp coupling of the control pair (cgd of MCN and MCP). Every conductance, current and capacitance is read from the tables at the balanced node voltages of the step. A shifted device enters as its gm times the shift: u_z = -g_m,sw for MSWN, u_x = -g_m,c for MCN (eq. 18), u_x = -I_c for the current factor of MCN (eq. 21), and u_y = g_mR, g_m,LN and g_m,LP for MRP, MLN1 and MLP1. The sensitivity is the ratio of the responses at the end T, S = -y_shift(T)/y_input(T), and S_input is 1.
+
+The first stage of these equations is the regeneration of eq. 10 and 13. Each current injected into fn is amplified by the control pair from then on, so its weight is exp(∫ g_m,c / C_Lf dt) up to the release, and eq. 19 is the limit in which g_m,c and g_m,in are taken at one instant. With the tail and source node held and no regeneration, the switch term reduces to the half circuit of the first-stage bias,
+
+    S_switch = g_m,sw G_in / (g_ds,sw g_m,in)
+
+which tests/offset.test checks on a hand table. The first-stage gain is A1 = -1/S_release. It equals (g_m/I_D)_in times the fall of fn in the limit of a linear fall without feedback. The latch pairs then follow from the same weights, S_latch = -(weighted g_m,latch / weighted g_mR) / A1.
+
+The responses end at the start of regeneration as eq. 8 defines it, when the balanced lp reaches V_thn of the latch NMOS. The fall of fn at that instant is the release level F of the model, which the causes print. It goes well beyond the fall at which MRP, at V_DS = V_thn, would carry the latch PMOS current I_B (0.53 V against 0.26 V at tt and 0.6 V), because lp lags fn by the charging of C_out. At V_cm 0.45 V the balanced lp stays below V_thn, and the latch PMOS pair regenerates on its own once MRP has weakened. The responses then end once y has grown e^7 times since the latch loop gain turned positive, where later sources no longer move the ratios (by less than 0.1 % at ss_cold between e^7 and e^12).
+
+The start of evaluation follows section 3.3. The sources sit in reset where MINP carries what MTAIL1 leaks, at most 0.6 V (the tables' reach, so at V_cm 1.1 V they start at 0.6 V against about 0.93 V in the cell). The reset PMOS lifts fn by the fast-edge form of its injection, MINP draws charge from fn and MSWP takes charge from it as the source and tail nodes fall. MEQ holds z at zero and MTAIL2 stays off until clkb has fallen halfway, the clock edge plus the clkb load discharged by MCKN. Below V_DS = 0.05 V the channel is read as a resistor, so the current and gm fall in proportion to V_DS and g_ds is I_D/V_DS. Without this, MSWN in deep triode at V_cm 0.45 V would carry the gm of V_DS 0.05 V, 70 times its own.
+
+The nodes step in two coupled pairs (fn with sn, lp with top), implicit in the whole Jacobian of each pair and of second order, and the differences by the trapezoidal rule with the coefficients taken at the middle of the step. A step moves no node by more than 50 mV, grows y and x by at most a factor exp(0.3) and lasts at most 200 ps. Against a five times finer step (`sensitivities` with longest, move, growth and recharge divided by 5) the figures that exceed 0.005 move by at most 15 % at V_cm 0.45 V (ss_hot, switch), 20 % at 0.6 V (ss_cold, switch) and 24 % at 1.1 V (ss_hot, latch_n), and by 9 % at tt and 0.6 V. The sigma of a pair is |S| A_VT sqrt(2/WL), with W the total width and L the length of the shifted device, and the control pair adds |S_β| A_β sqrt(2/WL).
+
+### 6.2 Mismatch coefficients
+
+`make mismatch` (`karlatch mismatch-fit build/mismatch build/tables/mismatch.txt`) runs 150 pairs of each of four gate areas per device in one ngspice op at tt with seed 7, prints vth, id and gm of every device and fits sigma against 1/sqrt(WL) through the origin. The current factor of a pair is Δβ/β = ΔI_D/I_D + (g_m/I_D) ΔV_th. The kit's lvt cards vary only delvto, and delvto moves the current through the mobility terms as well as through the threshold, so Δβ/β follows ΔV_th pair by pair (the correlation is 0.96 to 1.00 in magnitude at every area). That part is a threshold effect and is already in S. The file therefore holds as A_β what is left of Δβ/β once its straight-line dependence on ΔV_th is taken out. The run of commit 81c2477 gave the figures in the table below, per device.
+
+| Device | A_VT fit | A_VT kit | Δβ/β as defined | Apart from ΔV_th (A_β) | Δβ/β per mV of ΔV_th |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 5.49 mV um | 5.46 mV um | 0.445 % um | 0.115 % um | -0.003 to 0.097 % |
+| pfet_01v8_lvt | 10.51 mV um | 10.90 mV um | 1.528 % um | 0.0036 % um | 0.134 to 0.157 % |
+
+The nfet rest comes from the smallest area (1/0.15), where the pair differences reach 60 mV and the current is no longer linear in them. The control pair's current-factor term of eq. 21 is thus below 1 uV at tt.
+
+### 6.3 Figures
+
+The model's sensitivities at tt are listed in the table below against the trip-point shifts of the offset bench (benches/offset.sp run by karlatch::trip::shifts on the schematic netlist, 20 bisection steps, +10 mV delvto on the shifted device). The model figures are from `karlatch offset` at commit 99cbee3 with the coefficients of section 6.2. The ratio is model over bench.
+
+| Pair | 0.45 V model / bench | Ratio | 0.6 V model / bench | Ratio | 1.1 V model / bench | Ratio |
+|---|---|---|---|---|---|---|
+| input | +1 / +0.899 | 1.11 | +1 / +0.986 | 1.01 | +1 / +0.999 | 1.00 |
+| switch | +0.0024 / +0.0023 | 1.04 | +0.0430 / +0.0385 | 1.12 | +0.356 / +1.082 | 0.33 |
+| control | +0.0005 / +0.102 | 0.01 | +0.0124 / +0.0137 | 0.91 | +0.051 / +0.184 | 0.27 |
+| release | -0.443 / -0.253 | 1.76 | -0.175 / -0.172 | 1.01 | -0.066 / -0.059 | 1.11 |
+| latch_n | -0.00001 / -0.089 | 0.00 | -0.0020 / -0.0057 | 0.35 | -0.015 / -0.043 | 0.34 |
+| latch_p | -0.828 / -0.525 | 1.58 | -0.326 / -0.228 | 1.43 | -1.05 / -0.225 | 4.69 |
+| total sigma | 15.6 mV | | 6.43 mV | | 13.8 mV | |
+
+Every sign agrees with the bench. Eight of the eighteen figures lie within 1.3x, four of the six at 0.6 V. A first form of the model, run during this work with one release level (where MRP at V_DS = V_thn carries I_B, 0.26 V at tt) and the table gm of the switch at the first-stage bias, came out at 2.5x for the switch, 0.15x for the control pair, 1.33x for the release pair, 7.4x for latch_n and 0.88x for latch_p at 0.6 V, and within 1.3x for no pair but the input at 0.45 and 1.1 V. The 40 mismatch samples of the offset bench on the schematic at tt and 0.6 V (13 bisection steps) gave a sigma of 6.50 mV. The model's total at the worst corner is listed per common mode in the table below.
+
+| V_cm | Worst corner | Total | Largest pair | Against 8.0 mV | Against 6.5 mV |
+|---|---|---|---|---|---|
+| 0.45 V | ss_cold | 31.1 mV | release | exceeds | exceeds |
+| 0.6 V | ss_cold | 10.3 mV | release | exceeds | exceeds |
+| 1.1 V | ss_cold | 42.8 mV | latch_p | exceeds | exceeds |
+
+At 0.6 V tt (6.43 mV) and ff_cold (5.44 mV) meet both 8.0 and 6.5 mV, ff_hot (6.53 mV) meets 8.0 mV only, and ss_hot comes out at 8.02 mV. `taskset -c 2 tclsh tests/bench_offset.tcl` times the figures of one corner and common mode at 8 to 13 ms with the tables already read (tests/bench_offset.txt). The first evaluations of a process run about 1.7 times slower, and a busy machine doubles some figures.
+
+### 6.4 Pairs outside 1.3x
+
+The causes below rest on probe transients of build/netlist/comparator.spice at tt, run during this work with the bench's clock and loads and the shifted device's delvto altered. Each probe bisected the input on the sign of lp - ln when it first passed 0.3 V, which is the latch's own first decision. At 0.6 V that decision gave -2.385 mV for MLP1, -1.787 mV for MRP and -0.059 mV for MLN1 against the bench's -2.278, -1.724 and -0.057 mV, and at 1.1 V 10.73 mV for MSWN against 10.82 mV. The bench therefore follows the latch's first decision at these points, and the model's view of the decision is the right one there.
+
+1. latch_p at 0.6 V (1.43x). The latch loop gain turns positive about 0.19 ns after the edge, when MRP still sits near the ground rail with a small gm, and there g_m,LP/g_mR is 2 to 3. The bench's ratio of 1.32 to the release pair is the ratio of the balanced gm values 0.28 to 0.38 ns after the edge (1.2 to 1.3). Weighting the balanced gm values of the transient by the latch's measured response to 1 uA pulses into lp at 0.15 to 0.5 ns still gives 1.7, so the linear response overstates MLP1. A threshold shift also changes the channel charge of MLP1 that its gate (ln) holds, which the model leaves out. It opposes the current, and a hand estimate puts it at about 14 % of the effect.
+2. latch_n at 0.6 V and 1.1 V (0.35x and 0.34x). MLN1 conducts only as lp nears V_thn (its gm stays below 3 uS until 0.42 ns at 0.6 V), so its share is set at and after the start of regeneration, where the model ends.
+3. switch and control at 1.1 V (0.33x and 0.27x). Near the trip point the latch decides at its metastable level 0.7 to 1.1 ns after the edge, long after the balanced lp crosses V_thn at 0.33 ns, where the model ends. The bench's switch figure of 1.08 lies between the static ratio of section 6.1 at the start of the fall (0.54) and that at the plateau of fn and fp (about 20, with MSWN saturated), so the plateau counts in the decision and the model leaves it out. The model also starts the sources at 0.6 V instead of 0.93 V.
+4. latch_p at 1.1 V (4.69x). The latch's own first decision for MLP1 moves the trip point by -3.89 mV (S = -0.389, against the model's -1.05). The bench's -2.25 mV is set by the first stage, which decides against the latch and overrides it through MRP and MRN before the outputs are sampled. In the probes every first decision for lp between -3.9 and -2 mV was reversed within 3 ns.
+5. Every latch-side pair and the control pair at 0.45 V. At the trip point both outputs are still high at the 2.2 ns sample (lp 0.374 V and ln 0.213 V at 0.2 mV), so the bench decides after its longer evaluation. There the first stage decides late and against the latch's first decision, because the latch parting kicks fn and fp through the gate-drain capacitance of MRP and MRN (x fell from 0.80 to 0.25 mV while lp and ln parted). With MCN shifted, x crossed zero about 5.2 ns after the edge at 1.40 mV and not at 1.52 mV, which brackets the bench's 1.46 mV. By then fn has fallen to about 0.85 V, where MCN conducts, so the control pair weighs in that late decision. The model follows the latch's first decision, so it misses the control pair and latch_n there and takes release and latch_p at 1.6 to 1.8x. The bench's trip point of 0.44 mV with no shift, against 0.002 mV for the sign of lp - ln at the sample, is likely the same mechanism.
+
+## 7 Limits
+
+The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
