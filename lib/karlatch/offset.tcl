@@ -19,7 +19,7 @@ namespace eval karlatch::offset {
         latch_p  {MLP1 MLP2}
     }
 
-    # other devices that the trajectory reads; MEQ is used when present
+    # other devices that the trajectory reads, and MEQ when the sizes hold it
     variable others {MTAIL1 MTAIL2 MRSTN MCKN MCKP MOPN MOPP}
 
     variable commons  {0.45 0.6 1.1}
@@ -29,15 +29,15 @@ namespace eval karlatch::offset {
     variable edge     20e-12
     variable horizon  20e-9
 
-    # time step: first and longest, s, the largest node move and the largest
-    # growth of the latch difference in one step
+    # time step: first and longest, s, the largest node move, V, and the
+    # largest growth of a difference in one step
     variable first_step  1e-12
     variable longest     200e-12
     variable move        0.05
     variable growth      0.3
 
     # move of the node that sets most of a capacitance, V, after which it is
-    # summed again; twice that for the other nodes on it
+    # summed again, and twice that for the other nodes on it
     variable recharge    0.15
 
     # Where the latch outputs stay below the latch NMOS threshold (Vcm
