@@ -144,7 +144,7 @@ tools:
 	bin/setup-tools
 
 build: tools
-	$(MAKE) netlist layout tables
+	$(MAKE) netlist layout tables mismatch
 
 signoff: build
 	signoff run signoff/comparator.toml

@@ -392,3 +392,14 @@ findings in the table below, and the offset work brought up findings 26 to
        offset_spread_tt -24.07 mV), so it is planted.
      - Covered by the ``draw_mcp_half_width`` fault on
        ``common_mode_high_ss_cold``.
+   * - 29
+     - major
+     - The offset rows are held at Vcm 0.6 V only. On the schematic at tt
+       the offset sigma is 16.6 mV at 0.45 V and 10.6 mV at 1.1 V against
+       6.50 mV at 0.6 V, so a cell that meets both rows can still miss its
+       budget over the input range of a converter.
+     - The offset model prints every corner at 0.45, 0.6 and 1.1 V, and the
+       open item ``karlatch:sizing:offset_ends`` holds the ends for the sizer.
+       No limit is changed.
+     - Open. The model gives 15.6 and 13.8 mV at the two ends (doc/offset.md,
+       section 3).

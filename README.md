@@ -12,7 +12,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlist, the layout and the device tables (build/tables) from source and runs `signoff run signoff/comparator.toml` |
+| `make signoff` | builds the netlist, the layout, the device tables and the mismatch coefficients (build/tables) from source and runs `signoff run signoff/comparator.toml` |
 | `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests and the model agreement on the schematics (`make agree`), then the same sign-off run, and last the agreement on the extracted netlist that the run wrote (`make agree-extracted`). This is what .ci/run calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
@@ -44,10 +44,10 @@ The folders of the project are listed in the table below.
 | design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
 | design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
 | layout/ | Magic Tcl layout generator |
-| benches/ | ngspice decks that `signoff` runs on the extracted netlist, and the timing bench of `karlatch agree` (timing.sp) |
+| benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, standby, plateau, and offset by trip-point bisection), and the timing bench of `karlatch agree` (timing.sp) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, reference topologies, delay and offset model, design review table |
+| doc/ | first-cut sizing, reference topologies, delay and offset model, offset bench and its figures, design review table |
 
 ## 4 Specification
 

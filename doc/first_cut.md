@@ -42,7 +42,7 @@ The kit's mismatch coefficients are 5.46 mV um for nfet_01v8_lvt and 10.9 mV um 
 | MLP1, MLP2 | 4/0.35 | 13.0 mV | 8 | 1.6 mV |
 | Sum of squares | | | | 4.9 mV |
 
-The sum meets the 6.5 mV target of the design review (finding 4). As a planning check outside CI, a slow input ramp (1 mV per clock cycle) was run on the schematic with the kit's mismatch models for 30 fixed seeds at tt and at ss_hot. It gave a sigma of 3.55 mV (mean 1.15 mV) at tt and 3.66 mV (mean 1.22 mV) at ss_hot. The ramp carries the decision of the previous cycle into the next one, so these figures are no substitute for the bisection bench, which is not built yet.
+The sum meets the 6.5 mV target of the design review (finding 4). As a planning check outside CI, a slow input ramp (1 mV per clock cycle) was run on the schematic with the kit's mismatch models for 30 fixed seeds at tt and at ss_hot. It gave a sigma of 3.55 mV (mean 1.15 mV) at tt and 3.66 mV (mean 1.22 mV) at ss_hot. The ramp carries the decision of the previous cycle into the next one, so these figures are no substitute for the bisection bench. That bench (doc/offset.md) later gave 6.50 mV on the schematic at tt and 7.21 mV on the extracted cell, and the release pair and the latch PMOS turned out to weigh more than the division by 8 above allows.
 
 ## 4 Delay and energy
 

@@ -21,6 +21,8 @@ tests/trip.test runs the bench on a behavioural stand-in cell (tests/cases/trip/
 
 On the extracted netlist at tt and on one core, one sample took 5.9 s, of which loading the deck took 0.45 s (ngspice 45 with KLU, the deck of `signoff sim`). Over the 200 samples of the five corners the mean was 7.1 s of processor time, because ss_cold needs the 10 ns evaluation in one to four steps of every sample. A 10 ps time step cut the tt sample to 4.6 s and moved its trip point by one bracket (61 uV), so the bench keeps the 5 ps step of the delay bench.
 
+The whole sign-off run with the offset rows, offset_spread_tt and five faults took 20:41 on 2 cores (`taskset -c 4,5 signoff run signoff/comparator.toml`, commit ac8ff85), of which the spec stage took 935 s and the faults 306 s. Before the offset bench the spec stage took 168 s on 2 cores.
+
 ## 3 Offset on the extracted cell
 
 The sigma of the trip point over 40 samples at each corner on the extracted R and C netlist of the shipped cell is listed in the table below (`signoff run signoff/comparator.toml` of commit 6a90a16). The mean is the middle of the offset_spread interval.
@@ -35,7 +37,23 @@ The sigma of the trip point over 40 samples at each corner on the extracted R an
 
 The offset_sigma row (at most 8 mV) and the offset_spread row (within +/-24 mV) are missed at ss_cold and met at the other four corners, so both stay on the pending list. The offset_spread_tt row holds offset_spread at tt alone and gates CI. On the schematic at tt the same 40 samples gave 6.50 mV.
 
-## 4 Faults
+The rows are held at the bench's common mode of 0.6 V. At the ends of the input range the offset is much larger, as the table below shows for the schematic at tt with 40 samples (`signoff sim signoff/comparator.toml offset --schematic --corner tt --at vcm=0.45,1.1`, commit ac8ff85).
+
+| Vcm | Sigma (mV) | Lowest and highest sample (mV) | Model (mV) |
+|---|---|---|---|
+| 0.45 V | 16.6 | -39.6 and 26.0 | 15.6 |
+| 0.6 V | 6.50 | -15.8 and 9.1 | 6.43 |
+| 1.1 V | 10.6 | -30.4 and 15.2 | 13.8 |
+
+No row of the specification covers the ends, so the open item karlatch:sizing:offset_ends carries them to the sizer.
+
+## 4 Model against the bench
+
+The offset model (doc/model.md, section 6) is held to this bench in two ways by tests/offset_shift.test. A threshold shift of +10 mV (delvto) on one device of each pair moves the trip point of the schematic at tt, found with 20 bisection steps, and the model's predicted shift must lie within 1.3x of it with the same sign. The table of predicted against simulated shifts at 0.45, 0.6 and 1.1 V is in doc/model.md, section 6.3, and the CI run writes it again to build/trip/shifts.txt. Every sign agrees, and 8 of the 18 figures lie within 1.3x. The other 10 are listed misses in tests/misses, each with its cause from section 6.4 of doc/model.md. At 0.6 V the release pair (1.01x), the input (1.01x), the switch (1.12x) and the control pair (0.91x) agree, while the latch PMOS is 1.43x and the latch NMOS 0.35x. Most misses lie at the ends, where the latch decides late or the first stage overrides its first decision.
+
+The model's total sigma at tt and 0.6 V (6.43 mV) lies 0.1 standard errors from the 6.50 mV of 40 schematic samples, where three are allowed. By the shifts and the pair areas, the release pair MRP and MRN carries most of the offset at 0.6 V (4.52 mV of the model's 6.43 mV), then the latch PMOS (4.09 mV) and the input pair (2.0 mV), while the control pair of eq. 18 to 21 adds 0.1 mV.
+
+## 5 Faults
 
 The input_half_width fault draws MINP at 15 um against 30 um for MINN in the size file, so schematic and layout agree. It moves the mean trip point at tt to about 25 mV and offset_spread_tt to 5.2 and 45.2 mV, so the row fails (fault run of the same sign-off run).
 
