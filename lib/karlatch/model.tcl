@@ -230,10 +230,14 @@ proc karlatch::model::gate_for_current {context name current vds vsb} {
     return [expr {($low + $high) / 2}]
 }
 
-# Root of a rising function of one voltage between low and high.
-proc karlatch::model::solve {function low high} {
+# Root of a rising function of one voltage between low and high, in count
+# bisection steps (the model's own count unless given).
+proc karlatch::model::solve {function low high {count {}}} {
     variable steps
-    for {set i 0} {$i < $steps} {incr i} {
+    if {$count eq {}} {
+        set count $steps
+    }
+    for {set i 0} {$i < $count} {incr i} {
         set middle [expr {($low + $high) / 2}]
         if {[{*}$function $middle] < 0} {
             set low $middle

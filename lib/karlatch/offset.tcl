@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require karlatch::tables
 package require karlatch::schematic
+package require karlatch::model
 
 namespace eval karlatch::offset {
     namespace export context sensitivities sigma coefficients
@@ -255,6 +256,16 @@ proc karlatch::offset::along {line u} {
     list [expr {$i0 + $w * ($i1 - $i0)}] [expr {$g0 + $w * ($g1 - $g0)}] [expr {$d0 + $w * ($d1 - $d0)}]
 }
 
+# Lower index of the tabulated interval that holds value, and the fraction
+# of the way across it, clamped to the ends of the axis.
+proc karlatch::offset::interval {axis value} {
+    set upper 1
+    set last [expr {[llength $axis] - 1}]
+    while {$upper < $last && [lindex $axis $upper] < $value} {incr upper}
+    set low [lindex $axis [expr {$upper - 1}]]
+    list [expr {$upper - 1}] [expr {min(1.0, max(0.0, ($value - $low) / ([lindex $axis $upper] - $low)))}]
+}
+
 # id, gm, gds and gmb of a whole device at VGS, VDS and VSB (VSG, VSD and VBS
 # of a PMOS), linear between the tabulated voltages. Below the lowest drain
 # voltage the channel is taken as a resistor: id and gm fall in proportion to
@@ -283,22 +294,14 @@ proc karlatch::offset::figures {device vgs vds vsb} {
         fail [format "VDS %.4f V or VSB %.4f V above the table's %s V and %s V" $vds $vsb \
             [lindex $drains end] [lindex $bodies end]]
     }
-    set d1 1
-    set last [expr {[llength $drains] - 1}]
-    while {$d1 < $last && [lindex $drains $d1] < $read} {incr d1}
-    set d0 [expr {$d1 - 1}]
-    set low [lindex $drains $d0]
-    set p [expr {min(1.0, max(0.0, ($read - $low) / ([lindex $drains $d1] - $low)))}]
+    lassign [interval $drains $read] d0 p
+    set d1 [expr {$d0 + 1}]
     if {$vsb <= 0} {
         set b0 0
         set q 0.0
     } else {
-        set b1 1
-        set last [expr {[llength $bodies] - 1}]
-        while {$b1 < $last && [lindex $bodies $b1] < $vsb} {incr b1}
-        set b0 [expr {$b1 - 1}]
-        set low [lindex $bodies $b0]
-        set q [expr {min(1.0, max(0.0, ($vsb - $low) / ([lindex $bodies $b1] - $low)))}]
+        lassign [interval $bodies $vsb] b0 q
+        set b1 [expr {$b0 + 1}]
     }
 
     lassign [lindex $signal $b0 $d0 $i] a0 a1 a2 a3 c0 c1 c2 c3
@@ -349,18 +352,10 @@ proc karlatch::offset::charge {device quantity vgs vds vsb} {
     if {$read > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9 || $vsb < -1e-9} {
         fail [format "%s at VDS %.4f V and VSB %.4f V lies outside the table" $quantity $vds $vsb]
     }
-    set d1 1
-    set last [expr {[llength $drains] - 1}]
-    while {$d1 < $last && [lindex $drains $d1] < $read} {incr d1}
-    set d0 [expr {$d1 - 1}]
-    set low [lindex $drains $d0]
-    set p [expr {min(1.0, max(0.0, ($read - $low) / ([lindex $drains $d1] - $low)))}]
-    set b1 1
-    set last [expr {[llength $bodies] - 1}]
-    while {$b1 < $last && [lindex $bodies $b1] < $vsb} {incr b1}
-    set b0 [expr {$b1 - 1}]
-    set low [lindex $bodies $b0]
-    set q [expr {min(1.0, max(0.0, ($vsb - $low) / ([lindex $bodies $b1] - $low)))}]
+    lassign [interval $drains $read] d0 p
+    set d1 [expr {$d0 + 1}]
+    lassign [interval $bodies $vsb] b0 q
+    set b1 [expr {$b0 + 1}]
 
     set value 0.0
     set share 0.0
@@ -531,19 +526,6 @@ proc karlatch::offset::wiring {context node} {
 # Start of evaluation
 # ==============================================================================
 
-# Root of a rising function between low and high by bisection.
-proc karlatch::offset::bisect {function low high {steps 11}} {
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($low + $high) / 2}]
-        if {[{*}$function $middle] < 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2}]
-}
-
 # Reset state: the input sources where MINP carries what MTAIL1 leaks (the
 # tables' top body voltage at most), and the latch top node where the
 # leakage of MTAIL2 meets the latch PMOS pair.
@@ -552,17 +534,17 @@ proc karlatch::offset::reset_state {context} {
     set input [dict get $devices MINP]
     set reach [lindex $input 0 1 end]
     set top [expr {min($vcm, $reach)}]
-    set source [bisect [list apply {{devices vdd vcm v} {
+    set source [karlatch::model::solve [list apply {{devices vdd vcm v} {
         expr {[lindex [karlatch::offset::figures [dict get $devices MTAIL1] 0 $v 0] 0] -
             [lindex [karlatch::offset::figures [dict get $devices MINP] \
                 [expr {$vcm - $v}] [expr {$vdd - $v}] $v] 0]}
-    }} $devices $vdd $vcm] 0.0 $top]
+    }} $devices $vdd $vcm] 0.0 $top 11]
 
-    set latch [bisect [list apply {{devices vdd reach v} {
+    set latch [karlatch::model::solve [list apply {{devices vdd reach v} {
         set body [expr {min($reach, $vdd - $v)}]
         expr {2 * [lindex [karlatch::offset::figures [dict get $devices MLP1] $v $v $body] 0] -
             [lindex [karlatch::offset::figures [dict get $devices MTAIL2] 0 [expr {$vdd - $v}] 0] 0]}
-    }} $devices $vdd $reach] 0.0 [expr {$vdd / 2}]]
+    }} $devices $vdd $reach] 0.0 [expr {$vdd / 2}] 11]
     return [list $source $latch]
 }
 
