@@ -20,6 +20,12 @@ set runs    21
 set warmup  40
 set budget  20.0
 set output  [file join $root tests bench_offset.txt]
+
+# cores this process may run on, as taskset reports them
+if {[catch {exec taskset -cp [pid]} affinity] || ![regexp {:\s*(\S+)\s*$} $affinity -> cores]} {
+    set cores unknown
+}
+
 set sizes   [file join $root design comparator sizes.tcl]
 set limits  [file join $root signoff comparator.limits.toml]
 set coefficients [karlatch::offset::coefficients [file join $root build tables mismatch.txt]]
@@ -85,7 +91,7 @@ set header [list \
     "# bench_offset.txt  written by tests/bench_offset.tcl" \
     "# ------------------------------------------------------------------------------" \
     "" \
-    "# command: taskset -c 2 tclsh tests/bench_offset.tcl, on [info hostname] with $runs runs a point" \
+    "# command: tclsh tests/bench_offset.tcl on cores $cores of [info hostname], $runs runs a point" \
     "# every corner read first, then $warmup untimed evaluations at $first and 0.6 V" \
     "# load average at the end: $load" \
     "# time of karlatch::offset::sigma in ms, every trajectory solved afresh" \
