@@ -209,15 +209,7 @@ proc karlatch::offset::device_curves {context name} {
     set nf [dict get $entry nf]
     set finger [expr {$w / double($nf)}]
 
-    # nearest tabulated width on a log scale, as the delay model takes it
-    set column {}
-    foreach width [karlatch::tables::axis $table 1] {
-        set distance [expr {abs(log($finger / double($width)))}]
-        if {$column eq {} || $distance < $best} {
-            set column $width
-            set best $distance
-        }
-    }
+    set column [karlatch::model::width_column $table $finger]
     set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
     set key [list [dict get $table file] $stamp [dict get $entry l] $column $w $nf]
     return [list [curve_set $table [dict get $entry l] $column] $w $nf $key]
