@@ -336,7 +336,7 @@ findings in the table below.
 
 A reading of the five work items that followed the third review gave the
 findings in the table below, and the offset work brought up findings 26 to
-29.
+30.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,15 @@ findings in the table below, and the offset work brought up findings 26 to
        No limit is changed.
      - Open. The model gives 15.6 and 13.8 mV at the two ends (doc/offset.md,
        section 3).
+   * - 30
+     - major
+     - The offset model follows the comparator up to the latch's first
+       decision. At ff the first stage regenerates through the control pair
+       before the latch is released and overrides the latch side, so the
+       model gives 5.44 and 6.53 mV at ff_cold and ff_hot against 2.36 and
+       2.02 mV of 40 schematic samples.
+     - The model is held to the schematic bench at every corner, and the two
+       ff cases are listed misses with their cause.
+     - ``tests/offset_shift.test`` (sigma per corner). The model is
+       pessimistic at ff, which binds no offset row (doc/offset.md,
+       section 4).

@@ -51,37 +51,43 @@ foreach vcm $vcms {
 }
 
 # ==============================================================================
-# Sigma at tt
+# Sigma at every corner
 # ==============================================================================
 
-# 40 samples of the offset bench on the schematic under signoff; a missed row
-# exits 1 and is no concern here.
-test sigma-tt {model sigma at tt within three standard errors of 40 schematic samples} -body {
-    set out build/trip/sigma
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff sim signoff/comparator.toml offset --schematic --corner tt \
-        --samples 40 --out $out 2>@1} output options]
-    cd $here
-    if {$failed && [lrange [dict get $options -errorcode] 0 0] ne "CHILDSTATUS"} {
-        error $output
+# 40 samples a corner of the offset bench on the schematic under signoff; a
+# missed row exits 1 and is no concern here.
+set out build/trip/sigma
+set here [pwd]
+cd $root
+set failed [catch {exec signoff sim signoff/comparator.toml offset --schematic \
+    --samples 40 --out $out 2>@1} output options]
+cd $here
+if {$failed && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" ||
+        [lindex [dict get $options -errorcode] 2] != 1)} {
+    error $output
+}
+set bench [dict create]
+set channel [open [file join $root $out spec values.csv] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^offset_sigma,"(\w+), sigma of 40 samples",([^,]+),mV,schematic$} $line -> corner value]} {
+        dict set bench $corner $value
     }
-    if {$failed && [lindex [dict get $options -errorcode] 2] != 1} {
-        error $output
-    }
-    set bench ""
-    set channel [open [file join $root $out spec values.csv] r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^offset_sigma,"tt, sigma of 40 samples",([^,]+),mV,schematic$} $line -> value]} {
-            set bench $value
+}
+close $channel
+set coefficients [karlatch::offset::coefficients [file join $root build tables mismatch.txt]]
+
+foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+    test sigma-$corner "model sigma at $corner within three standard errors of 40 schematic samples" -body {
+        if {![dict exists $bench $corner]} {
+            error "no sigma of 40 samples at $corner in $out"
         }
-    }
-    close $channel
-    set coefficients [karlatch::offset::coefficients [file join $root build tables mismatch.txt]]
-    set model [dict get [karlatch::offset::sigma [karlatch::offset::context $root tt 0.6] $coefficients] total]
-    puts [format "sigma-tt: model %.3f mV, bench %s mV of 40 schematic samples" $model $bench]
-    karlatch::trip::judge_sigma $model $bench 40
-    return ok
-} -result ok
+        set model [dict get [karlatch::offset::sigma [karlatch::offset::context $root $corner 0.6] \
+            $coefficients] total]
+        puts [format "sigma-%s: model %.3f mV, bench %.3f mV of 40 schematic samples" \
+            $corner $model [dict get $bench $corner]]
+        karlatch::trip::judge_sigma $model [dict get $bench $corner] 40
+        return ok
+    } -result ok
+}
 
 cleanupTests

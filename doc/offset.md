@@ -51,7 +51,19 @@ No row of the specification covers the ends, so the open item karlatch:sizing:of
 
 The offset model (doc/model.md, section 6) is held to this bench in two ways by tests/offset_shift.test. A threshold shift of +10 mV (delvto) on one device of each pair moves the trip point of the schematic at tt, found with 20 bisection steps, and the model's predicted shift must lie within 1.3x of it with the same sign. The table of predicted against simulated shifts at 0.45, 0.6 and 1.1 V is in doc/model.md, section 6.3, and the CI run writes it again to build/trip/shifts.txt. Every sign agrees, and 8 of the 18 figures lie within 1.3x. The other 10 are listed misses in tests/misses, each with its cause from section 6.4 of doc/model.md. At 0.6 V the release pair (1.01x), the input (1.01x), the switch (1.12x) and the control pair (0.91x) agree, while the latch PMOS is 1.43x and the latch NMOS 0.35x. Most misses lie at the ends, where the latch decides late or the first stage overrides its first decision.
 
-The model's total sigma at tt and 0.6 V (6.43 mV) lies 0.1 standard errors from the 6.50 mV of 40 schematic samples, where three are allowed. By the shifts and the pair areas, the release pair MRP and MRN carries most of the offset at 0.6 V (4.52 mV of the model's 6.43 mV), then the latch PMOS (4.09 mV) and the input pair (2.0 mV), while the control pair of eq. 18 to 21 adds 0.1 mV.
+The model's total sigma at 0.6 V is held at every corner to 40 samples of the bench on the schematic (`signoff sim signoff/comparator.toml offset --schematic`, commit 258e837), within three standard errors of the bench's sigma (11 % for 40 samples). The figures are listed in the table below.
+
+| Corner | Model (mV) | Schematic bench (mV) | Standard errors apart | Extracted bench (mV) |
+|---|---|---|---|---|
+| tt | 6.43 | 6.50 | -0.1 | 7.21 |
+| ss_cold | 10.27 | 12.61 | -1.6 | 15.49 |
+| ss_hot | 8.02 | 7.04 | +1.2 | 7.53 |
+| ff_cold | 5.44 | 2.36 | +11.5 | 6.72 |
+| ff_hot | 6.53 | 2.02 | +19.7 | 3.15 |
+
+The two ff cases are listed misses. At ff the first stage regenerates through the control pair before the latch is released, and overrides whatever the latch side decides. A +10 mV shift on MRP moved the trip point on the schematic by -0.11 mV at ff_cold and -0.005 mV at ff_hot, and on MLP1 by -0.03 and +0.004 mV, against the model's -1.50 and -1.86 mV and -2.56 and -3.08 mV (`tclsh tests/bench_shift_corners.tcl`, outside CI, 20 bisection steps at Vcm 0.6 V, tests/bench_shift_corners.txt). The model ends at the latch's first decision, so it keeps the latch side at full weight there. At ss_cold the same runs gave -3.31 mV for MRP and -5.71 mV for MLP1 against the model's -2.80 and -5.55 mV. The model does not read the extracted wiring, and the extracted cell's sigma is 1.07 to 2.85 times the schematic's.
+
+At tt, by the shifts and the pair areas, the release pair MRP and MRN carries most of the offset at 0.6 V (4.52 mV of the model's 6.43 mV), then the latch PMOS (4.09 mV) and the input pair (2.0 mV), while the control pair of eq. 18 to 21 adds 0.1 mV.
 
 ## 5 Faults
 
