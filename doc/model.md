@@ -242,7 +242,7 @@ Every sign agrees with the bench. Eight of the eighteen figures lie within 1.3x,
 | 0.6 V | ss_cold | 10.3 mV | release | exceeds | exceeds |
 | 1.1 V | ss_cold | 42.8 mV | latch_p | exceeds | exceeds |
 
-At 0.6 V tt (6.43 mV) and ff_cold (5.44 mV) meet both 8.0 and 6.5 mV, ff_hot (6.53 mV) meets 8.0 mV only, and ss_hot comes out at 8.02 mV. `taskset -c 2 tclsh tests/bench_offset.tcl` times the figures of one corner and common mode at 8 to 16 ms with the tables already read (tests/bench_offset.txt, which records the cores and the load). The first evaluations of a process run about 1.7 times slower, and a busy machine doubles some figures: one run during the same work gave a worst median of 21.2 ms, past the 20 ms budget, against 15.6 and 15.4 ms in the runs before and after it.
+Against 40 schematic samples of the bench at every corner the totals at 0.6 V lie within three standard errors at tt, ss_cold and ss_hot and 2.3 and 3.2 times too high at ff_cold and ff_hot, where the first stage overrides the latch side (doc/offset.md, section 4). At 0.6 V tt (6.43 mV) and ff_cold (5.44 mV) meet both 8.0 and 6.5 mV, ff_hot (6.53 mV) meets 8.0 mV only, and ss_hot comes out at 8.02 mV. `taskset -c 2 tclsh tests/bench_offset.tcl` times the figures of one corner and common mode at 8 to 16 ms with the tables already read (tests/bench_offset.txt, which records the cores and the load). The first evaluations of a process run about 1.7 times slower, and a busy machine doubles some figures: one run during the same work gave a worst median of 21.2 ms, past the 20 ms budget, against 15.6 and 15.4 ms in the runs before and after it.
 
 ### 6.4 Pairs outside 1.3x
 
