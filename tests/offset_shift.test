@@ -57,15 +57,7 @@ foreach vcm $vcms {
 # 40 samples a corner of the offset bench on the schematic under signoff; a
 # missed row exits 1 and is no concern here.
 set out build/trip/sigma
-set here [pwd]
-cd $root
-set failed [catch {exec signoff sim signoff/comparator.toml offset --schematic \
-    --samples 40 --out $out 2>@1} output options]
-cd $here
-if {$failed && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" ||
-        [lindex [dict get $options -errorcode] 2] != 1)} {
-    error $output
-}
+karlatch::trip::simulate $root signoff/comparator.toml offset --schematic --samples 40 --out $out
 set bench [dict create]
 set channel [open [file join $root $out spec values.csv] r]
 foreach line [split [read $channel] \n] {

@@ -102,6 +102,10 @@ test log-garbled {a garbled trip point fails} -body {
     karlatch::trip::offset "offset_mv = nan\n"
 } -returnCodes error -result {trip: offset_mv is not a number: nan}
 
+test simulate-error {a configuration signoff cannot read fails} -body {
+    karlatch::trip::simulate $root tests/cases/trip/nothere.toml offset
+} -returnCodes error -match glob -result {trip: signoff sim tests/cases/trip/nothere.toml offset: *}
+
 test log-twice {two trip points in one log fail} -body {
     karlatch::trip::offset "offset_mv = 1\noffset_mv = 2\n"
 } -returnCodes error -result {trip: no offset_mv printed}
@@ -233,18 +237,8 @@ test sample-threshold {one device's threshold is equal at the first and the last
         {[[cell]]} {name = "comparator"} {ports = "CLK INP INN OUTP_B OUTN_B VDD VSS"} \
         {[[bench]]} {name = "offset"} "deck = \"build/trip/sample/offset.sp\"" \
         {[spice]} {options = "reltol=1e-4 klu"}] \n]\n
-    set here [pwd]
-    cd $root
-    # a missed row exits 1 and is no concern here, a configuration error exits 2
-    set failed [catch {exec signoff sim build/trip/sample/config.toml offset --schematic \
-        --corner tt --samples 2 -j 2 --out build/trip/sample/runs 2>@1} output options]
-    cd $here
-    if {$failed && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error $output
-    }
-    if {$failed && [lindex [dict get $options -errorcode] 2] != 1} {
-        error $output
-    }
+    karlatch::trip::simulate $root build/trip/sample/config.toml offset --schematic \
+        --corner tt --samples 2 -j 2 --out build/trip/sample/runs
     set result {}
     foreach sample {1 2} {
         set log [slurp [file join $folder runs spec offset tt_sample_$sample run.log]]

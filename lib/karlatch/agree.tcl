@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require karlatch::handcalc
+package require karlatch::pool
 
 namespace eval karlatch::agree {
     namespace export run outcomes bench figures judge
@@ -25,11 +26,6 @@ namespace eval karlatch::agree {
     variable band      1.5
     variable parallel  2
     variable supply    1.2
-
-    # pipes that reached their end, set by the reader
-    variable ended {}
-    variable output
-    array set output {}
 }
 
 proc karlatch::agree::fail {message} {
@@ -128,14 +124,6 @@ proc karlatch::agree::kit {} {
     return $pdk
 }
 
-proc karlatch::agree::simulator {} {
-    set name [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
-    if {[auto_execok $name] eq ""} {
-        fail "$name is not on PATH"
-    }
-    return $name
-}
-
 proc karlatch::agree::write {file lines} {
     set channel [open $file w]
     puts $channel [join $lines \n]
@@ -170,18 +158,6 @@ proc karlatch::agree::prepare {build case spec pdk} {
         ".include $netlist" \
         "xdut  CLK INP INN OUTP_B OUTN_B VDD VSS  $cell"]
     return $folder
-}
-
-# Starts ngspice in a run folder and returns the pipe.
-proc karlatch::agree::start {folder ngspice} {
-    set here [pwd]
-    cd $folder
-    try {
-        set pipe [open |[list $ngspice -b run.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    return $pipe
 }
 
 # ==============================================================================
@@ -220,27 +196,12 @@ proc karlatch::agree::figures {case log} {
 # Runs
 # ==============================================================================
 
-proc karlatch::agree::collect {pipe} {
-    variable output
-    variable ended
-    append output($pipe) [read $pipe]
-    if {[eof $pipe]} {
-        fileevent $pipe readable {}
-        lappend ended $pipe
-    }
-}
-
-# Closes a finished run, keeps its log and returns its figures.
-proc karlatch::agree::finish {pipe case folder} {
-    variable output
-
-    set log $output($pipe)
-    unset output($pipe)
-    fconfigure $pipe -blocking 1
-    set failed [catch {close $pipe} message]
+# Keeps the log of a finished run and returns its figures.
+proc karlatch::agree::finish {case folder state log message} {
     write [file join $folder run.log] [list [string trimright $log]]
-    if {$failed} {
-        fail "$case: ngspice failed, see [file join $folder run.log]: $message"
+    switch -- $state {
+        unstarted {fail "$case: $message"}
+        failed    {fail "$case: ngspice failed, see [file join $folder run.log]: $message"}
     }
     return [figures $case $log]
 }
@@ -250,10 +211,9 @@ proc karlatch::agree::finish {pipe case folder} {
 # and its figures, or failed and the message.
 proc karlatch::agree::outcomes {build cases} {
     variable parallel
-    variable ended
 
     set pdk [kit]
-    set ngspice [simulator]
+    set ngspice [karlatch::pool::simulator]
     if {[dict size $cases] == 0} {
         fail "no cases to run"
     }
@@ -262,36 +222,13 @@ proc karlatch::agree::outcomes {build cases} {
         lappend waiting $case [prepare $build $case [complete $case $spec] $pdk]
     }
 
-    set running [dict create]
     set outcomes [dict create]
-    set ended {}
-    while {[llength $waiting] > 0 || [dict size $running] > 0} {
-        while {[dict size $running] < $parallel && [llength $waiting] > 0} {
-            set waiting [lassign $waiting case folder]
-            if {[catch {start $folder $ngspice} pipe]} {
-                dict set outcomes $case [list failed "$case: ngspice did not start: $pipe"]
-                continue
-            }
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list karlatch::agree::collect $pipe]
-            dict set running $pipe [list $case $folder]
+    dict for {case result} [karlatch::pool::run $waiting $parallel $ngspice] {
+        if {[catch {finish $case [dict get $waiting $case] {*}$result} figures]} {
+            dict set outcomes $case [list failed $figures]
+        } else {
+            dict set outcomes $case [list ok $figures]
         }
-        if {[dict size $running] == 0} {
-            break
-        }
-        if {[llength $ended] == 0} {
-            vwait karlatch::agree::ended
-        }
-        foreach pipe $ended {
-            lassign [dict get $running $pipe] case folder
-            dict unset running $pipe
-            if {[catch {finish $pipe $case $folder} figures]} {
-                dict set outcomes $case [list failed $figures]
-            } else {
-                dict set outcomes $case [list ok $figures]
-            }
-        }
-        set ended {}
     }
     return [dict map {case spec} $cases {dict get $outcomes $case}]
 }

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require karlatch::pool
 
 namespace eval karlatch::trip {
     namespace export deck run shifts
@@ -21,8 +22,6 @@ namespace eval karlatch::trip {
         latch_p  {device MLP1  model pfet_01v8_lvt}
     }
 
-    variable ended {}
-    variable output
 }
 
 proc karlatch::trip::fail {message} {
@@ -117,16 +116,6 @@ proc karlatch::trip::probe {text before after} {
 # Runs
 # ==============================================================================
 
-proc karlatch::trip::collect {pipe} {
-    variable output
-    variable ended
-    append output($pipe) [read $pipe]
-    if {[eof $pipe]} {
-        fileevent $pipe readable {}
-        lappend ended $pipe
-    }
-}
-
 # The trip point in mV from the log of one run.
 proc karlatch::trip::offset {log} {
     set found [regexp -all -inline -line {^\s*offset_mv\s*=\s*(\S+)\s*$} $log]
@@ -146,8 +135,6 @@ proc karlatch::trip::offset {log} {
 proc karlatch::trip::run {folder cases} {
     variable bench
     variable parallel
-    variable ended
-    variable output
 
     if {[dict size $cases] == 0} {
         fail "no cases to run"
@@ -158,63 +145,56 @@ proc karlatch::trip::run {folder cases} {
     set channel [open $bench r]
     set text [read $channel]
     close $channel
-    set simulator [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
-    if {[auto_execok $simulator] eq ""} {
-        fail "$simulator is not on PATH"
+    if {[catch {karlatch::pool::simulator} simulator]} {
+        fail $simulator
     }
 
-    set waiting [dict keys $cases]
-    set running [dict create]
+    set folders [dict create]
+    dict for {name spec} $cases {
+        set place [file join $folder $name]
+        file mkdir $place
+        file delete [file join $place run.log]
+        file copy -force [file join [dict get $spec pdk] libs.tech combined spinit] \
+            [file join $place .spiceinit]
+        set channel [open [file join $place run.sp] w]
+        puts $channel [deck $text $spec]
+        close $channel
+        dict set folders $name $place
+    }
+
     set results [dict create]
     set errors {}
-    set ended {}
-    while {[llength $waiting] > 0 || [dict size $running] > 0} {
-        while {[llength $waiting] > 0 && [dict size $running] < $parallel} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set spec [dict get $cases $name]
-            set place [file join $folder $name]
-            file mkdir $place
-            file delete [file join $place run.log]
-            file copy -force [file join [dict get $spec pdk] libs.tech combined spinit] \
-                [file join $place .spiceinit]
-            set channel [open [file join $place run.sp] w]
-            puts $channel [deck $text $spec]
-            close $channel
-            set here [pwd]
-            cd $place
-            set pipe [open |[list $simulator -b run.sp 2>@1] r]
-            cd $here
-            fconfigure $pipe -blocking 0
-            set output($pipe) ""
-            fileevent $pipe readable [list karlatch::trip::collect $pipe]
-            dict set running $pipe $name
+    dict for {name result} [karlatch::pool::run $folders $parallel $simulator] {
+        lassign $result state log message
+        set channel [open [file join $folder $name run.log] w]
+        puts $channel $log
+        close $channel
+        if {$state ne "ok"} {
+            lappend errors "$name: ngspice $state: $message"
+        } elseif {[catch {offset $log} value]} {
+            lappend errors "$name: [regsub {^trip: } $value {}]"
+        } else {
+            dict set results $name $value
         }
-        vwait karlatch::trip::ended
-        foreach pipe $ended {
-            set name [dict get $running $pipe]
-            dict unset running $pipe
-            set log $output($pipe)
-            unset output($pipe)
-            fconfigure $pipe -blocking 1
-            set failed [catch {close $pipe} message]
-            set channel [open [file join $folder $name run.log] w]
-            puts $channel $log
-            close $channel
-            if {$failed} {
-                lappend errors "$name: ngspice failed: $message"
-            } elseif {[catch {offset $log} value]} {
-                lappend errors "$name: [regsub {^trip: } $value {}]"
-            } else {
-                dict set results $name $value
-            }
-        }
-        set ended {}
     }
     if {[llength $errors] > 0} {
         fail [join $errors "; "]
     }
     return $results
+}
+
+# signoff sim run from the project's root. A missed row exits 1 and is the
+# caller's to judge from the run folder; any other failure fails here.
+proc karlatch::trip::simulate {root args} {
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim {*}$args 2>@1} output options]
+    cd $here
+    if {$failed && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" ||
+            [lindex [dict get $options -errorcode] 2] != 1)} {
+        fail "signoff sim $args: $output"
+    }
+    return $output
 }
 
 # ==============================================================================

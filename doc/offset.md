@@ -19,7 +19,7 @@ tests/trip.test runs the bench on a behavioural stand-in cell (tests/cases/trip/
 
 ## 2 Cost
 
-On the extracted netlist at tt and on one core, one sample took 5.9 s, of which loading the deck took 0.45 s (ngspice 45 with KLU, the deck of `signoff sim`). Over the 200 samples of the five corners the mean was 7.1 s of processor time, because ss_cold needs the 10 ns evaluation in one to four steps of every sample. A 10 ps time step cut the tt sample to 4.6 s and moved its trip point by one bracket (61 uV), so the bench keeps the 5 ps step of the delay bench.
+On the extracted netlist at tt and on one core, one sample took 5.9 s, of which loading the deck took 0.45 s (sample 1 of `signoff sim signoff/comparator.toml offset` with the bench of commit 6a90a16, run again by hand under `taskset -c 7` with the same start-up file, once whole and once with no steps). The 200 samples of that `signoff sim` run took 23:44 of processor time, a mean of 7.1 s, because ss_cold needs the 10 ns evaluation in one to four steps of every sample. A 10 ps time step cut the tt sample to 4.6 s and moved its trip point by one bracket (61 uV), so the bench keeps the 5 ps step of the delay bench.
 
 The whole sign-off run with the offset rows, offset_spread_tt and five faults took 20:41 on 2 cores (`taskset -c 4,5 signoff run signoff/comparator.toml`, commit ac8ff85), of which the spec stage took 935 s and the faults 306 s. Before the offset bench the spec stage took 168 s on 2 cores.
 
