@@ -128,12 +128,19 @@ $(MISMATCH): lib/karlatch/mismatch.tcl bin/karlatch
 # The sign-off run writes the extracted netlist.
 EXTRACTED := $(BUILD)/signoff/comparator/netlists/comparator.spice
 
-.PHONY: agree agree-extracted
+.PHONY: agree agree-extracted window window-extracted
 agree: $(NETLISTS) $(TABLES)
 	$(KARLATCH) agree schematic
 
 agree-extracted: $(TABLES)
 	$(KARLATCH) agree extracted $(EXTRACTED)
+
+# common-mode window model against the decide, plateau and transient benches
+window: $(NETLIST) $(TABLES)
+	$(KARLATCH) window-check schematic
+
+window-extracted: $(TABLES)
+	$(KARLATCH) window-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -153,5 +160,7 @@ test: build
 	$(TCLSH) tests/all.tcl
 	$(TCLSH) tests/layout_nf.tcl
 	$(MAKE) agree
+	$(MAKE) window
 	signoff run signoff/comparator.toml
 	$(MAKE) agree-extracted
+	$(MAKE) window-extracted

@@ -686,8 +686,9 @@ proc karlatch::offset::trajectory {context} {
     if {[dict size $solved] > 1000} {
         set solved [dict create]
     }
+    set follow [expr {[dict exists $context follow] ? [dict get $context follow] : {}}]
     set key [list [dict get $context corner] [dict get $context vcm] [dict get $context vdd] \
-        [dict get $context sizes] [dict get $context extra] \
+        [dict get $context sizes] [dict get $context extra] $follow \
         [lmap {model table} [dict get $context tables] {
             list [dict get $table file] [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
         }]]
@@ -735,6 +736,19 @@ proc karlatch::offset::trajectory {context} {
         set y($source) 0.0
     }
 
+    # Followed past the start of regeneration, the balanced first stage gives
+    # the lowest fn up to a time after the clock edge's midpoint, and the
+    # input response the time at which dvin has parted lp and ln by VDD/2.
+    set window_end 0.0
+    set dvin 0.0
+    if {$follow ne ""} {
+        set window_end [expr {$edge / 2 + [dict get $follow plateau]}]
+        set dvin [dict get $follow dvin]
+    }
+    set lowest $fn
+    set decided {}
+    set result {}
+
     set t 0.0
     set dt $first_step
     set previous_dt $dt
@@ -745,9 +759,11 @@ proc karlatch::offset::trajectory {context} {
     set then {}
     set steps 0
     set grown 0.0
-    set end threshold
     while {1} {
         if {$t > $horizon} {
+            if {$follow ne ""} {
+                break
+            }
             fail [format "the latch neither reaches the threshold of %.3f V nor regenerates within %.3f ns" \
                 $vthn [expr {$horizon * 1e9}]]
         }
@@ -869,6 +885,14 @@ proc karlatch::offset::trajectory {context} {
             ($gds_t + 2 * ($gm_s + $gds_s + $gmb_s))))}]
         set last $t
         set t [expr {$t + $dt}]
+        if {$last < $window_end} {
+            set lowest [expr {min($lowest, $fn)}]
+        }
+        if {$dvin > 0 && $decided eq "" && $dvin * $y(input) >= $vdd / 2} {
+            set before [expr {$dvin * $y(input) / $rise}]
+            set part [expr {$rise > 1 && $before > 0 ? log($vdd / 2 / $before) / log($rise) : 1.0}]
+            set decided [expr {$last + max(0.0, min(1.0, $part)) * $dt}]
+        }
 
         # As the sources fall MINP draws its channel charge partly from fn and
         # the gate of MSWP takes charge from it, both of which the node
@@ -895,14 +919,23 @@ proc karlatch::offset::trajectory {context} {
             set latch_at [list $fn $l $top]
         }
 
-        if {$l >= $vthn} {
-            break
-        }
         if {$gain > 0} {
             set grown [expr {$grown + $gain * $dt}]
         }
-        if {$grown >= $settled} {
-            set end regenerated
+        if {$result eq ""} {
+            if {$l >= $vthn} {
+                set result [ending $context $t $last $steps threshold $vthn $fn $gm_s $gds_s $gm_i $gmb_i \
+                    $gds_i $gm_c $source_reset $equalised [array get y]]
+            } elseif {$l < $vthn && $grown >= $settled} {
+                set result [ending $context $t $last $steps regenerated $vthn $fn $gm_s $gds_s $gm_i $gmb_i \
+                    $gds_i $gm_c $source_reset $equalised [array get y]]
+            }
+        }
+        if {$follow eq ""} {
+            if {$result ne ""} {
+                break
+            }
+        } elseif {$decided ne "" && $t >= $window_end} {
             break
         }
 
@@ -919,16 +952,33 @@ proc karlatch::offset::trajectory {context} {
         set dt [expr {max($first_step, min($longest, 1.5 * $dt, $limit))}]
     }
 
+    if {$follow ne ""} {
+        if {$result eq ""} {
+            set result [dict create end followed time $t vthn $vthn]
+        }
+        dict set result lowest $lowest
+        dict set result decided $decided
+    }
+    dict set solved $key $result
+    return $result
+}
+
+# Figures of the trajectory at the start of regeneration.
+proc karlatch::offset::ending {context t last steps end vthn fn gm_s gds_s gm_i gmb_i gds_i gm_c
+        source_reset equalised responses} {
+    array set y $responses
     if {$y(input) <= 0} {
         fail "the input leaves no difference at the latch outputs"
     }
-    set result [dict create time $t last $last steps $steps end $end vthn $vthn fall [expr {$vdd - $fn}] \
-        ratio [switch_ratio $gm_s $gds_s $gm_i $gmb_i $gds_i] control_ratio [expr {$gm_c / ($gm_i * $gds_s / ($g_in + $gds_s))}] \
+    set g_in [expr {$gm_i + $gds_i + $gmb_i}]
+    set result [dict create time $t last $last steps $steps end $end vthn $vthn \
+        fall [expr {[dict get $context vdd] - $fn}] \
+        ratio [switch_ratio $gm_s $gds_s $gm_i $gmb_i $gds_i] \
+        control_ratio [expr {$gm_c / ($gm_i * $gds_s / ($g_in + $gds_s))}] \
         source_reset $source_reset equalised $equalised]
-    foreach source $sources {
+    foreach source {input switch control beta release latch_n latch_p} {
         dict set result y $source $y($source)
     }
-    dict set solved $key $result
     return $result
 }
 

@@ -42,19 +42,19 @@ proc karlatch::proof::fail {message} {
 # Inputs
 # ==============================================================================
 
-# Misses of the agreement listed in tests/misses, as a dict of case and term
-# to reason. Their file column is "agree".
-proc karlatch::proof::misses {file} {
+# Misses listed in tests/misses under one file column ("agree" for the
+# agreement), as a dict of case and term to reason.
+proc karlatch::proof::misses {file {where agree}} {
     set misses [dict create]
     foreach line [split [karlatch::tables::slurp $file "list of misses"] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> where what reason]} {
+        if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> column what reason]} {
             fail "$file: unreadable line: $line"
         }
-        if {$where eq "agree"} {
+        if {$column eq $where} {
             dict set misses $what $reason
         }
     }
