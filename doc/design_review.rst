@@ -415,3 +415,95 @@ findings in the table below, and the offset work brought up findings 26 to
      - ``tests/offset_shift.test`` (sigma per corner). The model is
        pessimistic at ff, which binds no offset row (doc/offset.md,
        section 4).
+
+7 Common-mode window model
+==========================
+
+Finding 22 of the fourth review concerns the window check, and the window
+work brought up findings 31 to 36, all in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 22
+     - major
+     - A window check that excuses a point where the model's margin lies
+       within its error decides nothing. Within 1.5x of the schematic's
+       1.24 ns (tt) and 3.51 ns (ss_cold) every value lands on the same side
+       of 2 ns, and ff_cold (1.79 ns) is excused, so the check passes for any
+       model.
+     - Every one of the 20 points is called right or wrong with no excuse,
+       on the extracted netlist and on the schematic, and a call against the
+       bench is a listed miss. The decision time is held within 1.25x to
+       20 ns transients of the extracted netlist at tt, ss_cold and ff_cold,
+       with the extracted wiring in the model.
+     - Covered. ``make window`` and ``make window-extracted`` in CI. All 40
+       calls agree at commit 24f5a10. The transients gave 1.619, 4.269 and
+       2.233 ns against the model's 1.394, 5.320 and 2.521 ns
+       (doc/model.md, section 7.5).
+   * - 31
+     - major
+     - The tables hold drain voltages of 0.05 and 0.3 V and nothing between.
+       The chord reads a 30/0.5 input device at V_DS 0.1 V 24 % below an op
+       run, so the model's MINP lets go of fn too early and the plateau
+       comes out 33 to 55 mV high on every corner.
+     - A cubic that meets the tabulated output conductance reads the device
+       within 4 % and brings the plateaus within 17 to 35 mV, but it moves the
+       low end outside 1.25x at ss_cold and ff_cold. It is left out until the
+       low end of finding 32 is modelled. No band is widened.
+     - Open. Ten plateau cases are listed misses (tests/misses, window).
+   * - 32
+     - major
+     - The low-end decision time of the model is three times too sensitive
+       to the capacitance of fn (+44 % against +13.6 % of a 20 ns transient
+       for 17 fF on fn and fp at ss_cold). The bench spends its last 0.9 ns
+       while lp climbs against MRP and the output inverter switches slowly,
+       which the model leaves out, and the model starts the sources at
+       0.42 V against 0.30 V.
+     - Recorded with its figures in doc/model.md, section 7.5. The sizer
+       must keep a guard band on the low-end margin at least the model's
+       measured error there.
+     - Open. The extracted decision at ss_cold sits at the edge of the
+       1.25x band (bench over model 0.80).
+   * - 33
+     - minor
+     - The wiring between fn and fp, and the gate-drain capacitance of the
+       control pair, count in the capacitance of fn for the common fall of
+       fn and fp, although that fall carries no current through them (2.5 fF
+       of the 17.1 fF of wiring on fn). The delay and offset models share the
+       sum.
+     - Found by reading the model against section 3.2. Not changed, because
+       the delay agreement and the offset checks rest on the present sum.
+     - Open. Named in the closing note of the window work.
+   * - 34
+     - minor
+     - The window figures of one corner take 41 to 51 ms on one core against
+       the 20 ms that the sizer budgets (tests/bench_window.txt). Each end
+       follows the trajectory to the decision in 13 to 15 ms, and the reset
+       stepping of the source nodes adds 3 ms.
+     - The speed work of the sizer (device curves read once, cached bias
+       solves) takes it.
+     - Open as ``karlatch:sizing:model_speed``.
+   * - 35
+     - minor
+     - The source-node difference of the extracted cell at 1.1 V is 18 to
+       36 % above the schematic's and alternates by 0.1 to 1 mV between
+       cycles. sn and sp of the extracted netlist are single named points on
+       resistive nets, so the probed value depends on which point the
+       extraction named.
+     - The model is held to the extracted figure within 1.5x. ff_cold
+       (9.31 against 6.06 mV, 1.54x) is a listed miss.
+     - Open.
+   * - 36
+     - minor
+     - benches/lowend.sp decides with INP leading only, so an asymmetry of
+       the layout between the two sides is not seen by the 1.25x check.
+     - The decide bench, which alternates the input, holds both sides in
+       the calls.
+     - Open.

@@ -1,4 +1,4 @@
-# karlatch delay and offset model
+# karlatch delay, offset and common-mode window model
 
 ## 1 Model
 
@@ -254,6 +254,93 @@ The causes below rest on probe transients of build/netlist/comparator.spice at t
 4. latch_p at 1.1 V (4.69x). The latch's own first decision for MLP1 moves the trip point by -3.89 mV (S = -0.389, against the model's -1.05). The bench's -2.25 mV is set by the first stage, which decides against the latch and overrides it through MRP and MRN before the outputs are sampled. In the probes every first decision for lp between -3.9 and -2 mV was reversed within 3 ns.
 5. Every latch-side pair and the control pair at 0.45 V. At the trip point both outputs are still high at the 2.2 ns sample (lp 0.374 V and ln 0.213 V at 0.2 mV), so the bench decides after its longer evaluation. There the first stage decides late and against the latch's first decision, because the latch parting kicks fn and fp through the gate-drain capacitance of MRP and MRN (x fell from 0.80 to 0.25 mV while lp and ln parted). With MCN shifted, x crossed zero about 5.2 ns after the edge at 1.40 mV and not at 1.52 mV, which brackets the bench's 1.46 mV. By then fn has fallen to about 0.85 V, where MCN conducts, so the control pair weighs in that late decision. The model follows the latch's first decision, so it misses the control pair and latch_n there and takes release and latch_p at 1.6 to 1.8x. The bench's trip point of 0.44 mV with no shift, against 0.002 mV for the sign of lp - ln at the sample, is likely the same mechanism.
 
-## 7 Limits
+## 7 Common-mode window
 
-The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
+### 7.1 Eq. 16
+
+The reference paper (Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 4) bounds the input common mode by the saturation of the devices below and above the input pair. In the project's notation, with the switch MSWN under the input device and the control device MCN above it, it reads as follows.
+
+    V_cm >= V_GS,in + V_OD,sw + V_OD,tail                                       (eq. 16, low end)
+    V_DS,in >= V_OD,in,  V_D,in = VDD - |V_SG,c|,  V_S,in = V_cm - V_GS,in
+    V_cm <= VDD - |V_SG,c| + V_GS,in - V_OD,in = VDD - |V_SG,c| + V_th,in       (eq. 16, middle line)
+    V_cm <= VDD - V_OD,in                                                       (eq. 16, last line as printed)
+
+The last line drops |V_SG,c| and V_GS,in from the middle one, so the project takes the middle line. Both lines are dimensionally sound. `karlatch window` evaluates the terms from the tables at the first stage's bias at the start of evaluation (fn at VDD, the input, switch and tail stack solved as in section 3.3) at V_cm 0.6 V, with the control device carrying the branch current with its gate and drain together. The figures are listed in the table below (`karlatch window` at commit 24f5a10). tests/window.test holds the input device's current and threshold at this bias to an op run of a lone 30/0.5 device within 10 % and 10 mV.
+
+| Corner | I_1 | V_GS,in | V_OD,in | V_OD,sw | V_OD,tail | Low end | High end, printed | High end, middle line |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.7 uA | 0.579 V | +0.057 V | 0.569 V | 0.559 V | 1.707 V | 1.143 V | 1.078 V |
+| ss_cold | 25.8 uA | 0.592 V | -0.009 V | 0.484 V | 0.452 V | 1.528 V | 1.209 V | 1.097 V |
+| ss_hot | 70.7 uA | 0.566 V | +0.103 V | 0.625 V | 0.612 V | 1.803 V | 1.097 V | 1.030 V |
+| ff_cold | 64.4 uA | 0.586 V | +0.031 V | 0.547 V | 0.540 V | 1.672 V | 1.169 V | 1.130 V |
+| ff_hot | 121.9 uA | 0.557 V | +0.141 V | 0.674 V | 0.700 V | 1.931 V | 1.059 V | 1.027 V |
+
+Neither bound decides the cell. The low end lies above VDD at every corner, because the tail and the switches have their gates at VDD and work as closed switches in triode, not as saturated devices that need V_OD across them. At 0.45 V the input overdrive is negative (-0.07 V at tt, -0.15 V at ss_cold), so the input works in weak inversion and its V_GS follows the current logarithmically, and the cell still decides at tt in 1.3 ns. The middle line puts the high end at 1.03 to 1.13 V, yet the decide bench is right at 1.1 V at every corner. Saturation of the input device is not needed for a decision, only a first stage that discharges fn and fp apart before the latch is released. The window is therefore judged as the two margins below.
+
+### 7.2 Low end: decision time
+
+The low-end margin is the 2 ns evaluation phase of the decide bench less the model's decision time at ΔV_in 50 mV. The model follows the balanced comparator of section 6.1 past the start of regeneration. fn and fp discharge from the input current at the row's common mode, MRP conducts with its gate at fn, the latch tail lifts lp against it, and the latch loop turns positive once MRP has weakened. The linear response y of lp - ln to the input grows with the loop, and the latch has decided when ΔV_in y reaches VDD/2, the latch-time end of section 1. The output inverter then pulls the winner's output from VDD to the decide bench's 0.2 VDD through MOPN with its gate at VDD, into the 20 fF load and the inverter's own drains, which adds 27 to 45 ps.
+
+### 7.3 High end: plateau and source-node difference
+
+With both inputs at V_cm the balanced fn falls until the control pair carries what the input devices do. The plateau is the lowest fn within 600 ps of the clock edge's midpoint, as benches/plateau.sp takes it, and the plateau margin is its height above the threshold of MRP at V_GS = V_DS = VDD/2. Below that threshold the latch can be released before the first stage has decided, although MRP and MRN let go gradually in weak inversion and the margin alone does not predict the decisions (doc/first_cut.md, section 8.2).
+
+The second high-end figure is the source-node difference sn - sp at the rising edge. In reset the input devices charge the joined sources as followers, MEQ and both switches join sn and sp, and MTAIL1 leaks. The model steps the common level of sn, sp and the tail from ground over the 2 ns reset phase and then takes the difference as the input's share through the followers' gm against their own gmb and gds, twice the conductance of MEQ and that of one switch.
+
+    Δs = ΔV_in g_m,f / (g_m,f + g_mb,f + g_ds,f + 2 g_EQ + g_sw)
+
+The source nodes follow the present input, so the input that reaches the first stage at the edge is ΔV_in - Δs, and the source margin is that difference.
+
+### 7.4 Calls
+
+A point is called right when the decision comes within the phase (low-end margin above zero) and either the plateau lies above the threshold of MRP, so the latch waits for the first stage, or the source margin is positive, so the first stage starts with the input's sign when the latch is released early. Otherwise it is called wrong. No point is excused by a margin.
+
+`karlatch window-check` holds the calls to the decide bench at the 20 points of five corners and V_cm 0.45, 0.6, 0.8 and 1.1 V, on the extracted netlist with its wiring capacitance read into the model as in section 3.2 (`make window-extracted`, after the sign-off run) and on the schematic netlist through `signoff sim` (`make window`). The calls are listed in the table below. The model figures come from `karlatch window` at commit 24f5a10, the extracted bench counts from the sign-off run of the cell in build/signoff at that commit and the schematic counts from `signoff sim` of the decide bench. Margins are on the extracted netlist.
+
+| Corner | V_cm | Decision | Low margin | Plateau margin | Source margin | Model, extracted | Bench, extracted | Decision, schematic | Model, schematic | Bench, schematic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.45 V | 1.394 ns | +0.606 ns | +559.5 mV | +49.91 mV | right | right | 1.068 ns | right | right |
+| tt | 0.6 V | 0.484 ns | +1.516 ns | +88.0 mV | +49.84 mV | right | right | 0.368 ns | right | right |
+| tt | 0.8 V | 0.472 ns | +1.528 ns | +6.3 mV | +49.62 mV | right | right | 0.376 ns | right | right |
+| tt | 1.1 V | 0.488 ns | +1.512 ns | -15.8 mV | +36.00 mV | right | right | 0.408 ns | right | right |
+| ss_cold | 0.45 V | 5.320 ns | -3.320 ns | +445.3 mV | +49.97 mV | wrong | wrong, 8 of 8 | 3.402 ns | wrong | wrong, 8 of 8 |
+| ss_cold | 0.6 V | 0.644 ns | +1.356 ns | +220.4 mV | +49.88 mV | right | right | 0.464 ns | right | right |
+| ss_cold | 0.8 V | 0.658 ns | +1.342 ns | -148.5 mV | +49.72 mV | right | right | 0.492 ns | right | right |
+| ss_cold | 1.1 V | 1.572 ns | +0.428 ns | -170.1 mV | +26.43 mV | right | right | 1.165 ns | right | right |
+| ss_hot | 0.45 V | 1.124 ns | +0.876 ns | +587.2 mV | +49.82 mV | right | right | 0.865 ns | right | right |
+| ss_hot | 0.6 V | 0.607 ns | +1.393 ns | +177.8 mV | +49.71 mV | right | right | 0.457 ns | right | right |
+| ss_hot | 0.8 V | 0.570 ns | +1.430 ns | +74.8 mV | +49.29 mV | right | right | 0.447 ns | right | right |
+| ss_hot | 1.1 V | 0.574 ns | +1.426 ns | +61.3 mV | +33.66 mV | right | right | 0.446 ns | right | right |
+| ff_cold | 0.45 V | 2.521 ns | -0.521 ns | +569.7 mV | +49.95 mV | wrong | wrong, 8 of 8 | 1.773 ns | right | right |
+| ff_cold | 0.6 V | 0.407 ns | +1.593 ns | +73.0 mV | +49.91 mV | right | right | 0.302 ns | right | right |
+| ff_cold | 0.8 V | 0.355 ns | +1.645 ns | -13.0 mV | +49.79 mV | right | right | 0.278 ns | right | right |
+| ff_cold | 1.1 V | 0.388 ns | +1.612 ns | -38.8 mV | +40.69 mV | right | right | 0.311 ns | right | right |
+| ff_hot | 0.45 V | 0.831 ns | +1.169 ns | +569.9 mV | +49.85 mV | right | right | 0.629 ns | right | right |
+| ff_hot | 0.6 V | 0.449 ns | +1.551 ns | +254.5 mV | +49.77 mV | right | right | 0.350 ns | right | right |
+| ff_hot | 0.8 V | 0.360 ns | +1.640 ns | +184.3 mV | +49.49 mV | right | right | 0.292 ns | right | right |
+| ff_hot | 1.1 V | 0.328 ns | +1.672 ns | +162.1 mV | +40.66 mV | right | right | 0.263 ns | right | right |
+
+Every one of the 40 calls agrees with its bench. The plateau margin is negative at tt, ss_cold and ff_cold at 1.1 V, where every decision is right, so alone it would call three points wrong. The source margin of 26 to 41 mV carries them. The low end is limited by the release pair at every corner but ff_hot: 20 % wider MRP and MRN move the decision 0.43 ns later at tt and 4.8 ns later at ss_cold on the extracted cell.
+
+### 7.5 Second simulations
+
+Every figure that `karlatch window` prints is held to a second simulation of the same netlist in `make window-extracted`. The figures are listed in the table below (run of commit 24f5a10 on the extracted netlist of the sign-off run).
+
+| Figure | Bench | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Decision time, model / bench | benches/lowend.sp, 20 ns evaluation at 0.45 V from the operating point | 1.25x | 1.394 / 1.619 ns | 5.320 / 4.269 ns | | 2.521 / 2.233 ns | |
+| Plateau, model / bench | benches/plateau.sp of the sign-off run | 30 mV | 602.9 / 561.2 mV | 560.9 / 528.3 mV | 631.6 / 591.8 mV | 590.6 / 542.7 mV | 631.7 / 590.3 mV |
+| Source-node difference, model / bench | benches/sources.sp, largest of cycles 1 to 7 at 1.1 V | 1.5x | 14.00 / 12.05 mV | 23.57 / 25.04 mV | 16.34 / 21.21 mV | 9.31 / 6.06 mV | 9.34 / 6.63 mV |
+
+The decision times lie within 1.25x, ss_cold at the edge of the band (bench over model 0.80). Every plateau lies 33 to 48 mV above the bench's, and on the schematic 46 to 55 mV, all listed misses. The bench's fn falls past its plateau and comes back. On the schematic at tt it reaches 0.538 V 150 ps after the edge, where MINP with 0.10 V across it still carries 70 uA against 74 uA of MCN, and is back at 0.66 V by 500 ps. The model settles near 0.59 V. The tables hold drain voltages of 0.05 and 0.3 V only, and the chord between them reads MINP at V_DS 0.1 V 24 % below an op run (49.6 against 65.6 uA at V_GS 0.66 V and V_SB 0.436 V), so the model's MINP lets go of fn too early. The source-node difference lies within 1.5x at four corners and at 1.54x at ff_cold, a listed miss.
+
+A cubic between the tabulated drain voltages that meets the tabulated output conductance at both ends reads the same device within 4 % of the op run. It was tried and left out. It moves the plateaus to within 17 to 35 mV of the benches (three of ten still outside 30 mV), but it makes the low end later (5.80 against 4.27 ns at ss_cold and 2.84 against 2.23 ns at ff_cold on the extracted cell, both outside 1.25x) and calls the schematic at ff_cold and 0.45 V wrong (2.08 ns) where the bench is right. The chord's low current in MRP at small V_DS and the low-end faults below offset each other there. The low-end model has two known faults.
+
+1. The decision is three times too sensitive to the capacitance of fn. 17 fF added to fn and fp of the schematic moves the 20 ns transient at ss_cold from 3.78 to 4.29 ns (+13.6 %) and the model from 3.40 to 4.89 ns (+44 %). On the bench the added capacitance also dilutes the lift of fn at the edge (+33 mV against +46 mV), and the last 0.9 ns of the decision is spent while lp climbs from 0.58 to 0.80 V against MRP as fn falls, with the output inverter near its switching level. The model ends the latch at VDD/2 of lp - ln and adds an inverter with its gate at VDD.
+2. The start of the balanced fn is wrong at the low end. At ss_cold and 0.45 V the bench's sources sit at 0.30 V at the operating point and fn rises to 1.25 V after the edge, while the model starts the sources at 0.42 V, where MINP carries what MTAIL1 leaks, takes the charge of the gate of MSWP for the whole fall of the tail, and dips fn to 1.17 V.
+
+`taskset -c 7 tclsh tests/bench_window.tcl` times the window figures of one corner, both ends, at 41 to 51 ms with the tables already read (tests/bench_window.txt), against the 20 ms budget of the sizer. Each end follows the trajectory to the decision, 13 to 15 ms, and the reset-phase stepping of the source nodes adds 3 ms.
+
+## 8 Limits
+
+The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V. The window model follows the latch to VDD/2 of its difference and leaves out the ratioed climb of the winner's output against MRP and the output inverter's slow edge at the low end (section 7.5). The tables hold no drain voltage between 0.05 and 0.3 V, which puts the plateau of fn 33 to 55 mV high.
