@@ -21,19 +21,12 @@ set warmup  40
 set budget  20.0
 set output  [file join $root tests bench_offset.txt]
 
-# cores this process may run on, as taskset reports them
-if {[catch {exec taskset -cp [pid]} affinity] || ![regexp {:\s*(\S+)\s*$} $affinity -> cores]} {
-    set cores unknown
-}
+source [file join $root tests benchmark.tcl]
+set cores [benchmark_cores]
 
 set sizes   [file join $root design comparator sizes.tcl]
 set limits  [file join $root signoff comparator.limits.toml]
 set coefficients [karlatch::offset::coefficients [file join $root build tables mismatch.txt]]
-
-proc median {values} {
-    set sorted [lsort -real $values]
-    return [lindex $sorted [expr {[llength $sorted] / 2}]]
-}
 
 # ==============================================================================
 # Runs
@@ -80,11 +73,7 @@ foreach corner $corners {
 # Report
 # ==============================================================================
 
-# The machine is shared, so its load goes into the report beside the times.
-set load unknown
-if {[file readable /proc/loadavg]} {
-    set load [lrange [karlatch::tables::slurp /proc/loadavg "load"] 0 2]
-}
+set load [benchmark_load]
 
 set header [list \
     "# ------------------------------------------------------------------------------" \

@@ -71,4 +71,29 @@ test pool-simulator {a simulator that is not on the PATH fails} -setup {
     if {$saved eq {}} {unset ::env(NGSPICE)} else {set ::env(NGSPICE) $saved}
 } -returnCodes error -result {nosim is not on PATH}
 
+test pool-gather {logs are kept, a good log is read, a failed run and an unread log are named} -body {
+    set pdk [karlatch::pool::kit]
+    set folders [dict create \
+        good [karlatch::pool::place [file join $build gather good] $good $pdk] \
+        odd  [karlatch::pool::place [file join $build gather odd] [string map {"print v(b)" "print v(a)"} $good] $pdk] \
+        bad  [folder gather_bad ""]]
+    lassign [karlatch::pool::gather $folders 2 [karlatch::pool::simulator] [list apply {{log} {
+        if {![regexp -line {^v\(b\) = (\S+)} $log -> value]} {
+            error "no v(b)"
+        }
+        return $value
+    }}]] results errors
+    list $results [lmap error $errors {lrange $error 0 1}] [lindex [lsearch -inline -index 0 $errors odd] 2] \
+        [file exists [file join $build gather good run.log]] [file exists [file join $build gather good .spiceinit]]
+} -result {{good 5.000000e-01} {{odd unread} {bad failed}} {no v(b)} 1 1}
+
+test pool-kit {a kit that is not there fails} -setup {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {}}]
+    set ::env(PDK_ROOT) [file join $build nokit]
+} -body {
+    karlatch::pool::kit
+} -cleanup {
+    if {$saved eq {}} {unset ::env(PDK_ROOT)} else {set ::env(PDK_ROOT) $saved}
+} -returnCodes error -result "no kit at [file join $build nokit sky130A]"
+
 cleanupTests

@@ -115,15 +115,6 @@ proc karlatch::agree::complete {case spec} {
 # Run folders
 # ==============================================================================
 
-proc karlatch::agree::kit {} {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set pdk [file join $root sky130A]
-    if {![file isfile [file join $pdk libs.tech combined spinit]]} {
-        fail "no kit at $pdk"
-    }
-    return $pdk
-}
-
 proc karlatch::agree::write {file lines} {
     set channel [open $file w]
     puts $channel [join $lines \n]
@@ -212,7 +203,7 @@ proc karlatch::agree::finish {case folder state log message} {
 proc karlatch::agree::outcomes {build cases} {
     variable parallel
 
-    set pdk [kit]
+    set pdk [karlatch::pool::kit]
     set ngspice [karlatch::pool::simulator]
     if {[dict size $cases] == 0} {
         fail "no cases to run"

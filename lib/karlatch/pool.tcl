@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval karlatch::pool {
-    namespace export run simulator
+    namespace export run simulator kit place gather
 
     variable output
     variable ended {}
@@ -22,6 +22,50 @@ proc karlatch::pool::simulator {} {
         fail "$name is not on PATH"
     }
     return $name
+}
+
+# The kit folder, from PDK_ROOT or /opt/pdk.
+proc karlatch::pool::kit {} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [file join $root sky130A]
+    if {![file isfile [file join $pdk libs.tech combined spinit]]} {
+        fail "no kit at $pdk"
+    }
+    return $pdk
+}
+
+# A fresh run folder holding the kit's spinit and a deck, by absolute path.
+proc karlatch::pool::place {folder deck pdk} {
+    file mkdir $folder
+    file delete [file join $folder run.log]
+    file copy -force [file join $pdk libs.tech combined spinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $deck
+    close $channel
+    return [file normalize $folder]
+}
+
+# Runs every folder, keeps each log as run.log beside its deck and reads it
+# with the command prefix parse. Returns the figures of the runs that gave
+# them and a list of name, state and message of the others: failed or
+# unstarted with ngspice's message, or unread with the parser's.
+proc karlatch::pool::gather {folders parallel ngspice parse} {
+    set results [dict create]
+    set errors {}
+    dict for {name result} [run $folders $parallel $ngspice] {
+        lassign $result state log message
+        set channel [open [file join [dict get $folders $name] run.log] w]
+        puts $channel $log
+        close $channel
+        if {$state ne "ok"} {
+            lappend errors [list $name $state $message $log]
+        } elseif {[catch {{*}$parse $log} value]} {
+            lappend errors [list $name unread $value $log]
+        } else {
+            dict set results $name $value
+        }
+    }
+    return [list $results $errors]
 }
 
 proc karlatch::pool::collect {pipe} {

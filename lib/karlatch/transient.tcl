@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require karlatch::pool
+package require karlatch::tables
 
 namespace eval karlatch::transient {
     namespace export deck decision sources_log lowend sources
@@ -187,25 +188,6 @@ proc karlatch::transient::sources_log {edges log} {
 # Runs
 # ==============================================================================
 
-proc karlatch::transient::slurp {path} {
-    if {![file readable $path]} {
-        fail "no bench $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc karlatch::transient::kit {} {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set pdk [file join $root sky130A]
-    if {![file isfile [file join $pdk libs.tech combined spinit]]} {
-        fail "no kit at $pdk"
-    }
-    return $pdk
-}
-
 # Runs one bench for every case of a dict of name to spec, each in its own
 # folder under folder and a few at a time, and returns a dict of name to the
 # figures that the command prefix parse reads from the log. Every run is
@@ -217,8 +199,10 @@ proc karlatch::transient::run {bench folder cases parse} {
     if {[dict size $cases] == 0} {
         fail "no cases to run"
     }
-    set text [slurp [dict get $benches $bench]]
-    set pdk [kit]
+    set text [karlatch::tables::slurp [dict get $benches $bench] bench]
+    if {[catch {karlatch::pool::kit} pdk]} {
+        fail $pdk
+    }
     if {[catch {karlatch::pool::simulator} simulator]} {
         fail $simulator
     }
@@ -243,33 +227,15 @@ proc karlatch::transient::run {bench folder cases parse} {
 
     set folders [dict create]
     dict for {name deck} $decks {
-        set place [file join $folder $name]
-        file mkdir $place
-        file delete [file join $place run.log]
-        file copy -force [file join $pdk libs.tech combined spinit] [file join $place .spiceinit]
-        set channel [open [file join $place run.sp] w]
-        puts $channel $deck
-        close $channel
-        dict set folders $name [file normalize $place]
+        dict set folders $name [karlatch::pool::place [file join $folder $name] $deck $pdk]
     }
 
-    set results [dict create]
-    set errors {}
-    dict for {name result} [karlatch::pool::run $folders $parallel $simulator] {
-        lassign $result state log message
-        set channel [open [file join $folder $name run.log] w]
-        puts $channel $log
-        close $channel
-        if {$state ne "ok"} {
-            lappend errors "$name: ngspice $state: $message[cause $log]"
-        } elseif {[catch {{*}$parse $log} value]} {
-            lappend errors "$name: [strip $value]"
-        } else {
-            dict set results $name $value
-        }
-    }
+    lassign [karlatch::pool::gather $folders $parallel $simulator $parse] results errors
     if {[llength $errors] > 0} {
-        fail [join $errors "; "]
+        fail [join [lmap error $errors {
+            lassign $error name state message log
+            expr {$state eq "unread" ? "$name: [strip $message]" : "$name: ngspice $state: $message[cause $log]"}
+        }] "; "]
     }
     return $results
 }
@@ -277,14 +243,14 @@ proc karlatch::transient::run {bench folder cases parse} {
 # Decision time and loser level of each case at its common mode.
 proc karlatch::transient::lowend {folder cases} {
     variable benches
-    set supply [parameter [slurp [dict get $benches lowend]] vdd]
+    set supply [parameter [karlatch::tables::slurp [dict get $benches lowend] bench] vdd]
     return [run lowend $folder $cases [list karlatch::transient::decision $supply]]
 }
 
 # Source-node difference of each case at every rising edge but the first.
 proc karlatch::transient::sources {folder cases} {
     variable benches
-    set cycles [parameter [slurp [dict get $benches sources]] cycles]
+    set cycles [parameter [karlatch::tables::slurp [dict get $benches sources] bench] cycles]
     if {![string is integer -strict $cycles] || $cycles < 2} {
         fail "cycles= in the bench must be a whole number of at least 2, got $cycles"
     }

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require karlatch::pool
+package require karlatch::tables
 
 namespace eval karlatch::trip {
     namespace export deck run shifts
@@ -139,46 +140,25 @@ proc karlatch::trip::run {folder cases} {
     if {[dict size $cases] == 0} {
         fail "no cases to run"
     }
-    if {![file readable $bench]} {
-        fail "no bench $bench"
+    if {[catch {karlatch::tables::slurp $bench bench} text]} {
+        fail $text
     }
-    set channel [open $bench r]
-    set text [read $channel]
-    close $channel
     if {[catch {karlatch::pool::simulator} simulator]} {
         fail $simulator
     }
 
     set folders [dict create]
     dict for {name spec} $cases {
-        set place [file join $folder $name]
-        file mkdir $place
-        file delete [file join $place run.log]
-        file copy -force [file join [dict get $spec pdk] libs.tech combined spinit] \
-            [file join $place .spiceinit]
-        set channel [open [file join $place run.sp] w]
-        puts $channel [deck $text $spec]
-        close $channel
-        dict set folders $name $place
+        dict set folders $name [karlatch::pool::place [file join $folder $name] [deck $text $spec] \
+            [dict get $spec pdk]]
     }
 
-    set results [dict create]
-    set errors {}
-    dict for {name result} [karlatch::pool::run $folders $parallel $simulator] {
-        lassign $result state log message
-        set channel [open [file join $folder $name run.log] w]
-        puts $channel $log
-        close $channel
-        if {$state ne "ok"} {
-            lappend errors "$name: ngspice $state: $message"
-        } elseif {[catch {offset $log} value]} {
-            lappend errors "$name: [regsub {^trip: } $value {}]"
-        } else {
-            dict set results $name $value
-        }
-    }
+    lassign [karlatch::pool::gather $folders $parallel $simulator karlatch::trip::offset] results errors
     if {[llength $errors] > 0} {
-        fail [join $errors "; "]
+        fail [join [lmap error $errors {
+            lassign $error name state message
+            expr {$state eq "unread" ? "$name: [regsub {^trip: } $message {}]" : "$name: ngspice $state: $message"}
+        }] "; "]
     }
     return $results
 }

@@ -24,14 +24,9 @@ namespace eval karlatch::window {
     # plateau bench: lowest fn within this time of the clock edge's midpoint
     variable plateau   600e-12
 
-    # devices tried for the limiting one, and the width step
+    # devices tried for the limiting one besides the offset pairs, and the
+    # width step
     variable candidates {
-        input    {MINP MINN}
-        switch   {MSWN MSWP}
-        control  {MCN MCP}
-        release  {MRP MRN}
-        latch_n  {MLN1 MLN2}
-        latch_p  {MLP1 MLP2}
         tail     {MTAIL1}
         latch    {MTAIL2}
         equalise {MEQ}
@@ -276,7 +271,7 @@ proc karlatch::window::limiting {root corner vcm sizes netlist figure} {
     set base [dict get [point [context $root $corner $vcm $sizes $netlist]] $figure]
     set best {}
     set largest -1
-    dict for {pair members} $candidates {
+    dict for {pair members} [dict merge $karlatch::offset::pairs $candidates] {
         set changed $entries
         set present 0
         foreach name $members {
