@@ -358,11 +358,31 @@ proc output_devices {vdd half top} {
         MOPP  cgg  [expr {$vdd - $half}]  0.05  0]
 }
 
-# C_out summed from the table lookup: each finger at the nearer of 1 and
-# 5 um, the junction part of cdd kept for its share of drains.
+# Devices on lp of the conventional cell with lp at level and dp at half.
+proc conventional_devices {vdd level half} {
+    set nmos [expr {$level - $half}]
+    set pmos [expr {$vdd - $level}]
+    set body [expr {min($half, 0.6)}]
+    return [list \
+        MLN1   cdd  $nmos   $nmos   $body \
+        MLP1   cdd  $pmos   $pmos   0 \
+        MRSTP  cdd  0       $pmos   0 \
+        MLN2   cgg  $nmos   $nmos   $body \
+        MLP2   cgg  $pmos   0.05    0 \
+        MBPN   cgg  $level  0.05    0 \
+        MBPP   cgg  $pmos   $vdd    0]
+}
+
+# C_out of the double-tail forms summed from the table lookup.
 proc output_capacitance {context vdd half top} {
+    return [device_sum $context [output_devices $vdd $half $top]]
+}
+
+# Capacitance of a list of devices from the table lookup: each finger at the
+# nearer of 1 and 5 um, the junction part of cdd kept for its share of drains.
+proc device_sum {context devices} {
     set sum 0.0
-    foreach {name quantity vgs vds vsb} [output_devices $vdd $half $top] {
+    foreach {name quantity vgs vds vsb} $devices {
         dict with context sizes $name {}
         set table [dict get $context tables $model]
         set column [expr {$w / $nf > sqrt(5) ? 5 : 1}]
@@ -437,5 +457,69 @@ test hand-latch {latch time of the modified cell from C, gm and the output diffe
         [expr {($c_out + $c_cross) * 1e15}] [expr {$gm_eff * 1e6}] $initial $hand $latch]
     format %.4f [expr {$latch / $hand}]
 } -result 1.0000
+
+# ==============================================================================
+# Conventional regeneration
+# ==============================================================================
+
+test sampled-points {sampled values at, between and beyond the ends} -body {
+    lmap v {0.0 0.05 0.1 0.15 0.2 -0.1 0.5} {
+        figure [karlatch::model::sampled {1.0 3.0 4.0} 0.1 $v]
+    }
+} -result {1 2 3 3.5 4 1 4}
+
+test sampled-one {a single sample fails} -body {
+    karlatch::model::sampled {1.0} 0.1 0.0
+} -returnCodes error -result {model: fewer than two samples}
+
+# MLP2 of the conventional cell with its gate at lp and its drain at ln
+foreach {name gate drain vsg vsd sign} {
+    forward  0.7  1.0   0.5   0.2   1
+    reverse  0.8  1.35  0.55  0.15  -1
+} {
+    test pull-up-$name "latch PMOS current with its drain at $drain V" -body {
+        set context [built conventional]
+        set current [karlatch::model::pull_up $context MLP2 $gate $drain]
+        figure [expr {$current / [karlatch::model::device $context MLP2 id $vsg $vsd 0]}]
+    } -result $sign
+}
+
+test pull-up-vdd {no current with the drain at VDD} -body {
+    figure [karlatch::model::pull_up [built conventional] MLP2 0.5 1.2]
+} -result 0
+
+test conventional-output {lp capacitance of the conventional cell at 0.8 V, within 1 %} -body {
+    set context [built conventional]
+    lassign [karlatch::model::conventional_output $context 0.8 0.68 0.6] total coupling
+    set sum [device_sum $context [conventional_devices 1.2 0.8 0.68]]
+    puts [format "conventional lp at 0.8 V: model %.3f fF, by hand %.3f fF" \
+        [expr {$total * 1e15}] [expr {$sum * 1e15}]]
+    expr {abs($total / $sum - 1) <= 0.01}
+} -result 1
+
+# The latch PMOS and output inverter gates take on their channel as lp falls
+# from 1.1 to 0.6 V, which the bench shows as 12 to 19 fF on lp.
+test conventional-output-opens {lp capacitance and coupling grow as lp falls} -body {
+    set context [built conventional]
+    lassign [karlatch::model::conventional_output $context 1.1 0.68 0.6] high_total high_coupling
+    lassign [karlatch::model::conventional_output $context 0.6 0.68 0.6] low_total low_coupling
+    puts [format "conventional lp: %.2f fF and %.2f fF coupling at 1.1 V, %.2f fF and %.2f fF at 0.6 V" \
+        [expr {$high_total * 1e15}] [expr {$high_coupling * 1e15}] \
+        [expr {$low_total * 1e15}] [expr {$low_coupling * 1e15}]]
+    list [expr {$low_total > 1.3 * $high_total}] [expr {$low_coupling > 4 * $high_coupling}]
+} -result {1 1}
+
+test conventional-parted {at 50 mV the latch ends with lp and ln VDD/2 apart} -body {
+    set result [karlatch::model::predict conventional [dict replace [built conventional] dvin 0.05]]
+    dict with result {}
+    set apart [expr {abs($vlp - $vln)}]
+    puts [format "conventional 50 mV: discharge %.4f ns, latch %.4f ns, lp %.3f V, ln %.3f V" \
+        $discharge $latch $vlp $vln]
+    list [expr {$apart >= 0.6}] [expr {$apart < 0.65}] [expr {$latch > 0}]
+} -result {1 1 1}
+
+test conventional-coupling {an lp to ln coupling above the lp capacitance fails} -body {
+    karlatch::model::predict conventional [dict replace [built conventional] extra {lp-ln 1e-12}]
+} -returnCodes error -result {model: the coupling of lp and ln exceeds their own capacitance}
 
 cleanupTests

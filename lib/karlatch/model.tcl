@@ -567,11 +567,61 @@ proc karlatch::model::predict_modified {context} {
         control $control spread_at_control $spread_at_control vstart $vthn]]]
 }
 
-# Conventional dynamic comparator: eq. 1 to 4 with the latch PMOS threshold,
-# and eq. 7 for the latch. The outputs fall from their reset level through
-# the latch NMOS and the input devices until the first reaches VDD less the
-# latch PMOS threshold. dp and dn start where the latch NMOS left them in
-# reset and must fall first.
+# Capacitance of one conventional latch output at a level, and the part of
+# it that couples to the other output through the gates on this one. The
+# devices are read with both outputs at the level, except the latch PMOS
+# gated by this output, whose drain (the other output) is read near VDD,
+# where it sits until the latch has decided. That gate and the gate of the
+# output inverter take on their channel as the output falls, so both
+# figures grow during regeneration.
+proc karlatch::model::conventional_output {context level half reach} {
+    set vdd  [dict get $context vdd]
+    set body [expr {min($half, $reach)}]
+    set nmos [expr {min($vdd, max(0.0, $level - $half))}]
+    set pmos [expr {min($vdd, max(0.0, $vdd - $level))}]
+    set total [expr {
+        [device $context MLN1 cdd $nmos $nmos $body] +
+        [device $context MLP1 cdd $pmos $pmos 0] +
+        [device $context MRSTP cdd 0 $pmos 0] +
+        [device $context MLN2 cgg $nmos $nmos $body] +
+        [device $context MLP2 cgg $pmos 0.05 0] +
+        [device $context MBPN cgg [expr {min($vdd, $level)}] 0.05 0] +
+        [device $context MBPP cgg $pmos $vdd 0]}]
+    set coupling [expr {[device $context MLP2 cgd $pmos 0.05 0] + [device $context MLN2 cgd $nmos $nmos $body]}]
+    return [list $total $coupling]
+}
+
+# Value at v of a list sampled every spacing volts from 0 V, linear between
+# the samples and held beyond the ends.
+proc karlatch::model::sampled {values spacing v} {
+    set top [expr {[llength $values] - 1}]
+    if {$top < 1} {
+        fail "fewer than two samples"
+    }
+    set x [expr {min(max($v / $spacing, 0.0), double($top))}]
+    set i [expr {min(int($x), $top - 1)}]
+    set fraction [expr {$x - $i}]
+    return [expr {(1 - $fraction) * [lindex $values $i] + $fraction * [lindex $values $i+1]}]
+}
+
+# Current of a latch PMOS from VDD into its drain. A drain above VDD acts
+# as the source, so the current reverses. The tables hold no forward body
+# bias, so the reversed device is read at zero body voltage, which
+# understates its current.
+proc karlatch::model::pull_up {context name gate drain} {
+    set vdd [dict get $context vdd]
+    if {$drain <= $vdd} {
+        return [device $context $name id [expr {max(0.0, $vdd - $gate)}] [expr {$vdd - $drain}] 0]
+    }
+    return [expr {-[device $context $name id [expr {max(0.0, $drain - $gate)}] [expr {$drain - $vdd}] 0]}]
+}
+
+# Conventional dynamic comparator: eq. 1 to 4 with the latch PMOS threshold.
+# The outputs fall from their reset level through the latch NMOS and the
+# input devices until the first reaches VDD less the latch PMOS threshold.
+# dp and dn start where the latch NMOS left them in reset and must fall
+# first. The same stepping carries on through regeneration until the
+# outputs are VDD/2 apart, in place of eq. 7.
 proc karlatch::model::predict_conventional {context} {
     variable step
     set vdd  [dict get $context vdd]
@@ -596,26 +646,24 @@ proc karlatch::model::predict_conventional {context} {
     set mid [expr {$vdd - $vthp / 2}]
     set half [expr {($drain_reset + $vs) / 2}]
 
-    # node capacitances
-    set c_l [expr {
-        [device $context MLN1 cdd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
-        [device $context MLP1 cdd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
-        [device $context MRSTP cdd 0 [expr {$vdd - $mid}] 0] +
-        [device $context MLN2 cgg [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
-        [device $context MLP2 cgg [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
-        [device $context MBPN cgg $mid 0.05 0] +
-        [device $context MBPP cgg [expr {$vdd - $mid}] $vdd 0]}]
-    set c_cross [expr {
-        [device $context MLN1 cgd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
-        [device $context MLN2 cgd [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]] +
-        [device $context MLP1 cgd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0] +
-        [device $context MLP2 cgd [expr {$vdd - $mid}] [expr {$vdd - $mid}] 0]}]
+    # output capacitance and coupling over the swing
+    set spacing 0.1
+    set totals {}
+    set couplings {}
+    for {set i 0} {$i * $spacing < $vdd + 1e-9} {incr i} {
+        lassign [conventional_output $context [expr {$i * $spacing}] $half $reach] total coupling
+        lappend totals [expr {$total + [wiring $context lp]}]
+        lappend couplings $coupling
+    }
+
+    # node capacitances at the start of evaluation
+    lassign [conventional_output $context $mid $half $reach] c_l c_cross
+    set c_l [expr {$c_l + [wiring $context lp]}]
+    set c_cross [expr {2 * $c_cross + [wiring $context lp-ln]}]
     set c_d [expr {
         [device $context MINP cdd [expr {$vcm - $vs}] [expr {$half - $vs}] $vs] +
         [device $context MLN1 css [expr {$mid - $half}] [expr {$mid - $half}] [expr {min($half, $reach)}]]}]
-    set c_l [expr {$c_l + [wiring $context lp]}]
     set c_d [expr {$c_d + [wiring $context dp]}]
-    set c_cross [expr {$c_cross + [wiring $context lp-ln]}]
 
     # start: the tail pulls the sources down, the reset PMOS lift the outputs
     set c_source [expr {2 * [device $context MINP css 0 [expr {$drain_reset - $source_reset}] $source_reset] +
@@ -630,17 +678,20 @@ proc karlatch::model::predict_conventional {context} {
     set drawn [drawn $context MINP $vcm $drain_reset $source_reset $vs]
 
     # charge balance of the four nodes
-    set c_ground [expr {$c_l - $c_cross}]
-    set c_diff [expr {$c_l + $c_cross}]
     set lp [expr {$vdd + $lift}]
     set ln $lp
     set dp [expr {$drain_reset + $lift + $drawn / $c_d}]
     set dn $dp
     set time 0.0
     set level [expr {$vdd - $vthp}]
-    while {min($lp, $ln) > $level} {
+    set apart [expr {$vdd / 2}]
+    set start {}
+    while 1 {
         if {$time > 20e-9} {
-            fail "the latch outputs never fall to [format %.3f $level] V"
+            if {$start eq {}} {
+                fail "the latch outputs never fall to [format %.3f $level] V"
+            }
+            fail "the latch outputs never part by [format %.3f $apart] V"
         }
         if {$time < $settle} {
             set down_p 0.0
@@ -653,36 +704,48 @@ proc karlatch::model::predict_conventional {context} {
         }
         set through_p [device $context MLN1 id [expr {min($vdd, max(0.0, $ln - $dp))}] [expr {min($vdd, max(0.0, $lp - $dp))}] [expr {min($dp, $reach)}]]
         set through_n [device $context MLN2 id [expr {min($vdd, max(0.0, $lp - $dn))}] [expr {min($vdd, max(0.0, $ln - $dn))}] [expr {min($dn, $reach)}]]
-        set up_p [device $context MLP1 id [expr {max(0.0, $vdd - $ln)}] [expr {max(0.0, $vdd - $lp)}] 0]
-        set up_n [device $context MLP2 id [expr {max(0.0, $vdd - $lp)}] [expr {max(0.0, $vdd - $ln)}] 0]
-        set into_lp [expr {$up_p - $through_p}]
-        set into_ln [expr {$up_n - $through_n}]
-        set sum [expr {$lp + $ln + ($into_lp + $into_ln) * $step / $c_ground}]
-        set difference [expr {$lp - $ln + ($into_lp - $into_ln) * $step / $c_diff}]
-        set lp [expr {($sum + $difference) / 2}]
-        set ln [expr {($sum - $difference) / 2}]
+        set into_lp [expr {[pull_up $context MLP1 $ln $lp] - $through_p}]
+        set into_ln [expr {[pull_up $context MLP2 $lp $ln] - $through_n}]
+
+        # lp and ln each at their own capacitance, coupled by the gates on both
+        set coupling [expr {[sampled $couplings $spacing $lp] + [sampled $couplings $spacing $ln] + [wiring $context lp-ln]}]
+        set c_p [sampled $totals $spacing $lp]
+        set c_n [sampled $totals $spacing $ln]
+        set determinant [expr {$c_p * $c_n - $coupling * $coupling}]
+        if {$determinant <= 0} {
+            fail "the coupling of lp and ln exceeds their own capacitance"
+        }
+        set low_before [expr {min($lp, $ln)}]
+        set apart_before [expr {abs($lp - $ln)}]
+        set lp_next [expr {$lp + ($c_n * $into_lp + $coupling * $into_ln) * $step / $determinant}]
+        set ln [expr {$ln + ($c_p * $into_ln + $coupling * $into_lp) * $step / $determinant}]
+        set lp $lp_next
         set dp [expr {max(0.0, $dp + ($through_p - $down_p) * $step / $c_d)}]
         set dn [expr {max(0.0, $dn + ($through_n - $down_n) * $step / $c_d)}]
         set time [expr {$time + $step}]
-    }
-    set initial [expr {abs($lp - $ln)}]
 
-    # eq. 7: latch NMOS at the branch current and latch PMOS at threshold
-    # The latch NMOS sits on the input device as a cascode, so its gate moves
-    # the branch current only as far as the input device's gds lets it.
-    set drop [expr {max(0.05, $level - $dp)}]
-    set vgs [gate_for_current $context MLN1 $i1 $drop [expr {min($dp, $reach)}]]
-    set gm_cascode [device $context MLN1 gm $vgs $drop [expr {min($dp, $reach)}]]
-    set gds_in [device $context MINP gds [expr {$vcm + $dvin / 2 - $vs}] [expr {min($vdd, max(0.05, $dp - $vs))}] $vs]
-    set gm_n [expr {$gm_cascode * $gds_in / ($gds_in + $gm_cascode)}]
-    set gm_p [device $context MLP1 gm $vthp $vthp 0]
-    set gm_eff [expr {$gm_n + $gm_p}]
-    set latch [expr {max($step, $initial >= $vdd / 2 ? 0.0 : $c_diff / $gm_eff * log($vdd / 2 / $initial))}]
+        # start and end of regeneration, each placed within its step
+        if {$start eq {} && min($lp, $ln) <= $level} {
+            set part [expr {($low_before - $level) / ($low_before - min($lp, $ln))}]
+            set start [expr {$time - $step + $part * $step}]
+            set initial [expr {$apart_before + $part * (abs($lp - $ln) - $apart_before)}]
+            set vdp $dp
+            if {$initial >= $apart} {
+                set latch $step
+                break
+            }
+        }
+        if {$start ne {} && abs($lp - $ln) >= $apart} {
+            set part [expr {($apart - $apart_before) / (abs($lp - $ln) - $apart_before)}]
+            set latch [expr {$time - $step + $part * $step - $start}]
+            break
+        }
+    }
 
     return [finish [dict create i1 $i1 vs $vs vthn $vthn vthp $vthp c_l $c_l c_d $c_d \
-        c_cross $c_cross c_diff $c_diff source_reset $source_reset settle $settle lift $lift \
-        drain_reset $drain_reset drawn $drawn] [dict create discharge $time initial $initial \
-        gm_eff $gm_eff gm_cascode $gm_cascode gds_in $gds_in latch $latch vstart $vthp vdp $dp]]
+        c_cross $c_cross source_reset $source_reset settle $settle lift $lift \
+        drain_reset $drain_reset drawn $drawn] [dict create discharge $start initial $initial \
+        latch $latch vstart $vthp vdp $vdp vlp $lp vln $ln]]
 }
 
 # Times in ns, the total, and every figure of the bias.
