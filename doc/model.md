@@ -83,9 +83,9 @@ Each node capacitance is the sum of the table capacitances of the devices on the
 |---|---|---|
 | C_out (lp, double-tail forms) | MLP1, MLN1 and MRP drains, MLP2, MLN2, MOPN and MOPP gates | lp and ln at V_thn/2, fn at VDD - 0.3 V |
 | C_Lf (fn) | MINP and MRSTN drains, MRP gate, and in the modified form MCN drain, MCP and MSWP gates | fn at VDD - 0.3 V |
-| C_out (lp, conventional) | MLN1, MLP1 and MRSTP drains, MLN2, MLP2, MBPN and MBPP gates | lp at VDD - \|V_thp\|/2 |
+| C_out (lp, conventional) | MLN1, MLP1 and MRSTP drains, MLN2, MLP2, MBPN and MBPP gates | lp every 0.1 V from 0 V to VDD (section 3.5) |
 | C_d (dp, conventional) | MINP drain, MLN1 source | dp halfway between its reset level and the tail |
-| C_x | cgd of MLP1, MLP2, MLN1 and MLN2 | as C_out |
+| C_x | cgd of MLP1, MLP2, MLN1 and MLN2, and in the conventional cell those of MLP2 and MLN2 on each output | as C_out |
 
 C_x counts once in C_out. In the difference mode of lp and ln it counts twice, so the difference charges C_out + C_x and the common mode C_out - C_x. For the extracted cell, every wiring capacitor with one end on lp is added to C_out, every one on fn to C_Lf, and those on top, sn and tail to the top node and the source nodes of section 3.3. The wiring between lp and ln is added to C_x, and that between fn and fp to the difference mode of the first stage.
 
@@ -107,7 +107,30 @@ The latch time follows eq. 7 and eq. 14 with the capacitance of the difference m
 
 ### 3.5 Conventional dynamic comparator
 
-lp, ln, dp and dn are stepped together. The outputs start at VDD plus the lift of their reset PMOS (section 3.3). dp and dn start where the latch NMOS carry what the tail leaks (0.98 V at tt), plus the same lift and the charge that the input device draws from them over C_d, and the input devices conduct after the same start interval as above. The latch NMOS is not taken to conduct back from dp to the output while dp sits above it. t_d is the time at which the first output falls to VDD - \|V_thp\|. The latch time follows eq. 7 with g_m,eff the gm of the latch PMOS at its threshold plus that of the latch NMOS. The latch NMOS sits on the input device as a cascode, so its gate moves the branch current only through the input device's output conductance, and it counts as gm_n gds_in / (gm_n + gds_in), with gm_n at the branch current I_1 (20 uS against 380 uS for the bare device at tt). Where dp rises above VDD, the input device is read at VDS 1.2 V, the top of the tables, which is deep in saturation, and the latch NMOS body is read at no more than 0.6 V.
+lp, ln, dp and dn are stepped together from the clock edge until the outputs are VDD/2 apart. The outputs start at VDD plus the lift of their reset PMOS (section 3.3). dp and dn start where the latch NMOS carry what the tail leaks (0.98 V at tt), plus the same lift and the charge that the input device draws from them over C_d, and the input devices conduct after the same start interval as above. The latch NMOS is not taken to conduct back from dp to the output while dp sits above it. t_d ends when the first output falls to VDD - \|V_thp\|, and the latch time runs from there until \|lp - ln\| reaches VDD/2. Both instants are placed within their 2 ps step by linear interpolation. Where dp rises above VDD, the input device is read at VDS 1.2 V, the top of the tables, which is deep in saturation, and the latch NMOS body is read at no more than 0.6 V.
+
+Eq. 7 is not used for this cell, because its regeneration is not a growth from one bias point. At 50 mV the outputs are already 0.49 V apart when it starts (0.50 V on the bench), and lp goes on falling through MLN1, which ln holds fully on, while ln stays above VDD. Three effects set the rate of parting, and the model takes each from the tables. The bench figures below come from runs of benches/timing.sp on the schematic at tt with the device currents and operating-point capacitances saved, made during this work.
+
+1. The latch PMOS gated by the falling output turns on while its drain, the other output, sits above VDD. It then conducts from that output to VDD and pulls it down. The model swaps its source and drain there and reads it at zero body voltage, because the tables hold no forward body bias. This understates the current at the start of regeneration at 50 mV (5 uA against 9 uA on the bench), while at 10 mV both give about 3 uA.
+2. The gates of that latch PMOS and of MBPP take on their channel as the output falls, so the capacitance of the output grows from 12.0 fF at 1.1 V to 18.9 fF at 0.6 V. On the bench at 10 mV the current of MLN1 over the slope of lp gives 12.1 fF at 1.18 V, 13.0 fF at 0.90 V, 17.3 fF at 0.66 V and 18.5 fF at 0.57 V.
+3. The same latch PMOS couples the two outputs through its gate-drain capacitance, so ln follows lp down part of the way. The coupling of one output, cgd of MLP2 and MLN2 gated by it, grows from 0.46 fF at 1.1 V to 4.0 fF at 0.6 V. The bench gives 1.3 fF for MLP2 alone at 0.92 V and 4.2 fF at 0.63 V.
+
+The capacitance C_l(v) of an output and its coupling X(v) are tabulated every 0.1 V from 0 V to VDD and read linearly between. Every device is read with both outputs at the level v, except the latch PMOS gated by the output, whose drain (the other output) is read at VSD 0.05 V, near VDD where it sits until the latch has decided. Each output is stepped at its own capacitance, with C_x = X(lp) + X(ln),
+
+    C_l(lp) dlp/dt - C_x dln/dt = I_lp
+    C_l(ln) dln/dt - C_x dlp/dt = I_ln
+
+where I_lp is the current of the latch PMOS into lp less that of MLN1. A coupling at or above the capacitance of the outputs fails the prediction. The part of each effect is given by the variants in the table below, run during this work at tt, Vcm 0.6 V on the model of commit 357f100 with parts switched off. The bench figures are those of section 5.
+
+| Variant | Latch at 10 mV (ns) | Bench / model | Latch at 50 mV (ns) | Bench / model |
+|---|---|---|---|---|
+| eq. 7 with g_m,eff at the start (before commit 357f100) | 0.0863 | 0.91 | 0.0518 | 0.60 |
+| stepped, C_l and C_x fixed at the start, latch PMOS off above VDD | 0.0348 | 2.25 | 0.0177 | 1.75 |
+| as above, latch PMOS reversed above VDD | 0.0412 | 1.90 | 0.0214 | 1.45 |
+| as above, C_l over the swing | 0.0527 | 1.48 | 0.0250 | 1.24 |
+| as above, C_x over the swing (the model) | 0.0627 | 1.25 | 0.0280 | 1.10 |
+
+Eq. 7 came out near the bench at 10 mV but not at 50 mV, and the stepping without the opening latch is 2.25x too fast at 10 mV, so the agreement of eq. 7 there came from errors that cancelled. The stepping adds 5 to 8 % to the device lookups of one conventional prediction (3018 to 3179 at 50 mV and 3264 to 3527 at 10 mV), which take nearly all of its time. Timed on one core (`taskset -c 2`) of a machine loaded by other ngspice runs, a prediction took 2.0 to 2.8 s before and 2.1 to 2.9 s after (medians of 11 in two rounds each), so the load hid the difference. On the bench the outputs peak 0.30 V above VDD against the model's lift of 0.21 V. The rest of that lift was not probed.
 
 ## 4 Hand calculation
 
@@ -119,12 +142,12 @@ The model's own discharge time at the same point is 0.350 ns and the bench gives
 
 ## 5 Agreement
 
-`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run of commit f69f569's model are listed in the table below.
+`karlatch agree schematic` runs each cell's schematic netlist at tt, Vcm 0.6 V and 10 mV and 50 mV on benches/timing.sp, which measures the three terms as section 1 defines them, with the start level given by the model. Each term must lie within a factor of 1.5 of the prediction. A term outside the band fails CI unless tests/misses lists it. The figures of the run of commit 357f100's model are listed in the table below. The double-tail and modified rows are the same as with commit f69f569's model.
 
 | Cell | ΔV_in | Discharge model / bench (ns) | Ratio | Latch model / bench (ns) | Ratio | Total model / bench (ns) | Ratio |
 |---|---|---|---|---|---|---|---|
-| conventional | 10 mV | 0.336 / 0.321 | 0.96 | 0.086 / 0.078 | 0.91 | 0.422 / 0.400 | 0.95 |
-| conventional | 50 mV | 0.254 / 0.256 | 1.01 | 0.052 / 0.031 | 0.60 (miss) | 0.306 / 0.286 | 0.94 |
+| conventional | 10 mV | 0.337 / 0.321 | 0.95 | 0.063 / 0.078 | 1.25 | 0.400 / 0.400 | 1.00 |
+| conventional | 50 mV | 0.255 / 0.256 | 1.00 | 0.028 / 0.031 | 1.10 | 0.283 / 0.286 | 1.01 |
 | double_tail | 10 mV | 0.306 / 0.319 | 1.04 | 0.110 / 0.123 | 1.12 | 0.416 / 0.443 | 1.06 |
 | double_tail | 50 mV | 0.248 / 0.254 | 1.02 | 0.022 / 0.019 | 0.88 | 0.270 / 0.273 | 1.01 |
 | modified | 10 mV | 0.350 / 0.413 | 1.18 | 0.086 / 0.097 | 1.12 | 0.436 / 0.509 | 1.17 |
@@ -132,7 +155,7 @@ The model's own discharge time at the same point is 0.350 ns and the bench gives
 | comparator | 10 mV | 0.352 / 0.413 | 1.17 | 0.086 / 0.097 | 1.13 | 0.438 / 0.510 | 1.17 |
 | comparator | 50 mV | 0.276 / 0.328 | 1.19 | 0.028 / 0.026 | 0.95 | 0.304 / 0.354 | 1.17 |
 
-The ratio is bench over model. 23 of the 24 terms lie within the band, and every discharge time and every total within 1.2x. The one miss, the conventional dynamic latch time at 50 mV, is listed in tests/misses and stands under the pending row karlatch:sizing:agreement. The model takes g_m,eff at the start of regeneration, where the latch PMOS is only at its threshold and the latch NMOS is a cascode on the input device (about 40 uS together), and both open up as the outputs part, which one transconductance cannot follow.
+The ratio is bench over model. Every one of the 24 terms lies within the band, and every discharge time and every total within 1.2x. Before commit 357f100 the conventional dynamic latch time at 50 mV came out 0.60x (0.052 against 0.031 ns), because eq. 7 took the latch at the start of regeneration, which opens up as the outputs part (section 3.5).
 
 The discharge time of the two modified forms comes out 17 to 19 % short, and that of the extracted cell 6 to 25 % short. The model leaves out the delay of the clock inverter before MTAIL2 and the current of the control PMOS that slows the common fall of fn and fp once they conduct.
 
@@ -256,4 +279,4 @@ The causes below rest on probe transients of build/netlist/comparator.spice at t
 
 ## 7 Limits
 
-The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time takes one transconductance at the start of regeneration, which fails where the latch devices open up during regeneration, as in the conventional dynamic cell. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
+The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time of the double-tail forms takes one transconductance at the start of regeneration, which would fail where the latch devices open up during regeneration. The conventional dynamic cell is stepped through regeneration instead, with the capacitance of each output read as if the other were at the same level (except for the latch PMOS gated by it) and the latch PMOS read without the forward body bias it has while it conducts back from an output above VDD, which understates that current by about half at 50 mV. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V.
