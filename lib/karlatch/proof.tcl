@@ -24,8 +24,8 @@ namespace eval karlatch::proof {
             short "the first stage or the latch supply carries more current than the tables give, or the nodes hold less charge"
         }
         latch {
-            long  "gm at the start of regeneration below the table value, or a smaller output difference when it starts"
-            short "gm at the start of regeneration above the table value, or a larger output difference when it starts"
+            long  "the latch regenerates more slowly than the tables give, or starts from a smaller output difference"
+            short "the latch regenerates faster than the tables give, or starts from a larger output difference"
         }
         total {
             long  "the bench is slower than the model, see the terms"
