@@ -142,6 +142,11 @@ window: $(NETLIST) $(TABLES)
 window-extracted: $(TABLES)
 	$(KARLATCH) window-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
 
+# noise bench with a Gaussian input of known sigma in place of trnoise
+.PHONY: noise-repeat
+noise-repeat: $(NETLIST)
+	$(KARLATCH) noise-repeat $(BUILD)/noise/repeat
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
@@ -161,6 +166,7 @@ test: build
 	$(TCLSH) tests/layout_nf.tcl
 	$(MAKE) agree
 	$(MAKE) window
+	$(MAKE) noise-repeat
 	signoff run signoff/comparator.toml
 	$(MAKE) agree-extracted
 	$(MAKE) window-extracted

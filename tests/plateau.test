@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plateau.test  release reference of the plateau bench
+# plateau.test  release reference of the plateau and noise benches
 # ------------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -27,6 +27,11 @@ proc check {deck {device MRP}} {
 
 test design {the plateau bench reference equals MRP of the design} -body {
     karlatch::benches::reference_check [file join $root benches plateau.sp] \
+        release_w release_l $sizes MRP
+} -result ok
+
+test design-noise {the noise bench's release device equals MRP of the design} -body {
+    karlatch::benches::reference_check [file join $root benches noise.sp] \
         release_w release_l $sizes MRP
 } -result ok
 
