@@ -147,6 +147,17 @@ window-extracted: $(TABLES)
 noise-repeat: $(NETLIST)
 	$(KARLATCH) noise-repeat $(BUILD)/noise/repeat
 
+# studies outside CI: latch-device noise against input noise, and the
+# run-to-run spread of the noise bench
+.PHONY: latch-noise noise-spread
+latch-noise: $(NETLIST)
+	$(TCLSH) studies/latch_noise.tcl tt input latch:0.5 both
+	$(TCLSH) studies/latch_noise.tcl ss_cold input latch:0.5 both
+	$(TCLSH) studies/latch_noise.tcl ff_hot input latch:0.1 both
+
+noise-spread: $(NETLIST)
+	$(TCLSH) studies/noise_spread.tcl tt 1 1 2 3 4 5
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------

@@ -15,9 +15,10 @@
 * to MRP in design/comparator/sizes.tcl.
 .param release_w=0.6  release_l=0.15
 
-* KLU stops with "timestep too small" within a few nanoseconds on the extracted
-* netlist once an input source steps every few tens of picoseconds (trnoise,
-* trrandom and a PWL alike, at tt), so this deck runs the sparse solver.
+* KLU refuses the noise analysis ("not (yet) supported"), and on the extracted
+* netlist it stops with "timestep too small" within a few nanoseconds once an
+* input source steps every few tens of picoseconds (trnoise, trrandom and a
+* PWL alike, at tt), so this deck runs the sparse solver.
 .option sparse
 
 Vdd    VDD   0     {vdd}

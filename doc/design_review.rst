@@ -507,3 +507,97 @@ work brought up findings 31 to 36, all in the table below.
      - The decide bench, which alternates the input, holds both sides in
        the calls.
      - Open.
+
+8 Noise bench
+=============
+
+The fourth review also pointed at the noise bench. Its 11 levels must sit
+around the cell's own trip point, because a systematic offset of the layout
+of a few tenths of a millivolt would otherwise put every level on one side of
+a curve only about 0.5 mV wide. The bench finds the trip point first, by the
+offset bench's bisection without noise at each corner, and centres the levels
+on it. ``make noise-repeat`` checks the centring in CI. It raises the
+threshold of MINP by 2 mV on the schematic at tt, so the trip point leaves
+zero, and passes only when the trip point has moved by at least 1 mV, the
+fitted centre lies within three of its standard errors of the trip point and
+the fitted sigma of a trrandom input of 0.30 mV comes back within three
+standard errors. In the run of that change the trip point moved to
++1.972 mV, the centre lay 1.19 standard errors above it, and sigma came back
+at 0.2788 +/- 0.0216 mV (doc/noise.md, section 4).
+
+The noise work brought up findings 37 to 43, all in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 37
+     - major
+     - KLU refuses the noise analysis, and on the extracted netlist it
+       stopped with "timestep too small" within a few nanoseconds once an
+       input source stepped every few tens of picoseconds (trnoise, trrandom
+       and a PWL alike, at tt). A clock edge on a breakpoint of the source
+       stopped the run in the same way.
+     - The noise deck runs the sparse solver, and its clock edges sit 7 ps
+       after the sampling instants of the source. A 20 ps transient step and
+       a 50 ps source step keep a level of 40 comparisons near 22 s on one
+       core (doc/noise.md, section 2).
+     - Covered. The sign-off run measures noise_rms at all five corners on
+       the extracted netlist, 292 s a corner.
+   * - 38
+     - major
+     - The reference paper's eq. 17 takes the latch-side devices as the
+       main noise source. On the shipped cell the latch devices carry 22 %
+       of the input-referred variance at tt, 4.5 % at ss_cold and 1.3 % at
+       ff_hot, so a model of eq. 17 alone would miss most of the noise.
+     - The noise model keeps the first stage's own noise beside eq. 17, and
+       its shares are printed at every corner.
+     - Covered by studies/latch_noise.sp (doc/noise.md, section 5), outside
+       CI, and by the model's shares (doc/model.md).
+   * - 39
+     - minor
+     - The kit's drain current noise of the latch and release devices at the
+       metastable point is 3.1 to 9.0 times 4kT gm. Noise sources sized
+       from gm with the long-channel factor of 2/3 understate the latch side
+       by a factor of 5 to 13 in power.
+     - The latch study sizes each source from the noise of a lone copy of
+       the device at its voltages.
+     - Covered by the study's printed factors (doc/noise.md, section 5).
+   * - 40
+     - minor
+     - trnoise in ngspice 45 does not repeat with ``.option seed``. Two runs
+       of seed 1 gave 0.3282 and 0.2683 mV, so the bench cannot be rerun to
+       the same figure and a check against it holds only to its statistics.
+     - The CI check of the bench uses trrandom, which repeats. The bench's
+       own scatter was measured instead.
+     - Covered by studies/noise_spread.tcl: six runs at tt scattered by
+       0.96 times the fit's mean standard error (doc/noise.md, section 4).
+   * - 41
+     - minor
+     - The fitted centre of the S-curve lies up to 0.165 mV (ss_hot) from
+       the bisection's trip point, several standard errors of the centre.
+       The bisection judges the first comparison from the reset operating
+       point and the S-curve 40 consecutive ones.
+     - Not traced. The levels span +/-2.5 expected sigmas and the centre is
+       a free parameter of the fit, so sigma is not moved.
+     - Open. The shift is printed at every corner as noise_mean_mv.
+   * - 42
+     - minor
+     - Up to 56 of 440 comparisons at ss_cold had not reached 0.2 and
+       0.8 VDD when the clock fell. They are counted by the lower output.
+     - The count is printed as noise_late with each fit. A late comparison
+       within the S-curve's width is expected near the trip point.
+     - Open. No row binds the decision time of a sub-millivolt input.
+   * - 43
+     - minor
+     - The first form of the trrandom check read its figures from the run
+       log, while signoff writes a post script's output to post.log, so a
+       good run failed.
+     - The check reads post.log, and the trip point from the run log.
+     - Covered by ``tests/repeat.test`` (figures cases) and
+       ``make noise-repeat`` in CI.

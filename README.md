@@ -13,7 +13,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlist, the layout, the device tables and the mismatch coefficients (build/tables) from source and runs `signoff run signoff/comparator.toml` |
-| `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests, the model agreement (`make agree`) and the window check (`make window`) on the schematics, then the same sign-off run, and last the agreement and the window check on the extracted netlist and the figures that the run wrote (`make agree-extracted`, `make window-extracted`). This is what .ci/run calls |
+| `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests, the model agreement (`make agree`), the window check (`make window`) and the noise bench with a random input of known sigma (`make noise-repeat`) on the schematics, then the same sign-off run, and last the agreement and the window check on the extracted netlist and the figures that the run wrote (`make agree-extracted`, `make window-extracted`). This is what .ci/run calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
 
@@ -39,15 +39,16 @@ The folders of the project are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| bin/ | `karlatch` (schematic size writer and checker, derived sizes, device tables, mismatch fit, low-end study, model agreement, offset, common-mode window and its check), `xschem-netlist`, `setup-tools` |
+| bin/ | `karlatch` (schematic size writer and checker, derived sizes, device tables, mismatch fit, low-end study, model agreement, offset, common-mode window and its check, S-curve fit of the noise bench and its repeat check), `xschem-netlist`, `setup-tools` |
 | lib/karlatch/ | Tcl package |
 | design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
 | design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
 | layout/ | Magic Tcl layout generator |
-| benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, standby, plateau, and offset by trip-point bisection), the timing bench of `karlatch agree` (timing.sp), and the low-end decision and source-node benches of the window check (lowend.sp, sources.sp) |
+| benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, standby, plateau, offset by trip-point bisection, and noise by the S-curve of 11 levels whose fit `karlatch noise-fit` makes as the bench's post script), the timing bench of `karlatch agree` (timing.sp), and the low-end decision and source-node benches of the window check (lowend.sp, sources.sp) |
+| studies/ | noise studies outside CI: latch-device noise against input noise (`make latch-noise`) and the run-to-run spread of the noise bench (`make noise-spread`) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, reference topologies, delay and offset model, offset bench and its figures, design review table |
+| doc/ | first-cut sizing, reference topologies, delay and offset model, offset bench and its figures, noise bench and its figures, probit fit, design review table |
 
 ## 4 Specification
 
