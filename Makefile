@@ -121,6 +121,15 @@ mismatch: $(MISMATCH)
 $(MISMATCH): lib/karlatch/mismatch.tcl bin/karlatch
 	$(KARLATCH) mismatch-fit $(BUILD)/mismatch $@
 
+# channel noise densities from .noise of lone devices at every corner
+NOISE_TABLES  := $(BUILD)/tables/noise_nfet_01v8_lvt_tt.tbl
+
+.PHONY: noise-tables
+noise-tables: $(NOISE_TABLES)
+
+$(NOISE_TABLES): $(LIMITS) lib/karlatch/noise.tcl lib/karlatch/tables.tcl bin/karlatch
+	$(KARLATCH) noise-tables $(LIMITS) $(BUILD)/tables
+
 # ------------------------------------------------------------------------------
 # Model proof
 # ------------------------------------------------------------------------------
@@ -142,6 +151,23 @@ window: $(NETLIST) $(TABLES)
 window-extracted: $(TABLES)
 	$(KARLATCH) window-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
 
+# noise model at every corner, and against the noise bench of the schematic
+# or of the sign-off run; signoff sim exits 1 when a row is missed, which the
+# check judges itself
+NOISE_RUN := $(BUILD)/noise/schematic
+
+.PHONY: noise noise-check noise-check-extracted
+noise: $(TABLES) $(NOISE_TABLES)
+	$(KARLATCH) noise
+
+noise-check: $(NETLIST) $(TABLES) $(NOISE_TABLES)
+	rm -rf $(NOISE_RUN)
+	signoff sim signoff/comparator.toml noise --schematic --out $(NOISE_RUN) || test $$? -eq 1
+	$(KARLATCH) noise-check schematic $(NETLIST) $(NOISE_RUN)/spec
+
+noise-check-extracted: $(TABLES) $(NOISE_TABLES)
+	$(KARLATCH) noise-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
+
 # noise bench with a Gaussian input of known sigma in place of trnoise
 .PHONY: noise-repeat
 noise-repeat: $(NETLIST)
@@ -156,7 +182,7 @@ tools:
 	bin/setup-tools
 
 build: tools
-	$(MAKE) netlist layout tables mismatch
+	$(MAKE) netlist layout tables noise-tables mismatch
 
 signoff: build
 	signoff run signoff/comparator.toml

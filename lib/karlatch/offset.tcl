@@ -687,8 +687,9 @@ proc karlatch::offset::trajectory {context} {
         set solved [dict create]
     }
     set follow [expr {[dict exists $context follow] ? [dict get $context follow] : {}}]
+    set record [expr {[dict exists $context record] && [dict get $context record]}]
     set key [list [dict get $context corner] [dict get $context vcm] [dict get $context vdd] \
-        [dict get $context sizes] [dict get $context extra] $follow \
+        [dict get $context sizes] [dict get $context extra] $follow $record \
         [lmap {model table} [dict get $context tables] {
             list [dict get $table file] [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
         }]]
@@ -759,6 +760,7 @@ proc karlatch::offset::trajectory {context} {
     set then {}
     set steps 0
     set grown 0.0
+    set recorded {}
     while {1} {
         if {$t > $horizon} {
             if {$follow ne ""} {
@@ -829,6 +831,16 @@ proc karlatch::offset::trajectory {context} {
         set m22 [expr {$hold - $theta * $a22}]
         set keep [expr {1 - $theta}]
         set determinant [expr {$held ? $m11 : $m11 * $m22 - $m12 * $m21}]
+
+        # The noise model sweeps these steps backwards, so it needs the
+        # coefficients of each step and the small-signal figures of its
+        # devices.
+        if {$record} {
+            lappend recorded [list $t $dt $held $decay $hold $keep $a11 $a12 $a21 $a22 \
+                $m11 $m12 $m21 $m22 $rise $lead $c_d $r_gm $in_gm $sw_gm $c_gm $ln_gm $lp_gm \
+                $gm_i $gds_i $gm_s $gds_s $gm_c $gds_c $gm_r $gds_r $gm_ln $gds_ln $gm_lp $gds_lp \
+                $c_fd $c_s $loop $fn $sn $vt $l $top]
+        }
 
         # Responses of the first stage: input, switch, control threshold and
         # current factor. Each source enters the x or the z node.
@@ -958,6 +970,9 @@ proc karlatch::offset::trajectory {context} {
         }
         dict set result lowest $lowest
         dict set result decided $decided
+    }
+    if {$record} {
+        dict set result record $recorded
     }
     dict set solved $key $result
     return $result

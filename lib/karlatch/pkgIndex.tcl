@@ -20,3 +20,4 @@ package ifneeded karlatch::transient 0.1 [list source [file join $dir transient.
 package ifneeded karlatch::window 0.1 [list source [file join $dir window.tcl]]
 package ifneeded karlatch::scurve 0.1 [list source [file join $dir scurve.tcl]]
 package ifneeded karlatch::repeat 0.1 [list source [file join $dir repeat.tcl]]
+package ifneeded karlatch::noise 0.1 [list source [file join $dir noise.tcl]]
