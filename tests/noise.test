@@ -229,6 +229,32 @@ test check-mode {an unknown mode fails} -body {
 } -returnCodes error -result {noise: mode layout is neither schematic nor extracted}
 
 # ==============================================================================
+# Static preamp
+# ==============================================================================
+
+test inverse-between {a current between two samples of a line} -body {
+    karlatch::noise::inverse {1.0 0.5 {0 0 0 1e-6 0 0 3e-6 0 0}} 2e-6
+} -result 0.75
+
+test inverse-ends {currents beyond either end of a line} -body {
+    list [karlatch::noise::inverse {1.0 0.5 {0 0 0 1e-6 0 0 3e-6 0 0}} -1e-6] \
+        [karlatch::noise::inverse {1.0 0.5 {0 0 0 1e-6 0 0 3e-6 0 0}} 4e-6]
+} -result {0.0 1.0}
+
+# The tail switch carries both branches, and the switch and the input
+# device carry one.
+test static-currents {the static preamp's tail carries twice the branch current at tt} -body {
+    set context [karlatch::noise::context $root tt $sizes]
+    set static [karlatch::noise::static $context]
+    set tail [lindex [karlatch::offset::along [dict get $context lines tail] [dict get $static tail]] 0]
+    set branch [dict get $static current]
+    set switch [lindex [karlatch::offset::figures [dict get $context devices MSWN] \
+        [expr {[dict get $static held] - [dict get $static tail]}] \
+        [expr {[dict get $static source] - [dict get $static tail]}] [dict get $static tail]] 0]
+    list [expr {abs($tail / (2 * $branch) - 1) < 1e-3}] [expr {abs($switch / $branch - 1) < 1e-3}]
+} -result {1 1}
+
+# ==============================================================================
 # Noise tables
 # ==============================================================================
 

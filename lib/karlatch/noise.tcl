@@ -352,60 +352,89 @@ proc karlatch::noise::load {folder device corner} {
     return $table
 }
 
-# Densities of a device of the sizes along the gate grid at each tabulated
-# drain voltage of its noise table: {drains curves} for the whole device.
+# Channel density of a device of the sizes over its g_m + g_ds, along the
+# gate grid at each drain voltage of its noise table, both at VSB 0:
+# {drains factors}. The width cancels.
 proc karlatch::noise::curves {context name} {
     variable noise_curves
     set entry [dict get $context sizes $name]
+    set device [dict get $context devices $name]
     set table [dict get $context noise [dict get $entry model]]
-    set w [dict get $entry w]
-    set column [karlatch::model::width_column $table [expr {$w / double([dict get $entry nf])}]]
+    set column [karlatch::model::width_column $table [expr {[dict get $entry w] / double([dict get $entry nf])}]]
     set length [karlatch::tables::nearest $table noise l 0 [dict get $entry l]]
-    set key [list [dict get $table file] [dict get $table stamp] $length $column $w]
+    set key [list [dict get $table file] [dict get $table stamp] $length $column [lindex $device 3]]
     if {[dict exists $noise_curves $key]} {
         return [dict get $noise_curves $key]
     }
-    set drains [karlatch::tables::axis $table 2]
-    set curves [lmap drain $drains {
-        lmap value [dict get $table curves [list $length $column $drain]] {expr {$value * $w}}
-    }]
-    set result [list $drains $curves]
+    lassign [lindex $device 0] drains bodies start step count signal
+    if {[karlatch::tables::axis $table 2] ne $drains} {
+        fail "[dict get $table file]: drain voltages differ from the device table's"
+    }
+    set factors {}
+    foreach drain $drains rows [lindex $signal 0] {
+        set densities [dict get $table curves [list $length $column $drain]]
+        if {[llength $densities] != $count} {
+            fail "[dict get $table file]: [llength $densities] gate voltages, the device table has $count"
+        }
+        set conductances [lmap row $rows {expr {[lindex $row 1] + [lindex $row 2]}}]
+        lappend conductances [expr {[lindex $rows end 5] + [lindex $rows end 6]}]
+        lappend factors [lmap density $densities conductance $conductances {
+            expr {$conductance > 0 ? $density / $conductance : 0.0}
+        }]
+    }
+    set result [list $drains $factors]
     dict set noise_curves $key $result
     return $result
 }
 
-# One-sided channel current density of a device, A^2/Hz, at VGS, VDS and
-# VSB. The table holds VSB 0 and drain voltages from 0.05 V, so its density
-# is scaled by gm + gds at the bias over gm + gds where it was tabulated.
-proc karlatch::noise::density {context name vgs vds vsb} {
-    set device [dict get $context devices $name]
-    lassign [dict get $context noise_curves $name] drains curves
+# One-sided channel current density of a device, A^2/Hz, at VGS and VDS
+# with its g_m and g_ds there. The density over g_m + g_ds is read from the
+# noise table at VSB 0, from 0.05 V of drain voltage up.
+proc karlatch::noise::density {context name vgs vds gm gds} {
+    lassign [dict get $context noise_curves $name] drains factors
     set step $karlatch::tables::gate_step
     set read [expr {max($vds, [lindex $drains 0])}]
     lassign [karlatch::offset::interval $drains $read] d0 p
-    set curve0 [lindex $curves $d0]
-    set curve1 [lindex $curves [expr {$d0 + 1}]]
+    set curve0 [lindex $factors $d0]
+    set curve1 [lindex $factors [expr {$d0 + 1}]]
     set x [expr {max(0.0, min([llength $curve0] - 1, $vgs / $step))}]
     set i [expr {min([llength $curve0] - 2, int($x))}]
     set u [expr {$x - $i}]
     set low [expr {(1 - $p) * [lindex $curve0 $i] + $p * [lindex $curve1 $i]}]
     set high [expr {(1 - $p) * [lindex $curve0 $i+1] + $p * [lindex $curve1 $i+1]}]
-    set tabulated [expr {$low + $u * ($high - $low)}]
-    if {$vsb <= 0 && $vds >= [lindex $drains 0]} {
-        return $tabulated
-    }
-    lassign [karlatch::offset::figures $device $vgs $read 0] id gm gds
-    set there [expr {$gm + $gds}]
-    if {$there <= 0} {
-        return 0.0
-    }
-    lassign [karlatch::offset::figures $device $vgs $vds $vsb] id gm gds
-    return [expr {$tabulated * ($gm + $gds) / $there}]
+    return [expr {($low + $u * ($high - $low)) * ($gm + $gds)}]
 }
 
 # ==============================================================================
 # Static preamp
 # ==============================================================================
+
+# The voltage at which the current of a sampled line of bias reaches a
+# value, linear between its samples. The current must rise along the line;
+# beyond its end the end is returned.
+proc karlatch::noise::inverse {line current} {
+    lassign $line span step values
+    set count [expr {[llength $values] / 3}]
+    if {$current <= [lindex $values 0]} {
+        return 0.0
+    }
+    if {$current >= [lindex $values end-2]} {
+        return $span
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $values [expr {3 * $middle}]] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set i0 [lindex $values [expr {3 * $low}]]
+    set i1 [lindex $values [expr {3 * $high}]]
+    return [expr {($low + ($current - $i0) / ($i1 - $i0)) * $step}]
+}
 
 # The first stage with CLK high, fn and fp held halfway between VDD and the
 # threshold of MRP, and both inputs at the common mode, as the noise bench
@@ -422,32 +451,27 @@ proc karlatch::noise::static {context} {
     set threshold [karlatch::offset::charge [dict get $devices MRP] vth $half $half 0]
     set held [expr {($vdd + $threshold) / 2}]
 
-    # tail node for a branch current, then the source node where the switch
-    # carries what the input device does
+    # the source node where the switch carries what the input device does,
+    # with the tail node where MTAIL1 carries both branches
     set tail_line [dict get $lines tail]
-    set tail_at [list apply {{line reach current} {
-        karlatch::model::solve [list apply {{line current v} {
-            expr {2 * [lindex [karlatch::offset::along $line $v] 0] - $current}
-        }} $line $current] 0.0 $reach 24
-    }} $tail_line $reach]
-    set balance [list apply {{input switch tail_at vcm held reach sn} {
+    set balance [list apply {{input switch line vcm held reach sn} {
         set body [expr {min($reach, $sn)}]
         set current [lindex [karlatch::offset::figures $input [expr {max(0.0, $vcm - $sn)}] \
             [expr {$held - $sn}] $body] 0]
-        set vt [expr {min($sn, [{*}$tail_at $current])}]
+        set vt [expr {min($sn, [karlatch::noise::inverse $line [expr {2 * $current}]])}]
         set below [lindex [karlatch::offset::figures $switch [expr {$held - $vt}] \
             [expr {$sn - $vt}] [expr {min($reach, $vt)}]] 0]
         expr {$below - $current}
-    }} $input $switch $tail_at $vcm $held $reach]
+    }} $input $switch $tail_line $vcm $held $reach]
     set top [expr {min($vcm, $reach)}]
-    set sn [karlatch::model::solve $balance 0.0 $top 24]
+    set sn [karlatch::model::solve $balance 0.0 $top 20]
     if {$sn > $top - 1e-3} {
         fail [format "the source of MINP sits at the tables' %.2f V reach in the static preamp" $top]
     }
 
     lassign [karlatch::offset::figures $input [expr {$vcm - $sn}] [expr {$held - $sn}] \
         [expr {min($reach, $sn)}]] current gm_in gds_in gmb_in
-    set vt [expr {min($sn, [{*}$tail_at [expr {2 * $current}]])}]
+    set vt [expr {min($sn, [inverse $tail_line [expr {2 * $current}]])}]
     lassign [karlatch::offset::figures $switch [expr {$held - $vt}] [expr {$sn - $vt}] \
         [expr {min($reach, $vt)}]] current_sw gm_sw gds_sw
     set drop [expr {$vdd - $held}]
@@ -463,10 +487,10 @@ proc karlatch::noise::static {context} {
     # same fraction as the input.
     set g_in [expr {$gm_in + $gmb_in + $gds_in}]
     set through [expr {$gm_in * $gds_sw / ($g_in + $gds_sw)}]
-    set noise_in [density $context MINP [expr {$vcm - $sn}] [expr {$held - $sn}] [expr {min($reach, $sn)}]]
-    set noise_sw [density $context MSWN [expr {$held - $vt}] [expr {$sn - $vt}] [expr {min($reach, $vt)}]]
-    set noise_c [density $context MCN $drop $drop 0]
-    set noise_r [density $context MRSTN 0 $drop 0]
+    set noise_in [density $context MINP [expr {$vcm - $sn}] [expr {$held - $sn}] $gm_in $gds_in]
+    set noise_sw [density $context MSWN [expr {$held - $vt}] [expr {$sn - $vt}] $gm_sw $gds_sw]
+    set noise_c [density $context MCN $drop $drop $gm_c $gds_c]
+    set noise_r [density $context MRSTN 0 $drop $gm_r $gds_r]
     set parts [dict create \
         input [expr {$noise_in / ($gm_in * $gm_in)}] \
         switch [expr {$noise_sw * pow($g_in / ($gds_sw * $gm_in), 2)}] \
@@ -539,26 +563,27 @@ proc karlatch::noise::weights {steps} {
 }
 
 # Channel densities of MINP, MSWN, MCN, MRP, MLN1 and MLP1 at the balanced
-# nodes of one step, at the biases that the trajectory read them at.
+# nodes of one step, at the biases and with the g_m and g_ds that the
+# trajectory read them at.
 proc karlatch::noise::step_densities {context step} {
+    lassign [lrange $step 23 34] gm_i gds_i gm_s gds_s gm_c gds_c gm_r gds_r gm_ln gds_ln gm_lp gds_lp
     lassign [lrange $step 38 42] fn sn vt l top
     dict with context {}
     lassign [lindex [dict get $devices MINP] 0] drains bodies start step_v count
     set gate_top [expr {$start + ($count - 1) * $step_v}]
     set drain_top [lindex $drains end]
-    set reach [lindex $bodies end]
     set high [expr {min($fn, $vdd)}]
     set fall [expr {max(0.0, $vdd - $fn)}]
     set up [expr {min($gate_top, max(0.0, $top - $l))}]
     list \
         [density $context MINP [expr {min($gate_top, max(0.0, $vcm - $sn))}] \
-            [expr {min($drain_top, max(0.0, $fn - $sn))}] [expr {min($reach, max(0.0, $sn))}]] \
+            [expr {min($drain_top, max(0.0, $fn - $sn))}] $gm_i $gds_i] \
         [density $context MSWN [expr {min($gate_top, max(0.0, $high - $vt))}] \
-            [expr {max(0.0, $sn - $vt)}] [expr {min($reach, max(0.0, $vt))}]] \
-        [density $context MCN $fall $fall 0] \
-        [density $context MRP $high $l 0] \
-        [density $context MLN1 $l $l 0] \
-        [density $context MLP1 $up $up [expr {min($reach, max(0.0, $vdd - $top))}]]
+            [expr {max(0.0, $sn - $vt)}] $gm_s $gds_s] \
+        [density $context MCN $fall $fall $gm_c $gds_c] \
+        [density $context MRP $high $l $gm_r $gds_r] \
+        [density $context MLN1 $l $l $gm_ln $gds_ln] \
+        [density $context MLP1 $up $up $gm_lp $gds_lp]
 }
 
 # ==============================================================================
