@@ -2,7 +2,7 @@
 
 karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, with a source-node equaliser between sn and sp during reset) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
 
-The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit, the low-end study, the delay model of the three topologies, the offset model and the common-mode window model of the comparator exist (`karlatch tables`, `mismatch-fit`, `lowend`, `agree`, `offset`, `window`, doc/model.md). The noise part of the model and the sizer are not written yet. `make mismatch` writes the mismatch coefficients that `karlatch offset` reads (build/tables/mismatch.txt).
+The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit, the low-end study, the delay model of the three topologies, the offset model, the common-mode window model and the noise model of the comparator exist (`karlatch tables`, `mismatch-fit`, `lowend`, `agree`, `offset`, `window`, `noise`, doc/model.md). The sizer is not written yet. `make mismatch` writes the mismatch coefficients that `karlatch offset` reads (build/tables/mismatch.txt), and `make noise-tables` the channel noise tables that `karlatch noise` reads (build/tables/noise_*.tbl).
 
 Three reference topologies are drawn and netlisted beside the comparator, but not laid out: the conventional dynamic comparator, the conventional double-tail comparator and the modified double-tail without MEQ, whose sizes are generated from the comparator's (doc/topologies.md).
 
@@ -12,7 +12,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlist, the layout, the device tables and the mismatch coefficients (build/tables) from source and runs `signoff run signoff/comparator.toml` |
+| `make signoff` | builds the netlist, the layout, the device tables, the noise tables and the mismatch coefficients (build/tables) from source and runs `signoff run signoff/comparator.toml` |
 | `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests, the model agreement (`make agree`) and the window check (`make window`) on the schematics, then the same sign-off run, and last the agreement and the window check on the extracted netlist and the figures that the run wrote (`make agree-extracted`, `make window-extracted`). This is what .ci/run calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
@@ -39,7 +39,7 @@ The folders of the project are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| bin/ | `karlatch` (schematic size writer and checker, derived sizes, device tables, mismatch fit, low-end study, model agreement, offset, common-mode window and its check), `xschem-netlist`, `setup-tools` |
+| bin/ | `karlatch` (schematic size writer and checker, derived sizes, device tables, mismatch fit, low-end study, model agreement, offset, common-mode window and its check, noise tables, noise and its check), `xschem-netlist`, `setup-tools` |
 | lib/karlatch/ | Tcl package |
 | design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
 | design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
@@ -47,7 +47,7 @@ The folders of the project are listed in the table below.
 | benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, standby, plateau, and offset by trip-point bisection), the timing bench of `karlatch agree` (timing.sp), and the low-end decision and source-node benches of the window check (lowend.sp, sources.sp) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, reference topologies, delay and offset model, offset bench and its figures, design review table |
+| doc/ | first-cut sizing, reference topologies, delay, offset, window and noise model, offset bench and its figures, probit fit of the noise bench, design review table |
 
 ## 4 Specification
 
