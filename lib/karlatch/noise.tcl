@@ -20,9 +20,8 @@ namespace eval karlatch::noise {
     # until then. It is about the rms that the noise bench fits.
     variable decision 0.3e-3
 
-    # pairs and the devices that stand for them; reset and equaliser are the
-    # kT/C of fn and fp when MRSTN and MRSTP open, and of sn and sp when MEQ
-    # opens
+    # Pairs and their devices. Reset and equaliser stand for the kT/C of fn
+    # and fp when MRSTN and MRSTP open and of sn and sp when MEQ opens.
     variable pairs {
         input      {MINP MINN}
         switch     {MSWN MSWP}
@@ -277,8 +276,8 @@ proc karlatch::noise::tables {pdk limits folder} {
 }
 
 # A noise table as a dict: file, device, corner, temp and curves keyed by
-# "l w vds" with the densities in rising vgs on the gate grid from 0. Read
-# once per process; a file rewritten since is read again.
+# "l w vds" with the densities in rising vgs on the gate grid from 0. It is
+# read once per process, and again when the file has been rewritten.
 proc karlatch::noise::load {folder device corner} {
     variable columns
     variable loaded
@@ -410,8 +409,8 @@ proc karlatch::noise::density {context name vgs vds gm gds} {
 # ==============================================================================
 
 # The voltage at which the current of a sampled line of bias reaches a
-# value, linear between its samples. The current must rise along the line;
-# beyond its end the end is returned.
+# value, linear between its samples. The current must rise along the line,
+# and beyond either end that end is returned.
 proc karlatch::noise::inverse {line current} {
     lassign $line span step values
     set count [expr {[llength $values] / 3}]
@@ -655,9 +654,9 @@ proc karlatch::noise::greatest {values} {
 }
 
 # Input-referred noise of one corner: the static preamp's density, the
-# variance of each pair over the discharge and the start of regeneration,
-# the total, and the sigma that the noise bench's white input of the model's
-# density would give through the same weights.
+# variance of each pair from the clock edge until the decision, the total,
+# and the sigma that the noise bench's white input of the model's density
+# would give through the same weights.
 proc karlatch::noise::figures {context} {
     variable boltzmann
     variable pairs
