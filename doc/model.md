@@ -443,21 +443,21 @@ The input pair is the largest share at every corner. The two pairs of eq. 17 tog
 
 ### 8.6 Check against the noise bench
 
-`karlatch noise-check schematic|extracted NETLIST SPEC` holds the static density at tt to the bench's density_nv within 1.3x, and the model's bench figure at every corner to the fitted noise_mv within three of the fit's standard errors. It reads SPEC/noise/CORNER/run.log and post.log. A missing folder, log or figure fails, as does a figure that is garbled or printed twice. A case outside its band fails unless tests/misses lists it. With extracted, the model reads the wiring of NETLIST. `make noise-check` first runs the bench on the schematic at every corner through signoff sim, which took 3 min 13 s on one core, and `make noise-check-extracted` reads the spec folder of the sign-off run.
+`karlatch noise-check schematic|extracted NETLIST SPEC` holds the static density at tt to the bench's density_nv within 1.3x, and the model's bench figure at every corner to the fitted noise_mv within three of the fit's standard errors. It reads SPEC/noise/CORNER/run.log and post.log. A missing folder, log or figure fails, as does a figure that is garbled or printed twice. A case outside its band fails unless tests/misses lists it. With extracted, the model reads the wiring of NETLIST. `make noise-check` first runs the bench on the schematic at every corner through signoff sim, which took 2.5 to 3.2 minutes on one core, and `make noise-check-extracted` reads the spec folder of the sign-off run.
 
-The schematic figures are listed in the table below (model of commit 3ec9194, bench run of `signoff sim signoff/comparator.toml noise --schematic` into build/noise/schematic). The bench's window is twice the fall time that it plans with (benches/noise.sp).
+The schematic figures are listed in the table below for two runs of `make noise-check` (model of commit 3ec9194, bench runs of `signoff sim signoff/comparator.toml noise --schematic` into build/noise/schematic, the second one kept there). trnoise does not repeat, so every run draws new noise. The distance is the model's sigma less the fit, in the fit's standard errors. Repeats are the neighbouring comparisons with the same outcome, against the count expected for independent comparisons at the counted fractions.
 
-| Corner | Density, model / bench | Sigma, model / bench | Standard errors apart | Model total | Window, model / bench |
-|---|---|---|---|---|---|
-| tt | 8.37 / 8.27 nV/√Hz | 0.336 / 0.333 ± 0.026 mV | +0.09 | 0.363 mV | 311 / 581 ps |
-| ss_cold | 8.40 / 7.94 nV/√Hz | 0.306 / 0.280 ± 0.023 mV | +1.16 | 0.426 mV | 375 / 973 ps |
-| ss_hot | 11.77 / 11.62 nV/√Hz | 0.446 / 0.314 ± 0.025 mV | +5.35, listed miss | 0.466 mV | 348 / 667 ps |
-| ff_cold | 6.37 / 6.32 nV/√Hz | 0.266 / 0.249 ± 0.019 mV | +0.86 | 0.286 mV | 288 / 551 ps |
-| ff_hot | 10.51 / 10.88 nV/√Hz | 0.447 / 0.411 ± 0.032 mV | +1.10 | 0.401 mV | 277 / 521 ps |
+| Corner | Density, model / bench | Model sigma | Run 1 fit | Distance | Repeats | Run 2 fit | Distance | Repeats | Model total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.37 / 8.27 nV/√Hz | 0.336 mV | 0.333 ± 0.026 mV | +0.09 | 309 / 311 | 0.266 ± 0.021 mV | +3.37 | 348 / 338 | 0.363 mV |
+| ss_cold | 8.40 / 7.94 nV/√Hz | 0.306 mV | 0.280 ± 0.023 mV | +1.16 | 310 / 303 | 0.261 ± 0.021 mV | +2.15 | 327 / 307 | 0.426 mV |
+| ss_hot | 11.77 / 11.62 nV/√Hz | 0.446 mV | 0.314 ± 0.025 mV | +5.35 | 365 / 343 | 0.302 ± 0.024 mV | +5.96 | 372 / 350 | 0.466 mV |
+| ff_cold | 6.37 / 6.32 nV/√Hz | 0.266 mV | 0.249 ± 0.019 mV | +0.86 | 318 / 320 | 0.248 ± 0.019 mV | +0.89 | 316 / 318 | 0.286 mV |
+| ff_hot | 10.51 / 10.88 nV/√Hz | 0.447 mV | 0.411 ± 0.032 mV | +1.10 | 321 / 324 | 0.423 ± 0.033 mV | +0.71 | 321 / 322 | 0.401 mV |
 
-The model's density lies within 0.97 to 1.06 times the bench's at every corner, 1.01 at tt. Four of the five sigmas lie within three standard errors. At ss_hot a second run of the bench fitted 0.247 ± 0.021 mV, so the miss is not the spread of one fit. The bench repeats its previous decision there more often than chance, 365 and 383 times in 429 pairs of neighbouring comparisons in the two runs, against 343 and 363 for independent comparisons of the counted fractions. At the other corners the repeats lie within 8 of chance. A decision that leans towards the previous one steepens the S-curve, so the fit comes out low. How much of the gap this memory explains is not worked out.
+The model's density lies within 0.97 to 1.06 times the bench's at every corner, 1.01 at tt. The sigma lies within three standard errors at ff_cold and ff_hot in both runs, at tt and ss_cold in the first run, and outside at ss_hot in both. A third run at ss_hot alone fitted 0.247 ± 0.021 mV. The fits lie below the model wherever the bench repeats its previous decision well beyond chance, which is most at the slow corners and varies from run to run, and close to it where the repeats match chance. A decision that leans towards the previous one steepens the S-curve, so the fit comes out low. How much of each gap this memory explains is not worked out. The ss_hot case and the tt case are listed misses. The 50 ps steps of the trnoise source, interpolated linearly at the bench's phase to the clock edge, lower the sigma by only 2 to 3 % against white noise through the model's weights (a run of the model's weights during this work).
 
-The model's weights were held to the schematic directly. `taskset -c 7 tclsh tests/probe_noise_window.tcl` puts pulses of ±2 mV and 25 ps on INP of build/netlist/comparator.spice at 26 instants from 200 ps before to 1.4 ns after the clock edge, and takes the weight of each instant on lp - ln (tests/probe_noise_window.txt, 58 s on one core). Read until 0.3 mV of constant input has parted lp and ln by VDD/2, the pulses give a window W of 264 to 278 ps at tt and 291 to 322 ps at ss_hot, against the model's 311 and 348 ps. The model's window is thus 8 to 18 % long at both corners, and the bench's long window at ss_hot is not in the weights. The pulses also give the input in the 100 ps before the clock edge up to 12 % of the peak weight, which the model leaves out because it starts at the edge.
+The model's weights were held to the schematic directly. `taskset -c 7 tclsh tests/probe_noise_window.tcl` puts pulses of ±2 mV and 25 ps on INP of build/netlist/comparator.spice at 26 instants from 200 ps before to 1.4 ns after the clock edge, and takes the weight of each instant on lp - ln (tests/probe_noise_window.txt, 58 s on one core). Read until 0.3 mV of constant input has parted lp and ln by VDD/2, the pulses give a window W of 264 to 278 ps at tt and 291 to 322 ps at ss_hot, against the model's 311 and 348 ps. The model's window is thus 8 to 18 % long at both corners. With the bench's own density these windows give 0.35 to 0.36 mV at tt and 0.46 to 0.48 mV at ss_hot, so the transistor-level weights put the sigma above the model, not below it, and the low fits are not in the weights. The pulses also give the input in the 100 ps before the clock edge up to 12 % of the peak weight, which the model leaves out because it starts at the edge.
 
 The extracted figures are listed in the table below. They come from `signoff sim signoff/comparator.toml noise` on the extracted layout of commit 3ec9194 (tt into build/noise/extracted, the other corners into build/noise/extracted_rest, 54 min on one core in all), checked with `karlatch noise-check extracted` on both folders together. They are not the sign-off run's, which `make noise-check-extracted` reads. Repeats are those of neighbouring comparisons against independent ones, and late comparisons those with neither output past its level at the sample.
 
@@ -469,7 +469,7 @@ The extracted figures are listed in the table below. They come from `signoff sim
 | ff_cold | 6.37 / 6.80 nV/√Hz | 0.229 / 0.187 ± 0.015 mV | +2.90 | 0.259 mV | 388 / 741 ps | 337 / 338 | 3 |
 | ff_hot | 10.51 / 11.58 nV/√Hz | 0.386 / 0.424 ± 0.033 mV | -1.14 | 0.354 mV | 370 / 701 ps | 319 / 313 | 4 |
 
-The model's density lies within 0.91 to 1.01 times the bench's. The resistance of the extracted nets is not in the model and adds noise of its own. The three sigmas outside three standard errors are the corners where the bench repeats its previous decision well beyond chance. At ss_hot it gave the same decision in 35 of 39 neighbouring pairs at the level where INP won half the time. Pulses into the extracted netlist at tt, as in tests/probe_noise_window.tcl (run during this work on the netlist of that signoff sim, 22 min on one core), give a window of 338 to 408 ps against the model's 421 ps, so there too the fit lies below what the transistor-level weights give for the bench's density. The noise bench therefore reads low wherever the cell keeps a memory of its previous decision, which is a weakness of noise_rms on the extracted layout at the slow corners as much as a miss of the model.
+The model's density lies within 0.91 to 1.01 times the bench's. The resistance of the extracted nets is not in the model and adds noise of its own. The three sigmas outside three standard errors are the corners where the bench repeats its previous decision well beyond chance. At ss_hot it gave the same decision in 35 of 39 neighbouring pairs at the level where INP won half the time. Pulses into the extracted netlist at tt, as in tests/probe_noise_window.tcl (run during this work on the netlist of that signoff sim, 22 min on one core), give a window of 338 to 408 ps read 0.6 to 1.2 ns after the edge, against the model's 421 ps. The constant-input runs of that probe did not evaluate, so its linear range was not checked. There too the fit lies below what the transistor-level weights give for the bench's density. The noise bench therefore reads low wherever the cell keeps a memory of its previous decision, which is a weakness of noise_rms on the extracted layout at the slow corners as much as a miss of the model.
 
 ## 9 Limits
 
