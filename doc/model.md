@@ -370,7 +370,7 @@ A cubic between the tabulated drain voltages that meets the tabulated output con
 
 The reference paper (Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 4) takes the noise of Mn1, Mn2, Mp1 and their complements as negligible and names Mp2 and Mn3 as the main noise sources. The input device should be made larger and the gm of the output device smaller. In the project's notation eq. 17 reads as follows, with the printed g_m,τ taken as the gm of each device.
 
-    v²_n,out = v²_n,LP (g_m,LP R_out)² + v²_n,R (g_mR R_out)²                   (eq. 17)
+    v_n,out^2 = v_n,LP^2 (g_m,LP R_out)^2 + v_n,R^2 (g_mR R_out)^2                   (eq. 17)
 
 The project reads Mp2 as the latch PMOS pair MLP1 and MLP2 and Mn3 as the release pair MRP and MRN. The extracted text carries no device labels of the paper's figure, so this is the project's reading of the circuit. Eq. 17 is written at the latch outputs, and three devices drive lp. MLP1 charges it from the latch tail, MRP holds it low until fn falls and MLN1 pulls it down. MLP1 is the only PMOS among them. MLN1 conducts only once lp reaches V_thn, where eq. 8 ends the discharge, so the NMOS that acts on the output through the whole release is MRP.
 
@@ -378,7 +378,7 @@ The latch outputs are charged, not held at a bias, so R_out has no steady value.
 
 ### 8.2 Channel noise
 
-The kit's devices use the holistic thermal noise model of BSIM4 (tnoimod = 1), which the device tables do not describe. In the per-generator .noise run of section 8.3, the channel noise of MINP is 1.53 times 4kT g_m, where the long-channel picture gives 2/3. A first form of the model, run during this work, took 4kT (2/3) g_m in saturation and 4kT g_ds at zero drain voltage. It put the static density 1.23 to 1.35 times below the bench at the five corners (6.20 against 8.27 nV/√Hz at tt).
+The kit's devices use the holistic thermal noise model of BSIM4 (tnoimod = 1), which the device tables do not describe. In the per-generator .noise run of section 8.3, the channel noise of MINP is 1.53 times 4kT g_m, where the long-channel picture gives 2/3. A first form of the model, run during this work, took 4kT (2/3) g_m in saturation and 4kT g_ds at zero drain voltage. It put the static density 1.23 to 1.35 times below the bench at the five corners (6.20 against 8.27 nV/sqrt(Hz) at tt).
 
 `karlatch noise-tables` (`make noise-tables`) therefore writes one noise table per device and corner into build/tables beside the device tables. It runs .noise at 1 GHz on every tabulated length and width at VSB 0, at every drain and gate voltage of the device tables, with all drain currents summed into one output at unit gain, and it stores the density of each device's channel generator per um of width. The five corners take 19 s on one core. The model reads a table linearly in V_GS and V_DS at the nearest length and width column. Where the body voltage is not zero or the drain voltage lies below 0.05 V, the tabulated density is scaled by g_m + g_ds at the bias over g_m + g_ds where it was tabulated. tests/noise.test holds the tabulated density of the input device to a .noise run of a lone 30/0.5 device with four fingers at tt within 10 %.
 
@@ -389,7 +389,7 @@ Flicker noise is left out. In the same per-generator run the flicker density of 
 The noise bench holds fn and fp halfway between VDD and the threshold of MRP with CLK high, and it averages the input-referred density of .noise between 10 MHz and 1 GHz. The model solves the same bias from the tables and takes the difference in a half circuit. The tail carries no difference, MSWN is a conductance g_ds,sw from sn to the tail because its gate (fp) is held, and fn is held. The switch degenerates the input device, which reaches fn through G_m, and the channel densities S of one device of each pair are referred to the input as follows.
 
     G_m = g_m,in g_ds,sw / (G_in + g_ds,sw),      G_in = g_m,in + g_mb,in + g_ds,in
-    S_v = 2 [ S_in / g_m,in² + S_sw (G_in / (g_ds,sw g_m,in))² + (S_c + S_rst) / G_m² ]
+    S_v = 2 [ S_in / g_m,in^2 + S_sw (G_in / (g_ds,sw g_m,in))^2 + (S_c + S_rst) / G_m^2 ]
 
 The model's figures at tt are compared in the table below with a per-generator .noise of the schematic netlist at the bench's bias, run during this work (`noise` with one point a summary at 300 MHz). The model reads the threshold of MRP from the tables at the nearest tabulated width, 1 um against the drawn 0.6 um (618.7 mV), and the bench from a lone device of the drawn size (606.3 mV).
 
@@ -400,7 +400,7 @@ The model's figures at tt are compared in the table below with a per-generator .
 | Tail node | 9.4 mV | 10.0 mV |
 | g_m of MINP | 0.986 mS | 1.030 mS |
 | G_m | 0.727 mS | 0.732 mS |
-| Input-referred density | 8.37 nV/√Hz | 8.28 nV/√Hz |
+| Input-referred density | 8.37 nV/sqrt(Hz) | 8.28 nV/sqrt(Hz) |
 | Input pair | 79.2 % | 77.0 % |
 | Switch pair | 19.7 % | 21.6 % |
 | Control pair | 1.1 % | 1.4 % |
@@ -411,9 +411,9 @@ Every other device adds less than 0.01 % on the schematic.
 
 The model follows the balanced comparator of section 6.1 from the clock edge, and the trajectory keeps each step's coefficients and node voltages. A sweep backwards over the steps gives, for each step, how much lp - ln at the end moves for a unit current held over the step into x, z or y. These weights are w_x, w_z and w_y. They give back the trajectory's own responses to the input and to every shifted device of section 6.1 to within 1e-9, which tests/noise.test checks. A white current of one-sided density S held over a step dt has the variance S/(2 dt), so both devices of a pair together add
 
-    σ²_y = 2 Σ w² S / (2 dt)
+    σ_y^2 = 2 Σ w^2 S / (2 dt)
 
-at the latch outputs. The weight w is w_x - w_z for the input device, whose channel current leaves fn and enters sn, w_z for the switch, w_x for the control device and w_y for the release, latch NMOS and latch PMOS devices. S is read from the noise tables at each step's balanced node voltages. The input-referred variance is σ²_y over the square of the response to 1 V of input. A current integrated over T on one node of C then gives S T/(2 C²), and a double integrator weighs white input over 3T/4, both of which tests/noise.test checks by hand.
+at the latch outputs. The weight w is w_x - w_z for the input device, whose channel current leaves fn and enters sn, w_z for the switch, w_x for the control device and w_y for the release, latch NMOS and latch PMOS devices. S is read from the noise tables at each step's balanced node voltages. The input-referred variance is σ_y^2 over the square of the response to 1 V of input. A current integrated over T on one node of C then gives S T/(2 C^2), and a double integrator weighs white input over 3T/4, both of which tests/noise.test checks by hand.
 
 Three differences start from thermal charge. The reset PMOS leave fn and fp with 2kT/(C_Lf + C_fx) between them at the clock edge, MRP and MRN hold lp and ln with 2kT/(C_out + C_x) then, and MEQ leaves sn and sp with 2kT/C_s when clkb has fallen. Each is weighed at its instant and counted in the reset, release and equaliser rows.
 
@@ -421,7 +421,7 @@ The offset model ends at the start of regeneration. Near the trip point the comp
 
 The noise bench carries the static density as white noise at the input, and its transient simulates no device noise of its own. Its sigma is therefore that of the static density through the comparator's input weights,
 
-    σ = sqrt(S_v / (2 W)),      W = (Σ w_in g_m,in)² / Σ (w_in g_m,in)²/dt
+    σ = sqrt(S_v / (2 W)),      W = (Σ w_in g_m,in)^2 / Σ (w_in g_m,in)^2/dt
 
 with w_in = w_x - w_z. The model prints this figure beside its total and holds it to the bench. The total includes the latch, the reset charge and the first stage's noise as its bias moves, which the bench does not carry, so it is printed but not held.
 
@@ -431,11 +431,11 @@ Each pair's share of the input-referred variance is listed in the table below (`
 
 | Corner | Density | Input | Switch | Control | Reset | Equaliser | Release (Mn3) | Latch NMOS | Latch PMOS (Mp2) | Total | Bench figure | Window | Decision |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.37 nV/√Hz | 64.6 % | 9.3 % | 0.2 % | 6.9 % | 0.0 % | 12.3 % | 0.0 % | 6.7 % | 0.363 mV | 0.336 mV | 311 ps | 0.886 ns |
-| ss_cold | 8.40 nV/√Hz | 43.5 % | 3.3 % | 0.0 % | 8.5 % | 0.0 % | 29.4 % | 0.0 % | 15.2 % | 0.426 mV | 0.306 mV | 375 ps | 1.516 ns |
-| ss_hot | 11.77 nV/√Hz | 60.9 % | 10.7 % | 0.4 % | 7.4 % | 0.0 % | 13.1 % | 0.1 % | 7.3 % | 0.466 mV | 0.446 mV | 348 ps | 1.070 ns |
-| ff_cold | 6.37 nV/√Hz | 68.1 % | 8.1 % | 0.1 % | 6.7 % | 0.0 % | 11.2 % | 0.0 % | 5.7 % | 0.286 mV | 0.266 mV | 288 ps | 0.751 ns |
-| ff_hot | 10.51 nV/√Hz | 71.3 % | 12.9 % | 2.2 % | 7.3 % | 0.2 % | 3.9 % | 0.1 % | 2.1 % | 0.401 mV | 0.447 mV | 277 ps | 0.764 ns |
+| tt | 8.37 nV/sqrt(Hz) | 64.6 % | 9.3 % | 0.2 % | 6.9 % | 0.0 % | 12.3 % | 0.0 % | 6.7 % | 0.363 mV | 0.336 mV | 311 ps | 0.886 ns |
+| ss_cold | 8.40 nV/sqrt(Hz) | 43.5 % | 3.3 % | 0.0 % | 8.5 % | 0.0 % | 29.4 % | 0.0 % | 15.2 % | 0.426 mV | 0.306 mV | 375 ps | 1.516 ns |
+| ss_hot | 11.77 nV/sqrt(Hz) | 60.9 % | 10.7 % | 0.4 % | 7.4 % | 0.0 % | 13.1 % | 0.1 % | 7.3 % | 0.466 mV | 0.446 mV | 348 ps | 1.070 ns |
+| ff_cold | 6.37 nV/sqrt(Hz) | 68.1 % | 8.1 % | 0.1 % | 6.7 % | 0.0 % | 11.2 % | 0.0 % | 5.7 % | 0.286 mV | 0.266 mV | 288 ps | 0.751 ns |
+| ff_hot | 10.51 nV/sqrt(Hz) | 71.3 % | 12.9 % | 2.2 % | 7.3 % | 0.2 % | 3.9 % | 0.1 % | 2.1 % | 0.401 mV | 0.447 mV | 277 ps | 0.764 ns |
 
 The input pair is the largest share at every corner. The two pairs of eq. 17 together carry 6 to 45 %, most at ss_cold, where MRP lets go of lp slowly. The paper's claim that they are the main sources does not hold for this cell in the model. The bench cannot test it, because it carries the input-referred density alone. Every total lies well below the 1.0 mV of noise_rms.
 
@@ -449,11 +449,11 @@ The schematic figures are listed in the table below for two runs of `make noise-
 
 | Corner | Density, model / bench | Model sigma | Run 1 fit | Distance | Repeats | Run 2 fit | Distance | Repeats | Model total |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.37 / 8.27 nV/√Hz | 0.336 mV | 0.333 ± 0.026 mV | +0.09 | 309 / 311 | 0.266 ± 0.021 mV | +3.37 | 348 / 338 | 0.363 mV |
-| ss_cold | 8.40 / 7.94 nV/√Hz | 0.306 mV | 0.280 ± 0.023 mV | +1.16 | 310 / 303 | 0.261 ± 0.021 mV | +2.15 | 327 / 307 | 0.426 mV |
-| ss_hot | 11.77 / 11.62 nV/√Hz | 0.446 mV | 0.314 ± 0.025 mV | +5.35 | 365 / 343 | 0.302 ± 0.024 mV | +5.96 | 372 / 350 | 0.466 mV |
-| ff_cold | 6.37 / 6.32 nV/√Hz | 0.266 mV | 0.249 ± 0.019 mV | +0.86 | 318 / 320 | 0.248 ± 0.019 mV | +0.89 | 316 / 318 | 0.286 mV |
-| ff_hot | 10.51 / 10.88 nV/√Hz | 0.447 mV | 0.411 ± 0.032 mV | +1.10 | 321 / 324 | 0.423 ± 0.033 mV | +0.71 | 321 / 322 | 0.401 mV |
+| tt | 8.37 / 8.27 nV/sqrt(Hz) | 0.336 mV | 0.333 ± 0.026 mV | +0.09 | 309 / 311 | 0.266 ± 0.021 mV | +3.37 | 348 / 338 | 0.363 mV |
+| ss_cold | 8.40 / 7.94 nV/sqrt(Hz) | 0.306 mV | 0.280 ± 0.023 mV | +1.16 | 310 / 303 | 0.261 ± 0.021 mV | +2.15 | 327 / 307 | 0.426 mV |
+| ss_hot | 11.77 / 11.62 nV/sqrt(Hz) | 0.446 mV | 0.314 ± 0.025 mV | +5.35 | 365 / 343 | 0.302 ± 0.024 mV | +5.96 | 372 / 350 | 0.466 mV |
+| ff_cold | 6.37 / 6.32 nV/sqrt(Hz) | 0.266 mV | 0.249 ± 0.019 mV | +0.86 | 318 / 320 | 0.248 ± 0.019 mV | +0.89 | 316 / 318 | 0.286 mV |
+| ff_hot | 10.51 / 10.88 nV/sqrt(Hz) | 0.447 mV | 0.411 ± 0.032 mV | +1.10 | 321 / 324 | 0.423 ± 0.033 mV | +0.71 | 321 / 322 | 0.401 mV |
 
 The model's density lies within 0.97 to 1.06 times the bench's at every corner, 1.01 at tt. The sigma lies within three standard errors at ff_cold and ff_hot in both runs, at tt and ss_cold in the first run, and outside at ss_hot in both. A third run at ss_hot alone fitted 0.247 ± 0.021 mV. The fits lie below the model wherever the bench repeats its previous decision well beyond chance, which is most at the slow corners and varies from run to run, and close to it where the repeats match chance. A decision that leans towards the previous one steepens the S-curve, so the fit comes out low. How much of each gap this memory explains is not worked out. The ss_hot case and the tt case are listed misses. The 50 ps steps of the trnoise source, interpolated linearly at the bench's phase to the clock edge, lower the sigma by only 2 to 3 % against white noise through the model's weights (a run of the model's weights during this work).
 
@@ -463,11 +463,11 @@ The extracted figures are listed in the table below. They come from `signoff sim
 
 | Corner | Density, model / bench | Sigma, model / bench | Standard errors apart | Model total | Window, model / bench | Repeats | Late |
 |---|---|---|---|---|---|---|---|
-| tt | 8.37 / 8.78 nV/√Hz | 0.288 / 0.231 ± 0.018 mV | +3.17, listed miss | 0.327 mV | 421 / 761 ps | 351 / 337 | 12 |
-| ss_cold | 8.40 / 8.34 nV/√Hz | 0.259 / 0.130 ± 0.011 mV | +11.60, listed miss | 0.375 mV | 524 / 1241 ps | 386 / 370 | 72 |
-| ss_hot | 11.77 / 12.21 nV/√Hz | 0.385 / 0.188 ± 0.018 mV | +11.07, listed miss | 0.422 mV | 468 / 861 ps | 416 / 380 | 20 |
-| ff_cold | 6.37 / 6.80 nV/√Hz | 0.229 / 0.187 ± 0.015 mV | +2.90 | 0.259 mV | 388 / 741 ps | 337 / 338 | 3 |
-| ff_hot | 10.51 / 11.58 nV/√Hz | 0.386 / 0.424 ± 0.033 mV | -1.14 | 0.354 mV | 370 / 701 ps | 319 / 313 | 4 |
+| tt | 8.37 / 8.78 nV/sqrt(Hz) | 0.288 / 0.231 ± 0.018 mV | +3.17, listed miss | 0.327 mV | 421 / 761 ps | 351 / 337 | 12 |
+| ss_cold | 8.40 / 8.34 nV/sqrt(Hz) | 0.259 / 0.130 ± 0.011 mV | +11.60, listed miss | 0.375 mV | 524 / 1241 ps | 386 / 370 | 72 |
+| ss_hot | 11.77 / 12.21 nV/sqrt(Hz) | 0.385 / 0.188 ± 0.018 mV | +11.07, listed miss | 0.422 mV | 468 / 861 ps | 416 / 380 | 20 |
+| ff_cold | 6.37 / 6.80 nV/sqrt(Hz) | 0.229 / 0.187 ± 0.015 mV | +2.90 | 0.259 mV | 388 / 741 ps | 337 / 338 | 3 |
+| ff_hot | 10.51 / 11.58 nV/sqrt(Hz) | 0.386 / 0.424 ± 0.033 mV | -1.14 | 0.354 mV | 370 / 701 ps | 319 / 313 | 4 |
 
 The model's density lies within 0.91 to 1.01 times the bench's. The resistance of the extracted nets is not in the model and adds noise of its own. The three sigmas outside three standard errors are the corners where the bench repeats its previous decision well beyond chance. At ss_hot it gave the same decision in 35 of 39 neighbouring pairs at the level where INP won half the time. Pulses into the extracted netlist at tt, as in tests/probe_noise_window.tcl (run during this work on the netlist of that signoff sim, 22 min on one core), give a window of 338 to 408 ps read 0.6 to 1.2 ns after the edge, against the model's 421 ps. The constant-input runs of that probe did not evaluate, so its linear range was not checked. There too the fit lies below what the transistor-level weights give for the bench's density. The noise bench therefore reads low wherever the cell keeps a memory of its previous decision, which is a weakness of noise_rms on the extracted layout at the slow corners as much as a miss of the model.
 
