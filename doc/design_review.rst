@@ -525,7 +525,7 @@ standard errors. In the run of that change the trip point moved to
 +1.972 mV, the centre lay 1.19 standard errors above it, and sigma came back
 at 0.2788 +/- 0.0216 mV (doc/noise.md, section 4).
 
-The noise work brought up findings 37 to 43, all in the table below.
+The noise work brought up findings 37 to 46, all in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -601,3 +601,41 @@ The noise work brought up findings 37 to 43, all in the table below.
      - The check reads post.log, and the trip point from the run log.
      - Covered by ``tests/repeat.test`` (figures cases) and
        ``make noise-repeat`` in CI.
+   * - 44
+     - major
+     - The kit's devices use the holistic thermal noise of BSIM4. The
+       channel noise of MINP is 1.53 times 4kT gm, and a model with the
+       long-channel 2/3 put the static density 1.23 to 1.35 times below the
+       bench at every corner.
+     - ``karlatch noise-tables`` writes the channel noise of every device
+       and corner from .noise of lone devices over the grid of the device
+       tables, and the model reads them.
+     - Covered. ``tests/noise.test`` holds the table to a .noise run of a
+       lone input device within 10 %, and ``make noise-check`` holds the
+       model's density to the bench's within 1.3x (0.97 to 1.06 on the
+       schematic, doc/model.md, section 8.6).
+   * - 45
+     - major
+     - The noise bench's transient carries only the static density at its
+       input and no device noise of its own, so noise_rms leaves out the
+       latch and the reset charge that the model puts at 15 to 55 % of the
+       variance. A check of the model's total against the bench would fail
+       for that reason alone.
+     - ``karlatch noise-check`` holds the figure that the bench measures,
+       the static density through the model's input weights, to the fit and
+       prints the model's total beside it. The totals (0.29 to 0.47 mV) lie
+       under the 1.0 mV limit at every corner.
+     - Covered by ``make noise-check`` and ``make noise-check-extracted`` in
+       CI, with the misses of finding 46 listed.
+   * - 46
+     - major
+     - At the slow corners the bench repeats its previous decision far more
+       often than independent comparisons would (416 against 380 of 429 on
+       the extracted layout at ss_hot), which steepens the S-curve. The fit
+       lies 11 standard errors below the model at ss_cold and ss_hot on the
+       extracted layout, and 5 to 9.5 below at ss_hot on the schematic.
+     - Not repaired. A comparison of a large input of fixed sign between the
+       counted ones would break the memory at the cost of a second period a
+       comparison, beyond the noise row's 20 minutes on 2 cores.
+     - Open as ``karlatch:comparator:noise_memory``. Five sigma cases are
+       listed misses (tests/misses, noise).

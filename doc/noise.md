@@ -91,4 +91,8 @@ The first stage carries 78 to 99 % of the variance, so for this cell the claim o
 
 ## 6 Model
 
-The noise model of eq. 17, the first stage's own noise and the latch devices referred through the first-stage gain, with each device's share at every corner, is described in doc/model.md, section 9.
+The noise model of eq. 17, with the first stage's own noise and the latch devices referred through the first-stage gain, is described in doc/model.md, section 8. Its shares at every corner put the input pair first everywhere, and the two pairs of eq. 17 (the release pair and the latch PMOS) at 6 to 45 % of the variance, most at ss_cold. The latch-noise study of section 5 gives a smaller latch side (1.3 to 22 %), because its sources are white and fixed at the metastable point, while the model follows each device's noise through the evaluation. Both put the claim of eq. 17 aside for this cell. The model's totals of 0.29 to 0.47 mV lie under the 1.0 mV limit at every corner.
+
+## 7 Memory between comparisons
+
+The bench's comparisons are not independent at the slow corners. On the extracted layout at ss_hot one run repeated its previous decision 416 times in 429 against 380 expected for independent comparisons at the counted fractions, and at the level where INP won half the time it gave the same decision in 35 of 39 neighbouring pairs (doc/model.md, section 8.6). A decision that leans towards the previous one steepens the S-curve, so the fitted sigma comes out low, and at ss_cold and ss_hot the fit lies 11 standard errors below the model. The noise_rms row is met at every corner with the fitted figures and with the model's totals, but the bench reads low at the slow corners until it breaks the memory, for example by a comparison of a large input of fixed sign between the counted ones. That costs a second transient period per comparison, which the 20 minutes that the plan gives the noise row on 2 cores do not hold at five corners, so it stays open as karlatch:comparator:noise_memory.
