@@ -618,7 +618,7 @@ The noise work brought up findings 37 to 46, all in the table below.
      - major
      - The noise bench's transient carries only the static density at its
        input and no device noise of its own, so noise_rms leaves out the
-       latch and the reset charge that the model puts at 15 to 55 % of the
+       latch and the reset charge that the model puts at 14 to 53 % of the
        variance. A check of the model's total against the bench would fail
        for that reason alone.
      - ``karlatch noise-check`` holds the figure that the bench measures,
