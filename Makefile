@@ -152,8 +152,7 @@ window-extracted: $(TABLES)
 	$(KARLATCH) window-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
 
 # noise model at every corner, and against the noise bench of the schematic
-# or of the sign-off run; signoff sim exits 1 when a row is missed, which the
-# check judges itself
+# with a repeatable white input, or of the sign-off run
 NOISE_RUN := $(BUILD)/noise/schematic
 
 .PHONY: noise noise-check noise-check-extracted
@@ -161,9 +160,8 @@ noise: $(TABLES) $(NOISE_TABLES)
 	$(KARLATCH) noise
 
 noise-check: $(NETLIST) $(TABLES) $(NOISE_TABLES)
-	rm -rf $(NOISE_RUN)
-	signoff sim signoff/comparator.toml noise --schematic --out $(NOISE_RUN) || test $$? -eq 1
-	$(KARLATCH) noise-check schematic $(NETLIST) $(NOISE_RUN)/spec
+	$(KARLATCH) noise-white $(NOISE_RUN)
+	$(KARLATCH) noise-check schematic $(NETLIST) $(NOISE_RUN)/sim/spec
 
 noise-check-extracted: $(TABLES) $(NOISE_TABLES)
 	$(KARLATCH) noise-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec

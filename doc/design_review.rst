@@ -525,7 +525,7 @@ standard errors. In the run of that change the trip point moved to
 +1.972 mV, the centre lay 1.19 standard errors above it, and sigma came back
 at 0.2788 +/- 0.0216 mV (doc/noise.md, section 4).
 
-The noise work brought up findings 37 to 46, all in the table below.
+The noise work brought up findings 37 to 47, all in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -639,3 +639,16 @@ The noise work brought up findings 37 to 46, all in the table below.
        comparison, beyond the noise row's 20 minutes on 2 cores.
      - Open as ``karlatch:comparator:noise_memory``. Five sigma cases are
        listed misses (tests/misses, noise).
+   * - 47
+     - major
+     - The first form of ``make noise-check`` held the model to a trnoise run
+       of the schematic, which draws new noise on every run. In a CI run of
+       commit f9eccf2 the ss_cold case came out 5.44 standard errors off
+       after +1.16 and +2.15 in two earlier runs, so the gate was a random
+       draw.
+     - The schematic check runs the bench with trrandom of the same rms a
+       50 ps step, which repeats with the seed (``karlatch noise-white``).
+       The sign-off run's extracted sigma, drawn by trnoise, is printed as a
+       score and the density alone gates there.
+     - Covered. Two runs of ``make noise-check`` gave the same figures, ss_hot
+       a listed miss at +3.61 standard errors (doc/model.md, section 8.6).

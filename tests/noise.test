@@ -228,6 +228,11 @@ test check-mode {an unknown mode fails} -body {
     karlatch::noise::check $root layout $sizes [file join $cases good]
 } -returnCodes error -result {noise: mode layout is neither schematic nor extracted}
 
+test scored-extracted-sigma {the sign-off run's sigma is a score} -body {
+    list [karlatch::noise::scored extracted sigma] [karlatch::noise::scored extracted density] \
+        [karlatch::noise::scored schematic sigma] [karlatch::noise::scored schematic density]
+} -result {1 0 0 0}
+
 # ==============================================================================
 # Static preamp
 # ==============================================================================

@@ -783,6 +783,13 @@ proc karlatch::noise::judge_errors {model bench error errors} {
 # Model against the noise bench of a spec folder, run on the schematic or on
 # an extracted netlist whose wiring the model then reads. Returns a list of
 # cases, each a dict of name, figure, unit, model, bench and passed.
+# The schematic check runs the bench with trrandom, which repeats with the
+# seed, so its sigma gates. The sign-off run's trnoise draws new noise on every
+# run, so the extracted sigma is a score.
+proc karlatch::noise::scored {mode figure} {
+    expr {$mode eq "extracted" && $figure eq "sigma"}
+}
+
 proc karlatch::noise::check {root mode netlist spec} {
     variable density_band
     variable errors
@@ -809,6 +816,7 @@ proc karlatch::noise::check {root mode netlist spec} {
         dict with measured $corner {}
         if {$corner eq "tt"} {
             lappend cases [dict create name "$mode-tt-density" figure density unit nV \
+                score [scored $mode density] \
                 model $density bench $density_nv \
                 passed [judge_density $density $density_nv $density_band] \
                 margins [format "static preamp held at %.1f mV, ratio %.3f, band %.1fx" \
@@ -818,6 +826,7 @@ proc karlatch::noise::check {root mode netlist spec} {
         set sigma [dict get $model bench_mv]
         lappend cases [dict create name "$mode-$corner-sigma" figure sigma unit mV \
             model $sigma bench $noise_mv passed [judge_errors $sigma $noise_mv $noise_se_mv $errors] \
+            score [scored $mode sigma] \
             margins [format "fit +/- %.3f mV, %+.2f standard errors; model total %.3f mV; density %.2f / %.2f nV; window %.0f / %.0f ps" \
                 $noise_se_mv [expr {($sigma - $noise_mv) / $noise_se_mv}] [dict get $model rms_mv] \
                 $density $density_nv [expr {[dict get $model window] * 1e12}] $window_ps]]

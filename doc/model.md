@@ -443,9 +443,23 @@ The input pair is the largest share at every corner. The two pairs of eq. 17 tog
 
 ### 8.6 Check against the noise bench
 
-`karlatch noise-check schematic|extracted NETLIST SPEC` holds the static density at tt to the bench's density_nv within 1.3x, and the model's bench figure at every corner to the fitted noise_mv within three of the fit's standard errors. It reads SPEC/noise/CORNER/run.log and post.log. A missing folder, log or figure fails, as does a figure that is garbled or printed twice. A case outside its band fails unless tests/misses lists it. With extracted, the model reads the wiring of NETLIST. `make noise-check` first runs the bench on the schematic at every corner through signoff sim, which took 2.5 to 3.2 minutes on one core, and `make noise-check-extracted` reads the spec folder of the sign-off run.
+`karlatch noise-check schematic|extracted NETLIST SPEC` holds the static density at tt to the bench's density_nv within 1.3x, and the model's bench figure at every corner to the fitted noise_mv within three of the fit's standard errors. It reads SPEC/noise/CORNER/run.log and post.log. A missing folder, log or figure fails, as does a figure that is garbled or printed twice. A case outside its band fails unless tests/misses lists it. With extracted, the model reads the wiring of NETLIST.
 
-The schematic figures are listed in the table below for two runs of `make noise-check` (model of commit 3ec9194, bench runs of `signoff sim signoff/comparator.toml noise --schematic` into build/noise/schematic, the second one kept there). trnoise does not repeat, so every run draws new noise. The distance is the model's sigma less the fit, in the fit's standard errors. Repeats are the neighbouring comparisons with the same outcome, against the count expected for independent comparisons at the counted fractions.
+`make noise-check` first runs the bench on the schematic at every corner with trrandom in place of trnoise (`karlatch noise-white`, lib/karlatch/repeat.tcl). The source holds Gaussian values of the bench's rms for each 50 ps step, which carry the same density as trnoise below 10 GHz and repeat with the seed, so the schematic check is a fixed draw and gates CI. It took 1:05 on three cores. `make noise-check-extracted` reads the spec folder of the sign-off run, whose trnoise draws new noise on every run (doc/noise.md, section 4). There the density gates and the sigma is printed as a score, with the count of corners within three standard errors, because a random draw does not gate.
+
+The repeatable schematic run is listed in the table below (`taskset -c 4-6 make noise-check`, twice, with the same figures both times).
+
+| Corner | Model sigma | Fit | Standard errors apart | Verdict |
+|---|---|---|---|---|
+| tt | 0.336 mV | 0.328 ± 0.026 mV | +0.29 | within |
+| ss_cold | 0.306 mV | 0.257 ± 0.020 mV | +2.42 | within |
+| ss_hot | 0.446 mV | 0.348 ± 0.027 mV | +3.61 | listed miss |
+| ff_cold | 0.266 mV | 0.262 ± 0.021 mV | +0.20 | within |
+| ff_hot | 0.447 mV | 0.431 ± 0.033 mV | +0.47 | within |
+
+The density at tt is 8.37 against 8.27 nV/sqrt(Hz) (ratio 0.989).
+
+Before the check took trrandom, two runs of the trnoise bench on the schematic gave the figures in the table below (model of commit 3ec9194, bench runs of `signoff sim signoff/comparator.toml noise --schematic`). trnoise does not repeat, so every run drew new noise. The distance is the model's sigma less the fit, in the fit's standard errors. Repeats are the neighbouring comparisons with the same outcome, against the count expected for independent comparisons at the counted fractions.
 
 | Corner | Density, model / bench | Model sigma | Run 1 fit | Distance | Repeats | Run 2 fit | Distance | Repeats | Model total |
 |---|---|---|---|---|---|---|---|---|---|
@@ -455,7 +469,7 @@ The schematic figures are listed in the table below for two runs of `make noise-
 | ff_cold | 6.37 / 6.32 nV/sqrt(Hz) | 0.266 mV | 0.249 ± 0.019 mV | +0.86 | 318 / 320 | 0.248 ± 0.019 mV | +0.89 | 316 / 318 | 0.286 mV |
 | ff_hot | 10.51 / 10.88 nV/sqrt(Hz) | 0.447 mV | 0.411 ± 0.032 mV | +1.10 | 321 / 324 | 0.423 ± 0.033 mV | +0.71 | 321 / 322 | 0.401 mV |
 
-The model's density lies within 0.97 to 1.06 times the bench's at every corner, 1.01 at tt. The sigma lies within three standard errors at ff_cold and ff_hot in both runs, at tt and ss_cold in the first run, and outside at ss_hot in both. A third run at ss_hot alone fitted 0.247 ± 0.021 mV. The fits lie below the model wherever the bench repeats its previous decision well beyond chance, which is most at the slow corners and varies from run to run, and close to it where the repeats match chance. A decision that leans towards the previous one steepens the S-curve, so the fit comes out low. How much of each gap this memory explains is not worked out. The ss_hot case and the tt case are listed misses. The 50 ps steps of the trnoise source, interpolated linearly at the bench's phase to the clock edge, lower the sigma by only 2 to 3 % against white noise through the model's weights (a run of the model's weights during this work).
+The model's density lies within 0.97 to 1.06 times the bench's at every corner, 1.01 at tt. The sigma lies within three standard errors at ff_cold and ff_hot in both runs, at tt and ss_cold in the first run, and outside at ss_hot in both. A third run at ss_hot alone fitted 0.247 ± 0.021 mV. The fits lie below the model wherever the bench repeats its previous decision well beyond chance, which is most at the slow corners and varies from run to run, and close to it where the repeats match chance. A decision that leans towards the previous one steepens the S-curve, so the fit comes out low. How much of each gap this memory explains is not worked out. The ss_hot case is a listed miss. The 50 ps steps of the trnoise source, interpolated linearly at the bench's phase to the clock edge, lower the sigma by only 2 to 3 % against white noise through the model's weights (a run of the model's weights during this work).
 
 The model's weights were held to the schematic directly. `taskset -c 7 tclsh tests/probe_noise_window.tcl` puts pulses of ±2 mV and 25 ps on INP of build/netlist/comparator.spice at 26 instants from 200 ps before to 1.4 ns after the clock edge, and takes the weight of each instant on lp - ln (tests/probe_noise_window.txt, 58 s on one core). Read until 0.3 mV of constant input has parted lp and ln by VDD/2, the pulses give a window W of 264 to 278 ps at tt and 291 to 322 ps at ss_hot, against the model's 311 and 348 ps. The model's window is thus 8 to 18 % long at both corners. With the bench's own density these windows give 0.35 to 0.36 mV at tt and 0.46 to 0.48 mV at ss_hot, so the transistor-level weights put the sigma above the model, not below it, and the low fits are not in the weights. The pulses also give the input in the 100 ps before the clock edge up to 12 % of the peak weight, which the model leaves out because it starts at the edge.
 
