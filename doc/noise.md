@@ -58,6 +58,8 @@ The fitted centre lies up to 0.165 mV (ss_hot) from the trip point of the bisect
 
 `make noise-repeat` (lib/karlatch/repeat.tcl) runs the bench on the schematic at tt with trrandom in place of trnoise and with the threshold of MINP raised by 2 mV. The random source holds one Gaussian value of 0.30 mV sigma for each comparison and changes a quarter period into the reset phase, and it repeats with the seed, so the run is reproducible. The check runs in CI and passes when three conditions hold: the trip point has moved by at least 1 mV, the fitted centre lies within three of its standard errors of the trip point, and the fitted sigma lies within three standard errors of 0.30 mV. Levels about zero would all lie 2 mV from a curve less than 1 mV wide and the fit would fail, so the run also shows that the levels follow the trip point. In the run of this change the trip point moved to +1.972 mV, the centre lay 0.026 mV (1.19 standard errors) above it and the fit gave 0.2788 +/- 0.0216 mV, 0.98 standard errors low.
 
+`make noise-check` runs the bench at every corner of the schematic with trrandom of the bench's own rms held for each 50 ps step in place of trnoise (`karlatch noise-white`). It carries the same density below 10 GHz and repeats with the seed, so the noise model is held to a fixed draw (doc/model.md, section 8.6).
+
 The bench itself does not repeat. Six runs on the schematic at tt, two with `.option seed=1` and one each with seeds 2 to 5, are listed in the table below (`taskset -c 2-6 tclsh studies/noise_spread.tcl tt 1 1 2 3 4 5`). The two runs of seed 1 differ, so trnoise in ngspice 45 does not take its draws from the seed option.
 
 | Run | Seed | Sigma (mV) | Standard error (mV) |
