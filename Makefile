@@ -88,15 +88,17 @@ $(BUILD)/check/modified-sizes: $(SIZES) $(MODIFIED) lib/karlatch/schematic.tcl
 # Layout
 # ------------------------------------------------------------------------------
 
-MAGIC    ?= magic
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT   := $(BUILD)/layout/comparator.mag
+MAGIC       ?= magic
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT      := $(BUILD)/layout/comparator.mag
+LAYOUT_LIB  := $(wildcard layout/lib/*.tcl)
 
 .PHONY: layout
 layout: $(LAYOUT)
 
 # Magic reads its script from stdin when it fails, so stdin is closed.
-$(LAYOUT): layout/comparator.tcl layout/circuit.tcl $(SIZES)
+$(LAYOUT): layout/comparator.tcl layout/circuit.tcl $(LAYOUT_LIB) \
+        lib/karlatch/schematic.tcl $(SIZES)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
 
 # ------------------------------------------------------------------------------
