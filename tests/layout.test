@@ -56,4 +56,26 @@ test probe22-drc {sizes_probe_22.tcl draws a DRC-clean layout} -body {
     drc layout_probe22
 } -result PASS
 
+# ==============================================================================
+# Sizes the generator refuses
+# ==============================================================================
+
+# Exit code of the generator and the last line it wrote
+proc refused {case} {
+    global cases root
+    lassign [generate [file join $cases $case.tcl] [file join $root build layout_checks $case]] \
+        code output
+    list $code [lindex [split [string trim $output] \n] end]
+}
+
+test short-length {a pfet below 0.35 um stops the generator with the device named} -body {
+    refused sizes_short_length
+} -match glob -result {1 {comparator.tcl: */sizes_short_length.tcl: device MOPP:\
+    l 0.34 is below the 0.35 of pfet_01v8_lvt}}
+
+test narrow-finger {a finger below 0.42 um stops the generator with the device named} -body {
+    refused sizes_narrow_finger
+} -match glob -result {1 {comparator.tcl: */sizes_narrow_finger.tcl: device MRN:\
+    w/nf 0.41 is below 0.42}}
+
 cleanupTests
