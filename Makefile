@@ -201,6 +201,7 @@ signoff: build
 test: build
 	$(TCLSH) tests/all.tcl
 	$(TCLSH) tests/layout_nf.tcl
+	$(TCLSH) tests/layout_range.tcl
 	$(MAKE) agree
 	$(MAKE) window
 	$(MAKE) noise-repeat

@@ -4,13 +4,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-namespace eval comparator {
-    source layout/circuit.tcl
-}
 lappend auto_path [file join $root lib]
 package require karlatch::extracted
 package require karlatch::schematic
 source [file join $root tests generate.tcl]
+source [file join $root tests reference.tcl]
 
 set failures 0
 
@@ -39,31 +37,6 @@ proc report {verdict message {name ""}} {
     if {$verdict eq "FAIL"} {
         incr ::failures
     }
-}
-
-# Reference netlist of the circuit with the sizes of one file
-proc write_reference {sizes_path path} {
-    set sizes [karlatch::schematic::read_sizes $sizes_path]
-    set names [dict create]
-    set ports {}
-    foreach {pin port class use edge} $comparator::pins {
-        dict set names [string tolower $pin] $pin
-        lappend ports $pin
-    }
-    set handle [open $path w]
-    puts $handle "* reference for [file tail $sizes_path]"
-    puts $handle ".subckt comparator $ports"
-    foreach {device type drain gate source} $comparator::circuit {
-        set terminals {}
-        foreach net [list $drain $gate $source [expr {$type eq "nfet" ? "vss" : "vdd"}]] {
-            lappend terminals [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
-        }
-        set entry [dict get $sizes $device]
-        puts $handle "X$device $terminals sky130_fd_pr__[dict get $entry model]\
-            L=[dict get $entry l] W=[dict get $entry w] nf=[dict get $entry nf]"
-    }
-    puts $handle ".ends"
-    close $handle
 }
 
 # ==============================================================================
