@@ -48,7 +48,7 @@ The folders of the project are listed in the table below.
 | studies/ | noise studies outside CI: latch-device noise against input noise (`make latch-noise`) and the run-to-run spread of the noise bench (`make noise-spread`) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
-| doc/ | first-cut sizing, reference topologies, delay, offset, window and noise model, offset bench and its figures, noise bench and its figures, probit fit of the noise bench, design review table |
+| doc/ | first-cut sizing, reference topologies, delay, offset, window and noise model, offset bench and its figures, noise bench and its figures, probit fit of the noise bench, design review table, layout tests over the sizer's range |
 
 ## 4 Specification
 
