@@ -121,7 +121,8 @@ in the project now or waits for a later part, and which pending row holds it.
        finger, so one size file would draw six times the width.
      - sizes.tcl holds total W and nf, and the generator draws W/nf a finger.
      - Covered now by ``tests/layout_nf.tcl``, which extracts MTAIL1 at nf 1,
-       3 and 6 and holds its width to the size file within 1 %.
+       3 and 6, and at nf 4 among the design's other sizes, and holds its
+       width to the size file within 1 %.
    * - 12
      - minor
      - At VDD 0.6 V no output falls within a 2 ns evaluation phase, so the

@@ -192,9 +192,23 @@ proc build {} {
         error "the floorplan places [dict size $geometry] of [dict size $devices] devices"
     }
 
-    # Rows; the clock spine runs up through the gate pads of the centre column
+    # Rows; the clock spine runs up through the gate pads of the centre column.
+    # The equaliser stays on the axis so that sn and sp reach it in mirror
+    # image. Where the inverter under the spine would come too near it, the
+    # tail's gate pad moves out and takes the spine and the inverter along.
     lassign $rows first latch pmos
-    set tail [orient [lindex [dict get $first centre] 0] [dict get $geometry MTAIL1] 0]
+    lassign [dict get $latch centre] inverter_entry equaliser_entry
+    set inverter  [orient $inverter_entry [dict get $geometry MCKN] 0]
+    set equaliser [orient $equaliser_entry [dict get $geometry MEQ] 0]
+    set spine_max [expr {[dict get $equaliser left] - $rule(row_gap) \
+        - [dict get $inverter right] + [dict get $inverter pad_x]}]
+    set tail_entry [lindex [dict get $first centre] 0]
+    set tail [orient $tail_entry [dict get $geometry MTAIL1] 0]
+    if {[dict get $tail pad_x] > $spine_max} {
+        lappend tail_entry [expr {$rule(gate_offset) + [dict get $tail pad_x] - $spine_max}]
+        dict set first centre [list $tail_entry]
+        set tail [orient $tail_entry [dict get $geometry MTAIL1] 0]
+    }
     set spine [dict get $tail pad_x]
     lassign [place_row $first $partners $geometry [dict create MTAIL1 0] {} {} {}] first_placed
     lassign [dict get $pmos centre] clock_entry well_entry
@@ -202,12 +216,7 @@ proc build {} {
     set well  [orient $well_entry [dict get $geometry MTAIL2] 0]
     set clock_x [expr {$spine - [dict get $clock pad_x]}]
     set well_x [expr {$clock_x + [dict get $clock right] + $rule(row_gap) - [dict get $well left]}]
-    lassign [dict get $latch centre] inverter_entry equaliser_entry
-    set inverter [orient $inverter_entry [dict get $geometry MCKN] 0]
     set inverter_x [expr {$spine - [dict get $inverter pad_x]}]
-    set equaliser [orient $equaliser_entry [dict get $geometry MEQ] 0]
-    set equaliser_x [expr {max(0, $inverter_x + [dict get $inverter right] + $rule(row_gap) \
-        - [dict get $equaliser left])}]
     set anchors [dict get $latch anchors]
 
     # The PMOS row spreads until the latch row aligned under it fits
@@ -216,7 +225,7 @@ proc build {} {
         lassign [place_row $pmos $partners $geometry [dict create MCKP $clock_x MTAIL2 $well_x] \
             $push {} {}] pmos_placed
         lassign [place_row $latch $partners $geometry \
-            [dict create MCKN $inverter_x MEQ $equaliser_x] {} \
+            [dict create MCKN $inverter_x MEQ 0] {} \
             $anchors $pmos_placed] latch_placed overlap
         if {[dict size $overlap] == 0} {
             break
@@ -294,6 +303,29 @@ proc build {} {
     set y_reset    [expr {$y_vdd + $rail_half}]
     set top        [expr {$y_vdd + $rail_half + $rule(rail_margin)}]
 
+    # A first row that reaches too far from both rails gets a tap column
+    # beyond each outer device, from rail to rail
+    set tap_xs {}
+    set outer 0
+    set far 0
+    dict for {device form} $first_placed {
+        set shape [dict get $geometry $device]
+        set outer [expr {min($outer, [dict get $form x] + [dict get $form left])}]
+        set low  [expr {max($y1 + [dict get $shape kit_y1], $y_vss + $rule(tap_reach))}]
+        set high [expr {min($y1 + [dict get $shape kit_y2], $y_mid - $rule(tap_reach))}]
+        if {$low < $high} {
+            set far 1
+        }
+    }
+    if {$far} {
+        set x_tap [expr {$outer - $rule(row_gap) - $rule(tap_half)}]
+        if {-$x_tap > $rule(tap_reach)} {
+            error "the first row is too wide for the latch-up reach of its tap columns"
+        }
+        set tap_xs [list $x_tap [expr {-$x_tap}]]
+        puts "comparator.tcl: tap columns at x = +/-[expr {-$x_tap / 200.0}] um beside the first row"
+    }
+
     # Work cell with the devices and their wiring
     cellname create comparator_work
     load comparator_work
@@ -320,6 +352,9 @@ proc build {} {
     set inner [expr {-$x_gate - $track_half}]
     dict for {device form} $placed {
         set inner [expr {min($inner, [dict get $form x] + [dict get $form left])}]
+    }
+    foreach x $tap_xs {
+        set inner [expr {min($inner, $x - $rule(tap_half))}]
     }
     set x_shield   [expr {$inner - $rule(metal_space) - $track_half}]
     set x_clk      [expr {$x_shield - $rule(low_pitch)}]
@@ -485,7 +520,7 @@ proc build {} {
     # clkb: inverter drains to the gate pad of the second stage tail. The
     # metal2 jog is as tall as the via pads it joins, so that it leaves no
     # notch; a drain on a bus has no via of its own.
-    lassign [pin $terminals MTAIL2 gate] gate_x y_clkb
+    lassign [pin $terminals MTAIL2 gate] gate_x gate_y
     lassign [pin $terminals MCKN drain] x y
     lassign [pin $terminals MCKP drain] drain_x drain_y
     set via_half [expr {$rule(via_size) / 2}]
@@ -496,10 +531,18 @@ proc build {} {
         [expr {max($x, $drain_x) + $via_half}] [expr {$drain_y + $rule(via_pad)}]]
     rect metal2 {*}$jog
     record metal2 clkb {*}$jog
-    drop clkb $drain_x $rule(via_pad) $drain_y $y_clkb
 
-    # The equaliser's gate rises on the axis to the second stage tail's
-    # gate row, clear of sn and sp in equal measure
+    # The clkb track may not run above the PMOS drain's via, where the
+    # inverter's own gate row lies. A tail with fingers about as short as the
+    # inverter's has its gate pad that high, so the pad drops to the track.
+    set y_clkb [expr {min($gate_y, $drain_y)}]
+    drop clkb $drain_x $rule(via_pad) $drain_y $y_clkb
+    if {$gate_y > $y_clkb} {
+        drop clkb $gate_x [expr {$rule(pad_size) / 2}] $gate_y $y_clkb
+    }
+
+    # The equaliser's gate rises on the axis to the clkb track, clear of sn
+    # and sp in equal measure
     lassign [pin $terminals MEQ gate] equaliser_x equaliser_y
     via1 clkb $equaliser_x $equaliser_y
     wire metal2 clkb $equaliser_x $equaliser_y $equaliser_x $y_clkb
@@ -518,17 +561,24 @@ proc build {} {
         set rise_x [expr {$sign * max(abs($pin_x), $rule(via_pad) + $rule(metal_space) / 2)}]
         lappend legs [list $net $sign [dict get $track_y $net] $rise_x $pin_x $pin_y]
     }
+    if {[lindex $legs 0 4] != -[lindex $legs 1 4]} {
+        error "device MEQ: its sn and sp pins are no mirror images about the axis"
+    }
     set x_rise ""
     for {set x $rule(via_pad)} {$x < $high_edge} {incr x} {
         set clear 1
+        set planned {}
         foreach leg $legs {
             lassign $leg net sign y rise_x pin_x pin_y
             lassign [dict get $track_span $net] span_x1 span_x2
             set leg_x [expr {$sign * $x}]
-            if {$leg_x < $span_x1 || $leg_x > $span_x2
-                    || ![clear_of [leg_shapes $leg_x $y $y_jog $rise_x $pin_x $pin_y] $net]} {
+            set shapes [leg_shapes $leg_x $y $y_jog $rise_x $pin_x $pin_y]
+            if {$leg_x < $span_x1 || $leg_x > $span_x2 || ![clear_of $shapes $net $planned]} {
                 set clear 0
                 break
+            }
+            foreach shape $shapes {
+                lappend planned [linsert $shape 1 $net]
             }
         }
         if {$clear} {
@@ -581,6 +631,9 @@ proc build {} {
         rect metal1 $low_edge [expr {$y - $rail_half}] $high_edge [expr {$y + $rail_half}]
         record metal1 $net $low_edge [expr {$y - $rail_half}] $high_edge [expr {$y + $rail_half}]
         draw_tap $low_edge $high_edge $y $type
+    }
+    foreach x $tap_xs {
+        draw_tap_column $x $y_vss $y_mid p
     }
 
     # One n-well over the PMOS row and the n-taps

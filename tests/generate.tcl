@@ -1,8 +1,14 @@
 # ------------------------------------------------------------------------------
-# generate.tcl  runs the layout generator for layout tests
+# generate.tcl  generator runs and reference netlists for layout tests
 # ------------------------------------------------------------------------------
 
 set generate_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $generate_root lib]
+package require karlatch::schematic
+
+namespace eval reference {
+    source [file join $::generate_root layout circuit.tcl]
+}
 
 # Draws the comparator from a sizes file into a folder of its own; returns the
 # generator's exit code and its output.
@@ -31,4 +37,29 @@ proc generate {sizes folder} {
         close $handle
     }
     list $code $output
+}
+
+# Reference netlist of the layout's circuit with the sizes of one file
+proc write_reference {sizes_path path} {
+    set sizes [karlatch::schematic::read_sizes $sizes_path]
+    set names [dict create]
+    set ports {}
+    foreach {pin port class use edge} $reference::pins {
+        dict set names [string tolower $pin] $pin
+        lappend ports $pin
+    }
+    set handle [open $path w]
+    puts $handle "* reference for [file tail $sizes_path]"
+    puts $handle ".subckt comparator $ports"
+    foreach {device type drain gate source} $reference::circuit {
+        set terminals {}
+        foreach net [list $drain $gate $source [expr {$type eq "nfet" ? "vss" : "vdd"}]] {
+            lappend terminals [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+        }
+        set entry [dict get $sizes $device]
+        puts $handle "X$device $terminals sky130_fd_pr__[dict get $entry model]\
+            L=[dict get $entry l] W=[dict get $entry w] nf=[dict get $entry nf]"
+    }
+    puts $handle ".ends"
+    close $handle
 }

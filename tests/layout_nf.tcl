@@ -4,9 +4,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-namespace eval comparator {
-    source layout/circuit.tcl
-}
 lappend auto_path [file join $root lib]
 package require karlatch::extracted
 package require karlatch::schematic
@@ -41,45 +38,26 @@ proc report {verdict message {name ""}} {
     }
 }
 
-# Reference netlist of the circuit with the sizes of one file
-proc write_reference {sizes_path path} {
-    set sizes [karlatch::schematic::read_sizes $sizes_path]
-    set names [dict create]
-    set ports {}
-    foreach {pin port class use edge} $comparator::pins {
-        dict set names [string tolower $pin] $pin
-        lappend ports $pin
-    }
-    set handle [open $path w]
-    puts $handle "* reference for [file tail $sizes_path]"
-    puts $handle ".subckt comparator $ports"
-    foreach {device type drain gate source} $comparator::circuit {
-        set terminals {}
-        foreach net [list $drain $gate $source [expr {$type eq "nfet" ? "vss" : "vdd"}]] {
-            lappend terminals [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
-        }
-        set entry [dict get $sizes $device]
-        puts $handle "X$device $terminals sky130_fd_pr__[dict get $entry model]\
-            L=[dict get $entry l] W=[dict get $entry w] nf=[dict get $entry nf]"
-    }
-    puts $handle ".ends"
-    close $handle
-}
-
 # ==============================================================================
 # Tail widths
 # ==============================================================================
 
-foreach fingers {1 3 6} {
-    set case   tests/cases/sizes_tail_nf$fingers.tcl
-    set folder build/layout_nf/nf$fingers
+#   name        sizes file
+foreach {name sizes} {
+    nf1         sizes_tail_nf1
+    nf3         sizes_tail_nf3
+    nf6         sizes_tail_nf6
+    design-nf4  sizes_design_tail1_nf4
+} {
+    set case   tests/cases/$sizes.tcl
+    set folder build/layout_nf/$name
     if {![file exists $case]} {
-        report FAIL "nf $fingers: $case is missing" nf$fingers
+        report FAIL "$name: $case is missing" $name
         continue
     }
     lassign [generate $case $folder] code output
     if {$code != 0 || ![file exists $folder/comparator.mag]} {
-        report FAIL "nf $fingers: the generator failed: [string trim $output]" nf$fingers
+        report FAIL "$name: the generator failed: [string trim $output]" $name
         continue
     }
 
@@ -96,12 +74,12 @@ foreach fingers {1 3 6} {
         exec signoff extract $folder/extract.toml comparator \
             --to $folder/extracted --out $folder/signoff >& $folder/extract.log
     }]} {
-        report FAIL "nf $fingers: signoff extract failed, see $folder/extract.log" nf$fingers
+        report FAIL "$name: signoff extract failed, see $folder/extract.log" $name
         continue
     }
     set extracted $folder/extracted/comparator.spice
     if {![file exists $extracted]} {
-        report FAIL "nf $fingers: $extracted is missing" nf$fingers
+        report FAIL "$name: $extracted is missing" $name
         continue
     }
 
@@ -110,9 +88,9 @@ foreach fingers {1 3 6} {
         lassign [karlatch::extracted::tail_width $extracted] width count
         karlatch::extracted::width_check $expected $width $count
     } message]} {
-        report FAIL "nf $fingers: $message" nf$fingers
+        report FAIL "$name: $message" $name
     } else {
-        report PASS "nf $fingers: MTAIL1 w $width in $count devices, sizes file $expected" nf$fingers
+        report PASS "$name: MTAIL1 w $width in $count devices, sizes file $expected" $name
     }
 }
 

@@ -368,4 +368,30 @@ proc draw_tap {x1 x2 y type} {
     }
 }
 
+# Tap column between two rails, its diffusion joined to their tap strips.
+# Its contacts end on li without mcon, so metal1 of any net may cross it.
+proc draw_tap_column {x y1 y2 type} {
+    variable rule
+    if {$type eq "p"} {
+        set contact   psc
+        set diffusion psd
+    } else {
+        set contact   nsc
+        set diffusion nsd
+    }
+    set half [expr {$rule(contact_half)}]
+    rect $diffusion [expr {$x - $rule(tap_half)}] $y1 [expr {$x + $rule(tap_half)}] $y2
+
+    # Pieces clear of the rails' own li, at most a tap pitch apart
+    set first  [expr {$y1 + $rule(rail_height)}]
+    set last   [expr {$y2 - $rule(rail_height)}]
+    set pieces [expr {int(ceil(double($last - $first) / $rule(tap_pitch))) + 1}]
+    for {set i 0} {$i < $pieces} {incr i} {
+        set y [expr {$first + round(double($last - $first) * $i / ($pieces - 1))}]
+        rect locali [expr {$x - $half}] [expr {$y - $half - $rule(li_overlap)}] \
+            [expr {$x + $half}] [expr {$y + $half + $rule(li_overlap)}]
+        rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 }

@@ -9,10 +9,14 @@ namespace eval ::layout {
 # ==============================================================================
 
 # Columns, pad and footprint of a device entry, mirrored for a right partner.
-# Lengths are relative to the device centre.
+# Lengths are relative to the device centre. An entry may end with the
+# distance of a side pad from the outermost column.
 proc orient {entry shape mirror} {
     variable rule
-    lassign $entry device pad gate drain_side source_side drain_parity
+    lassign $entry device pad gate drain_side source_side drain_parity reach
+    if {$reach eq ""} {
+        set reach $rule(gate_offset)
+    }
     set columns [dict get $shape columns]
     set sign   [expr {$mirror ? -1 : 1}]
     set drain  {}
@@ -42,11 +46,11 @@ proc orient {entry shape mirror} {
         set left  [expr {min($kit_x1, $low - $rule(stripe_half))}]
         set right [expr {max($kit_x2, $high + $rule(stripe_half))}]
     } elseif {$pad eq "left"} {
-        set pad_x [expr {$low - $rule(gate_offset)}]
+        set pad_x [expr {$low - $reach}]
         set left  [expr {$pad_x - $rule(via_pad)}]
         set right [expr {max($kit_x2, $high + $rule(stripe_half))}]
     } else {
-        set pad_x [expr {$high + $rule(gate_offset)}]
+        set pad_x [expr {$high + $reach}]
         set left  [expr {min($kit_x1, $low - $rule(stripe_half))}]
         set right [expr {$pad_x + $rule(via_pad)}]
     }

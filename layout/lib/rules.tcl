@@ -58,4 +58,8 @@ set rule(tap_inset)       40
 set rule(tap_enclosure)   28
 set rule(tap_pitch)      1000
 
+# Magic's latch-up rules reach 15 um from the centre of a tap contact, of
+# which 14.9 um are counted
+set rule(tap_reach)      2980
+
 }

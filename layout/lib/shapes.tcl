@@ -121,12 +121,11 @@ proc track {net y pins} {
     list $x1 $x2
 }
 
-# Least spacing of a routed layer or via. The level above routes over the
-
 # ==============================================================================
 # Spacing check
 # ==============================================================================
 
+# Least spacing of a routed layer or via. The level above routes over the
 # cell on metal3, so any layer above metal2 stops the build here.
 proc space_of {layer} {
     variable rule
@@ -140,15 +139,14 @@ proc space_of {layer} {
     dict get $spaces $layer
 }
 
-# Shapes of a vertical from a track at y to the jog height, the metal1 jog
-
-# Whether shapes of a net keep the space from the recorded metal of others
-proc clear_of {shapes net} {
+# Whether shapes of a net keep the space from the recorded metal of other
+# nets and from shapes planned but not drawn yet (records like the wires)
+proc clear_of {shapes net {planned {}}} {
     variable wires
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
         set space [space_of $layer]
-        foreach wire $wires {
+        foreach wire [concat $wires $planned] {
             lassign $wire other_layer other_net u1 v1 u2 v2
             if {$other_layer ne $layer || $other_net eq $net} {
                 continue

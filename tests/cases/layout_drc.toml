@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout_drc.toml  DRC of a layout drawn from a test sizes file
+# layout_drc.toml  DRC and LVS of a layout drawn from a test sizes file
 # ------------------------------------------------------------------------------
 
 kind = "analog"

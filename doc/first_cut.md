@@ -287,7 +287,29 @@ The figures of `signoff run signoff/comparator.toml` on commit 6552c41 are liste
 
 The decide bench is right at every corner at 0.6, 0.8 and 1.1 V, and makes 8 wrong decisions of 8 at 0.45 V at ss_cold and ff_cold. With mismatch at tt, no sample of 40 decides wrongly at 1.1 V and 7 of 40 do at 0.45 V (six with 4 wrong of 8, one with 1). The cell measures 23.10 by 30.38 um (703.74 um2), and the extracted netlist holds 507 resistors. MEQ adds 14 ps of delay at ss_cold against the layout of section 7.4.
 
-The generator places the sn and sp verticals in the first free column inside the track spans. At the sizes of three test cases (sizes_base.tcl, and MTAIL1 at one and three fingers in tests/layout_nf.tcl) it finds none and stops with a message, so those cases are listed misses.
+The generator places the sn and sp verticals in the first free column inside the track spans, where neither leg comes too near other metal or the other leg.
+
+### 8.6 Layout at other sizes
+
+MEQ stays on the axis at every size. MCKN's gate pad lies on the clock spine, which is MTAIL1's gate pad, so a narrower MTAIL1 brings MCKN towards the axis. Where MCKN would then come nearer to MEQ than the row gap, the generator moves MTAIL1's gate pad out along its gate row, and the spine, MCKN, MCKP and MTAIL2 move left with it. Before this change MEQ moved right instead. The sn rise was still placed at the mirror image of the sp rise, which then put it on the far side of its own pin, across the clock spine and the VSS metal1. No column could be found in that case, and with MTAIL1 at four fingers the search found one in which the sn jog to its pin passed 0.13 um from the sp via, below the 0.14 um metal1 space, because the legs were checked against drawn metal only. In the shipped cell MEQ already fits on the axis, and its comparator.mag is the same as before apart from its timestamp lines.
+
+The clkb track runs at the height of MTAIL2's gate pad, or at the height of MCKP's drain via where the pad lies higher, and the pad then drops to the track on metal1. MCKP's own gate row (CLK) lies just above that via. MTAIL2 at four fingers of 2 um, as long as MCKP's, puts its pad above the via, and the drop from the via to the pad then met MCKP's gate row.
+
+The first row sits between two rails whose taps alone cannot reach the middle of a tall row. Where a first-row device reaches more than 14.9 um from both rails, a p-tap column is drawn beyond each input device from the VSS rail to the middle rail. Its diffusion joins both tap strips, and its contacts end on li without mcon, so that metal1 of any net can cross it. With probe 22's 34.43 um input fingers the cell failed Magic's LU.2 check without the columns. With the columns turned off by a temporary edit of the generator, 23.50 um fingers passed DRC and 24.00 um fingers failed LU.2. The generator adds the columns at 23.50 um and not at 23.30 um.
+
+The size sets in the table below were drawn and checked with `tclsh tests/layout.test`, which runs `signoff run tests/cases/layout_drc.toml --only drc,lvs` on each layout against a reference netlist written from its sizes file.
+
+| Sizes file | Before | DRC and LVS |
+|---|---|---|
+| sizes_base.tcl | no free column for sn and sp | clean |
+| sizes_probe_22.tcl | no free column, LU.2 | clean, with tap columns |
+| sizes_tail_nf1.tcl, sizes_tail_nf3.tcl | no free column | clean |
+| sizes_tail_nf6.tcl | drawn, not checked | clean |
+| sizes_design_tail1_nf4.tcl | metal1 of sn and sp too close | clean |
+| sizes_design_tail2_nf4.tcl | metal1 of clk and clkb too close | clean |
+| sizes_tap_reach_under.tcl, sizes_tap_reach_past.tcl | not drawn before | clean, the second with tap columns |
+
+Only the first row gets tap columns. The latch row has p-taps on the middle rail below it only, and the PMOS row has n-taps on the VDD rail above it only, so a tall device in either row can still fail LU.2 or LU.3, and the generator does not check this.
 
 ## 9 Device tables
 
