@@ -39,13 +39,21 @@ proc generate {sizes folder} {
     list $code $output
 }
 
+# Pins keep their upper-case names, as in the extracted netlist
+proc reference_net {net} {
+    foreach {pin port class use edge} $reference::pins {
+        if {[string tolower $pin] eq $net} {
+            return $pin
+        }
+    }
+    return $net
+}
+
 # Reference netlist of the layout's circuit with the sizes of one file
 proc write_reference {sizes_path path} {
     set sizes [karlatch::schematic::read_sizes $sizes_path]
-    set names [dict create]
     set ports {}
     foreach {pin port class use edge} $reference::pins {
-        dict set names [string tolower $pin] $pin
         lappend ports $pin
     }
     set handle [open $path w]
@@ -54,7 +62,7 @@ proc write_reference {sizes_path path} {
     foreach {device type drain gate source} $reference::circuit {
         set terminals {}
         foreach net [list $drain $gate $source [expr {$type eq "nfet" ? "vss" : "vdd"}]] {
-            lappend terminals [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+            lappend terminals [reference_net $net]
         }
         set entry [dict get $sizes $device]
         puts $handle "X$device $terminals sky130_fd_pr__[dict get $entry model]\

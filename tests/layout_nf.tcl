@@ -8,7 +8,6 @@ lappend auto_path [file join $root lib]
 package require karlatch::extracted
 package require karlatch::schematic
 source [file join $root tests generate.tcl]
-source [file join $root tests reference.tcl]
 
 set failures 0
 

@@ -8,7 +8,6 @@ lappend auto_path [file join $root lib]
 package require karlatch::extracted
 package require karlatch::schematic
 source [file join $root tests generate.tcl]
-source [file join $root tests reference.tcl]
 
 # Sets written by tests/cases/range/generate_sets.tcl
 set cases {
@@ -155,7 +154,7 @@ proc checks {folder} {
 proc extracted_devices {path sizes} {
     set text [string map {"\n+" " "} [read_file $path]]
     set keys [dict create]
-    foreach {device type drain gate source} $comparator::circuit {
+    foreach {device type drain gate source} $reference::circuit {
         set bulk [reference_net [expr {$type eq "nfet" ? "vss" : "vdd"}]]
         set key [list sky130_fd_pr__[dict get $sizes $device model] [reference_net $gate] $bulk \
             [lsort [list [reference_net $drain] [reference_net $source]]]]
