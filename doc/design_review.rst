@@ -653,3 +653,69 @@ The noise work brought up findings 37 to 47, all in the table below.
        score and the density alone gates there.
      - Covered. Two runs of ``make noise-check`` gave the same figures, ss_hot
        a listed miss at +3.61 standard errors (doc/model.md, section 8.6).
+
+9 Layout library and range
+==========================
+
+Finding 25 of the fourth review concerns the layout generator ahead of the
+sizer, and the layout repair brought up findings 48 to 50, all in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 25
+     - major
+     - The generator stopped at four test size sets (no free column for the
+       verticals of MEQ), so the sizer's re-sized cell and its candidates
+       might not draw. It was one 1.7k-line script with its own size reader.
+     - The generator is split into a library of generic procedures
+       (layout/lib: rules, sizes, shapes, devices, rows) and a thin cell
+       script (layout/comparator.tcl), and reads its sizes through
+       ``karlatch::schematic::read_sizes``. The listed misses are repaired at
+       their cause (findings 48 to 50). The shipped layout is the same file
+       apart from its timestamps.
+     - Covered by ``tests/layout_range.tcl``, which builds, checks DRC and LVS
+       of and extracts the cell at 13 size sets over the sizer's range (all
+       pass, doc/layout_range.md), ``tests/layout.test`` (11 size sets, DRC
+       and LVS), ``tests/layout_nf.tcl`` (MTAIL1 at nf 1, 3, 4 and 6) and
+       ``tests/layout_sizes.test`` and ``tests/layout_shapes.test`` (the size
+       and spacing checks just past each limit).
+   * - 48
+     - major
+     - MCKN, aligned with the clock spine on MTAIL1's gate pad, pushed MEQ off
+       the axis whenever MTAIL1 had fewer or narrower fingers. The rise of
+       sn was then placed on the mirror of its own pin, across the clock
+       spine, whatever column the search tried.
+     - MEQ stays on the axis, and MTAIL1's gate pad moves the spine and the
+       centre column out instead. The search checks the two legs against
+       each other, and the generator stops if the pins of sn and sp on MEQ
+       are not mirror images.
+     - Covered. sizes_base, probe 22, MTAIL1 at nf 1, 3 and 4 draw DRC and
+       LVS clean, and their listed misses are removed (doc/first_cut.md,
+       section 8.6).
+   * - 49
+     - minor
+     - With 2 um fingers in MTAIL2 (nf 4 at 8 um, or 4 um at nf 2) its gate
+       pad lies above the drain via of MCKP, and the clkb drop ran into the
+       clk metal1 at the gate of MCKP.
+     - The clkb track runs at the lower of the two heights, and the gate pad
+       of MTAIL2 drops to it on metal1 where needed.
+     - Covered by the MTAIL2 cases of ``tests/layout_range.tcl`` and
+       ``tests/layout.test``.
+   * - 50
+     - major
+     - Input fingers longer than about 23.5 um leave n-diffusion of the first
+       row more than 15 um from the rail taps (Magic LU.2), so 60 um inputs in
+       two fingers failed DRC while LVS passed.
+     - The generator draws a p-tap column beside each input device from the
+       VSS rail to the middle rail when the row reaches beyond the rail taps.
+     - Covered by input_w60_nf2 of ``tests/layout_range.tcl`` and probe 22 of
+       ``tests/layout.test``. Only the first row gets columns, so a tall
+       device in the latch or PMOS row is not covered (open).

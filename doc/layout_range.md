@@ -44,29 +44,29 @@ A case that fails is a FAIL unless tests/misses lists it as "layout_range.tcl CA
 
 ## 4 Results
 
-The results of `taskset -c 4,5 tclsh tests/layout_range.tcl` on commit 3fc5e6f (PDK_ROOT=/opt/pdk, sky130A) are listed in the table below. The sizes are those of the generator's last line and the area is the figure of the signoff run.
+The first run of the script, on commit 3fc5e6f (`taskset -c 4,5 tclsh tests/layout_range.tcl`), drew and passed ten sets. In both MTAIL2 sets at 4 um the generator stopped on its own spacing check, because the clkb drop from the drain of MCKP to the gate row of MTAIL2 overlapped the clk metal1 at the gate of MCKP. At 60 um in two fingers the input fingers are 30 um long, the first row had p-taps only in the rails above and below it, and Magic reported LU.2 (n-diffusion more than 15 um from a p-tap) 21 times. The generator repair of doc/first_cut.md, section 8.6, runs the clkb track no higher than the drain via of MCKP and draws p-tap columns beside a first row that reaches beyond the rail taps.
 
-| Case | Result | Cell (um) | Area (um2) | Cause |
-|---|---|---|---|---|
-| release_w0.42 | PASS | 23.10 x 30.375 | 703.74 | |
-| release_w2 | PASS | 23.10 x 30.375 | 703.74 | |
-| tail2_w4_l0.5 | MISS | | | generator stops, clk and clkb metal1 overlap |
-| tail2_w4_l1 | MISS | | | as tail2_w4_l0.5 |
-| tail2_w16_l0.5 | PASS | 23.10 x 34.155 | 791.06 | |
-| tail2_w16_l1 | PASS | 23.10 x 34.155 | 791.06 | |
-| control_w2 | PASS | 23.10 x 30.375 | 703.74 | |
-| control_w16 | PASS | 25.56 x 30.375 | 778.69 | |
-| input_w15_nf2 | PASS | 23.10 x 30.375 | 703.74 | |
-| input_w15_nf8 | PASS | 26.86 x 26.875 | 724.28 | |
-| input_w60_nf2 | MISS | 23.10 x 52.875 | 1223.5 | DRC LU.2, LVS passes |
-| input_w60_nf8 | PASS | 26.86 x 30.375 | 818.29 | |
-| input_half_width | PASS | 23.10 x 30.375 | 703.74 | |
+After the repair every set passes (`taskset -c 2-6 tclsh tests/layout_range.tcl` on commit 1e90925, 13 passed, 2 min 15 s). The results are listed in the table below, with the cell size of the generator's last line and the area of the signoff run.
 
-In both MTAIL2 cases at 4 um the generator stops on its own spacing check. The clkb drop from the drain of MCKP to the gate row of MTAIL2 (x -1.46 to -1.10 um, y 24.77 to 25.25 um) overlaps the clk metal1 at the gate of MCKP (x -2.485 to -1.445 um, y 25.185 to 25.415 um). At 60 um in two fingers the input fingers are 30 um long, the first row has p-taps only in the rails above and below it, and Magic reports LU.2 (n-diffusion more than 15 um from a p-tap) 21 times. None of the sets met the generator's other known miss, "device MEQ: no free column for the sn and sp verticals".
+| Case | Result | Cell (um) | Area (um2) |
+|---|---|---|---|
+| release_w0.42 | PASS | 23.10 x 30.375 | 703.74 |
+| release_w2 | PASS | 23.10 x 30.375 | 703.74 |
+| tail2_w4_l0.5 | PASS | 23.10 x 30.21 | 699.93 |
+| tail2_w4_l1 | PASS | 23.10 x 30.21 | 699.93 |
+| tail2_w16_l0.5 | PASS | 23.10 x 34.155 | 791.06 |
+| tail2_w16_l1 | PASS | 23.10 x 34.155 | 791.06 |
+| control_w2 | PASS | 23.10 x 30.375 | 703.74 |
+| control_w16 | PASS | 25.56 x 30.375 | 778.69 |
+| input_w15_nf2 | PASS | 23.10 x 30.375 | 703.74 |
+| input_w15_nf8 | PASS | 26.86 x 26.875 | 724.28 |
+| input_w60_nf2 | PASS | 23.10 x 52.875 | 1223.5 |
+| input_w60_nf8 | PASS | 26.86 x 30.375 | 818.29 |
+| input_half_width | PASS | 23.10 x 30.375 | 703.74 |
 
 ## 5 Run time
 
-The whole script took 118 s of wall time on two cores (the run of section 4), about 9 s a case. Run alone on the same two cores for input_w60_nf8, the generator took 2.9 s, the DRC and LVS run 2.9 s with `-j 2` against 5.5 s with `-j 1`, and the extraction 1.1 s. The cases run one after another. The generator and the DRC and LVS run take most of the time, and the script was not made parallel because it already ends within about two minutes.
+The whole script took 118 s of wall time on two cores in the first run of section 4, about 9 s a case. Run alone on the same two cores for input_w60_nf8, the generator took 2.9 s, the DRC and LVS run 2.9 s with `-j 2` against 5.5 s with `-j 1`, and the extraction 1.1 s. The cases run one after another. The generator and the DRC and LVS run take most of the time, and the script was not made parallel because it already ends within about two minutes.
 
 ## 6 Limits
 
