@@ -168,6 +168,21 @@ noise-check: $(NETLIST) $(TABLES) $(NOISE_TABLES)
 noise-check-extracted: $(TABLES) $(NOISE_TABLES)
 	$(KARLATCH) noise-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
 
+# energy and standby model at every corner, and against the benches of the
+# schematic or of the sign-off run
+ENERGY_RUN := $(BUILD)/energy/schematic
+
+.PHONY: energy energy-check energy-check-extracted
+energy: $(TABLES)
+	$(KARLATCH) energy
+
+energy-check: $(NETLIST) $(TABLES)
+	signoff sim signoff/comparator.toml energy standby --schematic --out $(ENERGY_RUN)
+	$(KARLATCH) energy-check schematic $(NETLIST) $(ENERGY_RUN)/spec
+
+energy-check-extracted: $(TABLES)
+	$(KARLATCH) energy-check extracted $(EXTRACTED) $(BUILD)/signoff/comparator/spec
+
 # noise bench with a Gaussian input of known sigma in place of trnoise
 .PHONY: noise-repeat
 noise-repeat: $(NETLIST)
