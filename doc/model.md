@@ -485,6 +485,44 @@ The extracted figures are listed in the table below. They come from `signoff sim
 
 The model's density lies within 0.91 to 1.01 times the bench's. The resistance of the extracted nets is not in the model and adds noise of its own. The three sigmas outside three standard errors are the corners where the bench repeats its previous decision well beyond chance. At ss_hot it gave the same decision in 35 of 39 neighbouring pairs at the level where INP won half the time. Pulses into the extracted netlist at tt, as in tests/probe_noise_window.tcl (run during this work on the netlist of that signoff sim, 22 min on one core), give a window of 338 to 408 ps read 0.6 to 1.2 ns after the edge, against the model's 421 ps. The constant-input runs of that probe did not evaluate, so its linear range was not checked. There too the fit lies below what the transistor-level weights give for the bench's density. The noise bench therefore reads low wherever the cell keeps a memory of its previous decision, which is a weakness of noise_rms on the extracted layout at the slow corners as much as a miss of the model.
 
-## 9 Limits
+## 9 Energy and standby
+
+### 9.1 Energy per comparison
+
+lib/karlatch/energy.tcl gives the energy that benches/energy.sp measures, the charge drawn from VDD and pushed by the clock source into CLK, times VDD. Every node that swings in a cycle takes the charge of its device capacitances (cdd on a drain, css on a source, cgg on a gate, with the junction shares of section 3.2), integrated over its swing at two Gauss points, plus the wiring of an extracted netlist. The decision alternates with the sign of dVin, so each side wins every other cycle. The swings are listed in the table below.
+
+| Node | Swing per cycle |
+|---|---|
+| fn, fp | winner 0 to VDD, loser dips by the control PMOS threshold and returns, each in half the cycles |
+| lp, ln | winner 0 to VDD, loser up to the latch NMOS threshold and back, each in half the cycles |
+| OUTP_B, OUTN_B | 0 to VDD with the 20 fF load, in half the cycles |
+| top | from the latch PMOS threshold to VDD |
+| clkb | 0 to VDD |
+| sn, sp, tail | 0 to the reset level of the input sources (section 3.3) |
+| CLK | 0 to VDD, from the clock source |
+
+A threshold here is the gate voltage at which a device carries 100 nA times W/L, because the vth column of pfet_01v8_lvt falls to 0.03 V at ff_hot. The model leaves out the crowbar currents while MRP and MRN fight the latch tail and the control PMOS fight the input devices, and the lift of fn above VDD at the clock edge.
+
+### 9.2 Standby current
+
+With CLK low, fn, fp, clkb and both outputs sit at VDD and lp and ln at ground. The model sums the off currents (rows at VGS = 0) of MTAIL2 with VDD less the top node across it, of MOPN, MONN and MCKN at VDS = VDD, and of MTAIL1 at the reset level of the sources. The top node is solved where the latch PMOS carry the leak of MTAIL2, with their body read at 0.6 V, the top of the tables. Junction leakage and gate leakage are left out.
+
+### 9.3 Against the benches
+
+The ratios of model to bench are listed in the table below. The bench figures come from `signoff sim signoff/comparator.toml energy standby --schematic -j 2 --out build/energy/schematic` and the same without --schematic (extracted, with R and C) on commit 90ed270, at every corner of the limits. The model figures come from `karlatch energy-check schematic build/netlist/comparator.spice build/energy/schematic/spec` and `karlatch energy-check extracted build/energy/extracted/netlists/comparator.spice build/energy/extracted/spec` on commit a54b31a.
+
+| Corner | Energy, schematic (model / bench) | Ratio | Energy, extracted (model / bench) | Ratio | Standby ratio, schematic | Standby ratio, extracted |
+|---|---|---|---|---|---|---|
+| tt | 0.355 / 0.365 pJ | 0.97 | 0.469 / 0.469 pJ | 1.00 | 0.61 | 0.59 |
+| ss_cold | 0.346 / 0.304 pJ | 1.14 | 0.466 / 0.373 pJ | 1.25 | 0.003 | 0.001 |
+| ss_hot | 0.376 / 0.396 pJ | 0.95 | 0.491 / 0.501 pJ | 0.98 | 0.71 | 0.73 |
+| ff_cold | 0.340 / 0.358 pJ | 0.95 | 0.454 / 0.465 pJ | 0.98 | 0.34 | 0.25 |
+| ff_hot | 0.378 / 0.488 pJ | 0.77 | 0.486 / 0.611 pJ | 0.80 | 0.89 | 0.87 |
+
+The same ratios are kept in lib/karlatch/bands.tcl for the sizer, which must hold the model's figure divided by the ratio of its corner against the limit. The check holds each figure within 1.25x either way. The energy at ff_hot is low by the missing crowbar charge and listed as a miss. The standby model is held only where the channel off currents dominate (ss_hot and ff_hot). At the other corners the bench current is below 1 nA and is set by junction currents and the simulator's gmin, which the tables do not hold, so those cases are listed as misses. The binding standby figure is the one at ff_hot (0.46 uA in the model against 0.51 and 0.52 uA on the benches).
+
+One corner's energy and standby figures took 2.9 to 4.9 ms on one core (median of 50, tests/bench_energy.txt), after 0.3 to 0.5 s to read the two tables of the corner.
+
+## 10 Limits
 
 The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time of the double-tail forms takes one transconductance at the start of regeneration, which would fail where the latch devices open up during regeneration. The conventional dynamic cell is stepped through regeneration instead, with the capacitance of each output read as if the other were at the same level (except for the latch PMOS gated by it) and the latch PMOS read without the forward body bias it has while it conducts back from an output above VDD, which understates that current by about half at 50 mV. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V. The window model follows the latch to VDD/2 of its difference and leaves out the ratioed climb of the winner's output against MRP and the output inverter's slow edge at the low end (section 7.5). The tables hold no drain voltage between 0.05 and 0.3 V, which puts the plateau of fn 33 to 55 mV high. The noise model reads channel noise alone, from tables at VSB 0 scaled by g_m + g_ds to the bias, and it leaves out flicker noise, the diffusion resistances, the input before the clock edge and any memory of the previous decision.
