@@ -225,3 +225,4 @@ test: build
 	$(MAKE) agree-extracted
 	$(MAKE) window-extracted
 	$(MAKE) noise-check-extracted
+	$(MAKE) energy-check-extracted

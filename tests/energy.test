@@ -102,4 +102,16 @@ test sense-tail2 "standby grows with the MTAIL2 width" -body {
     expr {$wider > 1.8 * $base && $wider < 2.2 * $base ? "ok" : "$base $wider"}
 } -result ok
 
+test within-high {a model 1.249 and 1.251 times the bench, band 1.25} -body {
+    list [lindex [karlatch::energy::within 1.249 1.0 1.25] 0] [lindex [karlatch::energy::within 1.251 1.0 1.25] 0]
+} -result {1 0}
+
+test within-low {a model just inside and just outside 1/1.25 of the bench} -body {
+    list [lindex [karlatch::energy::within 0.801 1.0 1.25] 0] [lindex [karlatch::energy::within 0.799 1.0 1.25] 0]
+} -result {1 0}
+
+test within-zero {a bench figure of zero never passes} -body {
+    karlatch::energy::within 0.5 0 1.25
+} -result {0 Inf}
+
 cleanupTests

@@ -605,6 +605,16 @@ proc karlatch::energy::bench_values {file corners} {
     return $values
 }
 
+# Whether a model figure lies within band of the bench either way, and the
+# ratio; a figure of zero or below never does.
+proc karlatch::energy::within {predicted measured band} {
+    if {$measured <= 0 || $predicted <= 0} {
+        return [list 0 Inf]
+    }
+    set ratio [expr {$predicted / $measured}]
+    list [expr {max($ratio, 1.0 / $ratio) <= $band * (1 + 1e-12)}] $ratio
+}
+
 # Model against bench at every corner as cases for the window report, each
 # held to the band either way. A bench figure of zero or below fails.
 proc karlatch::energy::check {root mode sizes netlist spec band} {
@@ -618,13 +628,7 @@ proc karlatch::energy::check {root mode sizes netlist spec band} {
         foreach {figure unit} {energy pJ standby uA} {
             set measured [dict get $bench $corner $figure]
             set predicted [dict get $model $figure]
-            if {$measured <= 0 || $predicted <= 0} {
-                set ratio Inf
-                set passed 0
-            } else {
-                set ratio [expr {$predicted / $measured}]
-                set passed [expr {max($ratio, 1.0 / $ratio) <= $band * (1 + 1e-12)}]
-            }
+            lassign [within $predicted $measured $band] passed ratio
             lappend cases [dict create name "$mode-$corner-$figure" figure $figure unit "" \
                 model [format "%.4g %s" $predicted $unit] bench [format "%.4g %s" $measured $unit] \
                 passed $passed ratio $ratio \
