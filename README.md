@@ -13,7 +13,7 @@ Two commands set up and check a fresh machine. Both first run bin/setup-tools, w
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlist, the layout, the device tables, the noise tables and the mismatch coefficients (build/tables) from source and runs `signoff run signoff/comparator.toml` |
-| `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests, the model agreement (`make agree`), the window check (`make window`), the noise bench with a random input of known sigma (`make noise-repeat`) and the noise model against the noise bench (`make noise-check`) on the schematics, then the same sign-off run, and last the agreement, the window check and the noise check on the extracted netlist and the figures that the run wrote (`make agree-extracted`, `make window-extracted`, `make noise-check-extracted`). This is what .ci/run calls |
+| `make test` | builds the same and the netlists of the two reference topologies, runs the project's tests, the model agreement (`make agree`), the window check (`make window`), the noise bench with a random input of known sigma (`make noise-repeat`) and the noise model against the noise bench (`make noise-check`) on the schematics, then the same sign-off run, and last the agreement, the window check, the noise check and the energy and standby check on the extracted netlist and the figures that the run wrote (`make agree-extracted`, `make window-extracted`, `make noise-check-extracted`, `make energy-check-extracted`). This is what .ci/run calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list signoff/pending, which the run prints. While that list holds rows, no release is cut.
 
