@@ -185,6 +185,19 @@ noise-spread: $(NETLIST)
 	$(TCLSH) studies/noise_spread.tcl tt 1 1 2 3 4 5
 
 # ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# The margins take the wiring of the sign-off run's extraction when there is
+# one, and none otherwise.
+SPEC := spec/comparator.tcl
+
+.PHONY: size
+size: $(TABLES) $(MISMATCH) $(NOISE_TABLES)
+	$(KARLATCH) size $(SPEC) $(if $(wildcard $(EXTRACTED)),--netlist $(EXTRACTED)) --out $(SIZES)
+	$(MAKE) schematic
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
