@@ -503,7 +503,7 @@ proc karlatch::sizer::area {sizes} {
 
 proc karlatch::sizer::snap {value} {
     variable grid
-    return [expr {round($value / $grid) * $grid}]
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # Sizes after one move of a group, or an empty string when the move leaves
@@ -526,6 +526,13 @@ proc karlatch::sizer::move {sizes group kind direction step} {
             set w [snap [expr {$w * (1 + $direction * $step)}]]
             if {$w == [dict get $entry w]} {
                 set w [snap [expr {$w + $direction * 0.005}]]
+            }
+
+            # a step past the range stops at its edge
+            if {$direction < 0 && $w < $low && [dict get $entry w] > $low} {
+                set w [snap $low]
+            } elseif {$direction > 0 && $w > $high && [dict get $entry w] < $high} {
+                set w [snap $high]
             }
         }
         l {
@@ -576,7 +583,9 @@ proc karlatch::sizer::search {spec sizes evaluator} {
     variable last_step
     variable tolerance
     variable counts
-    set counts [dict create]
+    variable cache
+    set counts [dict create evaluations 0]
+    set cache [dict create]
     set corners [dict get $spec corners]
     set limit_count [dict get $spec search evaluations]
 
@@ -611,6 +620,8 @@ proc karlatch::sizer::search {spec sizes evaluator} {
                         break
                     }
                     while 1 {
+                        # checked before each trial, so a run can pass the
+                        # count by one trial and one full check
                         if {[dict get $counts evaluations] >= $limit_count} {
                             set stopped limit
                             break

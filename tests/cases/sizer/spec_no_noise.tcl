@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# spec_no_noise.tcl  specification without its noise row
+# ------------------------------------------------------------------------------
+
+set specification {
+    kit              sky130
+    supply           1.2
+    load             20
+    clock            {period_ns 4.0  duty 0.5  edge_ps 20}
+    delay            {max_ns 1.0   dvin_mv 10  vcm 0.6}
+    offset_sigma     {max_mv 8.0   vcm 0.6}
+    offset_spread    {max_mv 24.0  vcm 0.6}
+    energy           {max_pj 0.66}
+    common_mode      {low 0.45  high 1.1  dvin_mv 50}
+    standby_current  {max_ua 1.0}
+    corners          {tt ss_cold ss_hot ff_cold ff_hot}
+    search           {evaluations 300  candidates 3}
+}
