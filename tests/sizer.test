@@ -301,6 +301,29 @@ test move-length {a length move takes the next tabulated length} -body {
 } -result {0.5 0.5}
 
 # ==============================================================================
+# Adapter
+# ==============================================================================
+
+# The adapter swaps sizes into contexts built once, so with the design's own
+# sizes it must give what a fresh context of each model gives.
+test adapter-tt {the adapter's figures at tt match fresh model contexts} -body {
+    set spec [karlatch::sizer::read_spec $default]
+    karlatch::sizer::setup $root $spec
+    set sizes [karlatch::schematic::read_sizes $design]
+    dict set sizes MRP w 0.7
+    dict set sizes MRN w 0.7
+    set copy [makeFile [karlatch::sizer::sizes_text $sizes test] sizer_adapter.tcl]
+    set figures [karlatch::sizer::model_figures $sizes tt $spec {offset low high}]
+    set point [karlatch::window::point [karlatch::window::context $root tt 0.45 $copy]]
+    set sigma [karlatch::offset::sigma [karlatch::offset::context $root tt 0.6 $copy] \
+        [karlatch::offset::coefficients [file join $root build tables mismatch.txt]]]
+    list [expr {abs([dict get $figures low_ns] - [dict get $point decision] * 1e9) < 1e-9}] \
+        [expr {abs([dict get $figures offset_mv] - [dict get $sigma total]) < 1e-9}]
+} -cleanup {
+    removeFile sizer_adapter.tcl
+} -result {1 1}
+
+# ==============================================================================
 # Output
 # ==============================================================================
 
