@@ -228,8 +228,12 @@ proc release_moves {log} {
 
 test search-full-check {a move that passes the binding corner but breaks ff_hot is refused} -body {
     set result [karlatch::sizer::search [stub_spec 400] [karlatch::schematic::read_sizes $design] stub]
-    list [expr {[dict get $result sizes MRP w] == 0.6}] [expr {[dict get $result margins offset_sigma ff_hot] >= 0}]
-} -result {1 1}
+    set refused [lsearch -all -inline [lmap c [dict get $result candidates] {
+        expr {[dict get $c move] eq "release w -" ? [dict get $c reason] : ""}
+    }] "breaks offset_sigma at ff_hot*at the full check"]
+    list [expr {[dict get $result sizes MRP w] == 0.6}] [expr {[dict get $result margins offset_sigma ff_hot] >= 0}] \
+        [expr {[llength $refused] > 0}]
+} -result {1 1 1}
 
 test search-unmet {the unmet low end is kept with its best value, and the sizes come back} -body {
     set result [karlatch::sizer::search [stub_spec 400] [karlatch::schematic::read_sizes $design] stub]

@@ -67,7 +67,11 @@ namespace eval karlatch::sizer {
         common_mode_low   {figure low_ns     band decision  unit ns}
         common_mode_high  {figure high_ns    band decision  unit ns}
         common_mode_source {figure source_mv band source    unit mV}
+        common_mode_plateau {figure plateau_mv band none    unit mV}
     }
+
+    # printed with the high end, never held or raised
+    variable printed {common_mode_plateau}
 
     # ==========================================================================
     # Moves
@@ -369,7 +373,8 @@ proc karlatch::sizer::needs {row} {
         standby_current    {return standby}
         common_mode_low    {return low}
         common_mode_high   -
-        common_mode_source {return high}
+        common_mode_source -
+        common_mode_plateau {return high}
     }
     fail "unknown row $row"
 }
@@ -399,6 +404,9 @@ proc karlatch::sizer::margin {spec row corner figures} {
         return {}
     }
     set value [dict get $figures $figure]
+    if {$row eq "common_mode_plateau"} {
+        return $value
+    }
     if {![number $value]} {
         if {$value eq "Inf"} {
             return -Inf
@@ -423,6 +431,9 @@ proc karlatch::sizer::margins {spec sizes corners evaluator {wanted {}}} {
         set figures [dict create]
         set rows_here [expr {[llength $wanted] ? [dict get $wanted $corner] : [dict keys $rows]}]
         set asked [lsort -unique [lmap row $rows_here {needs $row}]]
+        if {"high" in $asked && "common_mode_plateau" ni $rows_here} {
+            lappend rows_here common_mode_plateau
+        }
         set figures [evaluate $evaluator $sizes $corner $spec $asked]
         dict set figured $corner $figures
         foreach row $rows_here {
@@ -642,19 +653,24 @@ proc karlatch::sizer::search {spec sizes evaluator} {
                         set value [shortfall $spec $partial $unmet]
                         set better [expr {$value < $objective - $tolerance ||
                             (abs($value - $objective) <= $tolerance && [area $trial] < $size - $tolerance)}]
-                        if {$passed && $better} {
+                        if {!$passed} {
+                            dict set candidate reason "breaks [broken $partial $hard]"
+                        } elseif {!$better} {
+                            dict set candidate reason "no gain"
+                        } else {
                             set full [margins $spec $trial $corners $evaluator]
                             set value [shortfall $spec $full $unmet]
                             set better [expr {$value < $objective - $tolerance ||
                                 (abs($value - $objective) <= $tolerance && [area $trial] < $size - $tolerance)}]
+                            dict set candidate margins $full
                             if {[holds $full $hard] && $better} {
                                 set sizes $trial
                                 set margins $full
                                 set objective $value
                                 set size [area $trial]
                                 lassign [classify $margins $hard] hard unmet
-                                dict set candidate margins $full
                                 dict set candidate accepted 1
+                                dict set candidate reason accepted
                                 lappend candidates $candidate
                                 lappend log [format "accepted %-12s step %.2f  shortfall %.4f  area %.2f um2" \
                                     [dict get $candidate move] [dict get $steps $group] $objective $size]
@@ -662,6 +678,8 @@ proc karlatch::sizer::search {spec sizes evaluator} {
                                 set improved 1
                                 continue
                             }
+                            dict set candidate reason [expr {[holds $full $hard] ?
+                                "no gain at every corner" : "breaks [broken $full $hard] at the full check"}]
                         }
                         lappend candidates $candidate
                         dict set steps $group $first_step
@@ -695,8 +713,12 @@ proc karlatch::sizer::release_share {} {
 
 # Hard and unmet pairs of row and corner. A pair once met stays hard.
 proc karlatch::sizer::classify {margins {hard {}}} {
+    variable printed
     set unmet {}
     dict for {row values} $margins {
+        if {$row in $printed} {
+            continue
+        }
         dict for {corner value} $values {
             set pair [list $row $corner]
             if {$pair in $hard} {
@@ -743,6 +765,17 @@ proc karlatch::sizer::trial_rows {margins hard unmet corners} {
         }
     }
     return $wanted
+}
+
+# First hard pair that was evaluated and misses its band.
+proc karlatch::sizer::broken {margins hard} {
+    foreach pair $hard {
+        lassign $pair row corner
+        if {[dict exists $margins $row $corner] && [dict get $margins $row $corner] < 0} {
+            return [format "%s at %s (%+.3f)" $row $corner [dict get $margins $row $corner]]
+        }
+    }
+    return {}
 }
 
 # Every hard pair that was evaluated holds its band.

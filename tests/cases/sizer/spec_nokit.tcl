@@ -15,5 +15,5 @@ set specification {
     common_mode      {low 0.45  high 1.1  dvin_mv 50}
     standby_current  {max_ua 1.0}
     corners          {tt ss_cold ss_hot ff_cold ff_hot}
-    search           {evaluations 300  candidates 3}
+    search           {evaluations 2000  candidates 3}
 }
