@@ -87,8 +87,67 @@ With `--out`, the result is written to SIZES in the format of design/comparator/
 
 ## 6 Run of the default specification
 
-RUN_SECTION
+The default specification was sized on one core with the present models and the wiring of the extraction that `signoff run signoff/comparator.toml --only pex` wrote for the committed sizes.
 
-## 7 Limits
+    taskset -c 6 tclsh bin/karlatch size spec/comparator.tcl \
+        --netlist build/signoff/comparator/netlists/comparator.spice --out build/size/run/sizes.tcl
 
-LIMITS_SECTION
+The run took 330 s and 430 evaluations (a second run of the same commit took 328 s with the same figures), and it ended because no move helped. Of the evaluations, 154 included the delay, whose prediction takes about 1.8 s a corner and so most of the time. The other figures of one corner take about 0.25 s when new. At 20 ms for all figures of a corner, the same 430 evaluations would take about 9 s, within the 60 s target. The moved sizes are listed in the table below. The other devices keep the committed sizes.
+
+| Device | Before | After |
+|---|---|---|
+| MRP, MRN | 0.6/0.15, nf 1 | 0.57/0.15, nf 1 |
+| MTAIL2 | 8/0.5, nf 2 | 8.4/0.5, nf 3 |
+| MCN, MCP | 8/0.35, nf 2 | 4.915/0.35, nf 2 |
+| MINP, MINN | 30/0.5, nf 4 | 60/0.5, nf 4 |
+| output inverters | unchanged | unchanged, the delay was met |
+
+The margins of the start and of the result are listed in the table below, with the guard bands of section 3 (ns for delay and the window decisions, mV for the rest).
+
+| Row | Sizes | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| delay | start | +0.240 | +0.086 | +0.035 | +0.370 | +0.284 |
+| delay | result | +0.250 | +0.175 | +0.061 | +0.421 | +0.303 |
+| offset_sigma | start | -0.243 | -9.005 | -2.540 | +0.083 | -0.132 |
+| offset_sigma | result | +0.012 | -5.983 | -2.096 | +0.601 | +0.086 |
+| offset_spread | start | -0.730 | -27.016 | -7.621 | +0.248 | -0.395 |
+| offset_spread | result | +0.036 | -17.950 | -6.288 | +1.802 | +0.257 |
+| noise_rms | start | +0.641 | +0.587 | +0.536 | +0.715 | +0.610 |
+| noise_rms | result | +0.645 | +0.661 | +0.513 | +0.736 | +0.629 |
+| common_mode_low | start | +0.257 | -4.650 | +0.594 | -1.151 | +0.961 |
+| common_mode_low | result | +0.564 | -2.975 | +0.727 | -0.132 | +1.076 |
+| common_mode_high | start | +1.390 | +0.035 | +1.282 | +1.514 | +1.590 |
+| common_mode_high | result | +1.283 | +0.619 | +1.196 | +1.412 | +1.553 |
+| common_mode_source | start | +28.997 | +14.648 | +25.497 | +36.036 | +35.987 |
+| common_mode_source | result | +18.881 | +4.227 | +14.788 | +27.691 | +27.457 |
+| common_mode_plateau | start | -15.8 | -170.1 | +61.3 | -38.8 | +162.1 |
+| common_mode_plateau | result | -43.8 | -189.5 | +30.8 | -78.3 | +127.0 |
+
+The result meets offset_sigma and offset_spread at tt and ff_hot, which the start missed with its bands, and it shortens the low-end decision at every corner. It leaves six pairs unmet: offset_sigma and offset_spread at ss_cold and ss_hot, and common_mode_low at ss_cold (-2.975 ns) and ff_cold (-0.132 ns). The source margin at ss_cold falls from 14.6 to 4.2 mV. The search ended on the offset at tt, whose margin of +0.012 mV made it hard once met, and which refused most of the last candidates.
+
+The closest candidates at the low end all lengthen the release pair to 0.25 um, as listed in the table below (build/size/candidate_N.tcl of the same run). Candidate 1 is the result with MRP and MRN at 0.25 um. Its low end is met at ff_cold and comes to -0.419 ns at ss_cold, but its banded offset misses 8 mV at every corner (-1.51 mV at tt, -9.72 mV at ss_cold), and it was refused because offset at tt had become hard. Candidates 2 and 3 were refused because their delay at ss_hot fell 5 and 6 ps outside its band. This is the trade of the release pair that the architecture describes, in which a weaker release pair lets the latch decide earlier and gives its own mismatch more weight.
+
+| Candidate | Sizes that differ from the result | Low end, ss_cold | Least source margin | Release share |
+|---|---|---|---|---|
+| 1 | result, release L 0.25 um | -0.419 ns | +4.227 mV | 5.71 mV |
+| 2 | MCN and MCP at 5.745 um, MTAIL2 at 8 um, release L 0.25 um | -0.520 ns | +4.227 mV | 5.63 mV |
+| 3 | MINP and MINN at 58.21 um, MCN and MCP at 8.4 um, MTAIL2 at 8 um, release L 0.25 um | -0.537 ns | +4.640 mV | 5.84 mV |
+
+None of these sizes has been laid out, netlisted or simulated. The committed design/comparator/sizes.tcl is unchanged.
+
+## 7 Tests
+
+tests/sizer.test holds the default specification's limits, corners, supply and common-mode ends to the limits file. For every row it sets the limit 0.1 % either side of a banded figure at ss_cold and expects the margin to change sign. It picks the least margin and the closest candidates from unequal values in both orders, and it rejects a missing, garbled or incomplete specification, a limit that is not a number, a clock the model does not evaluate, the kit nokit, device tables of the kit nokit, and sizes without a moving device. A stub evaluator, a pure Tcl function of the sizes, tests the search without the models. It checks that a move which passes the binding corner but breaks ff_hot is refused at the full check, that the release pair stops where the banded offset at ss_cold would fail, that the step grows 5, 10, 20 and 40 %, that with nothing to raise the area shrinks to the ranges' lower ends, and that the evaluation count stops the search. One case compares the adapter with fresh model contexts at tt. The 48 cases ran in 2.3 s on one core (`taskset -c 7 tclsh tests/sizer.test`), and `taskset -c 7 tclsh tests/all.tcl` passed with 808 cases, 0 failed, the listed misses unchanged.
+
+## 8 Limits
+
+The known weaknesses of the sizer are listed below.
+
+1. Energy and standby current have no model in the present API, so the search neither holds nor raises them. The result doubles the input pair and widens MTAIL2, which adds switched capacitance and, through MTAIL2, leakage at ff_hot. Both rows must be measured before the result is used, and the adapter takes the energy model when it exists.
+2. Offset is held at Vcm 0.6 V only, although the model gives 15.6 and 13.8 mV at 0.45 and 1.1 V at tt (the sizing item offset_ends of signoff/pending). The middle of the window (Vcm 0.6 and 0.8 V) is not a row of the search either.
+3. The offset bands compare the model without wiring with the extracted bench, and the model runs 2.3 to 3.2 times high at ff. The bands are therefore loose at ff and may be tight elsewhere once the model reads the wiring.
+4. The layout generator was tested at MTAIL2 lengths of 0.5 and 1.0 um and at the widths of section 4 for the release pair, MTAIL2, the control pair and the inputs, but not at other lengths, at two fingers of the release pair or at any size of the output inverters, all of which the search may choose.
+5. The search is a local coordinate search. Its objective adds the shortfalls of unlike rows, each over its limit, so a large shortfall at one corner (the low end at ss_cold) weighs most. It stops where no single move helps, which can leave a better point that needs two moves at once.
+6. The evaluation count is checked before each trial, so a run can pass it by one trial and one full check (at most ten evaluations with five corners).
+7. A refused candidate's margins cover only the corners its trial evaluated, unless it reached the full check.
+8. The test of a table of the kit nokit writes tables under names of that kit, so it fails because no table of the wanted name is found, not because the content of a table is read and rejected.
