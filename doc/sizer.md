@@ -4,7 +4,7 @@
 
 `karlatch size` sizes the modified double-tail comparator from a specification against the delay, offset, noise and common-mode window models of doc/model.md (lib/karlatch/sizer.tcl). It starts from design/comparator/sizes.tcl and moves one group of devices at a time, a pair always together. A move changes the width by a step, the length to the next tabulated length, or the finger count by one. Widths snap to 5 nm. The step starts at 5 % of the width, doubles after each accepted move of the same group up to 40 %, and returns to 5 % after a refused one. An accepted move is tried again in the same direction with the larger step. The search ends when a whole pass over every group, kind and direction accepts nothing, or when it has used the evaluation count of the specification.
 
-Every pair of row and corner that the start meets with its guard band is a hard constraint. The pairs that the start misses form the objective, which is the sum of their shortfalls, each over the row's limit. A pair that a later move meets becomes hard from then on. A move is accepted when every hard pair holds and the objective falls, or when the objective is unchanged and the gate area (the sum of W L) falls. Energy would come before the area as a tie-break, but it has no model yet (section 7).
+Every pair of row and corner that the start meets with its guard band is a hard constraint. The pairs that the start misses form the objective, which is the sum of their shortfalls, each over the row's limit. A pair that a later move meets becomes hard from then on. A move is accepted when every hard pair holds and the objective falls, or when the objective is unchanged and the gate area (the sum of W L) falls. Energy would come before the area as a tie-break, but it has no model yet (section 8).
 
 A trial evaluates each hard row only at its binding corner, which is the corner of its least margin at the present sizes, and each unmet pair at its own corner. A trial that passes is then evaluated at every corner, and it is accepted only if every hard pair holds there too. The result is printed with every margin at every corner. An unmet pair is printed with its best margin, and the sizes are still written.
 
