@@ -22,6 +22,11 @@ namespace eval karlatch::model {
     # time step of the release interval, s, and steps of the clock edge
     variable step 2e-12
     variable ramp_steps 200
+
+    # curves of each table, length and width column, and the bias of the
+    # double-tail forms, which both inputs share
+    variable grids  [dict create]
+    variable biases [dict create]
 }
 
 proc karlatch::model::fail {message} {
@@ -102,6 +107,120 @@ proc karlatch::model::width_column {table finger} {
     return $best
 }
 
+# Width column of a device and every quantity of its length and column as
+# curves along an even gate grid: {column {drains bodies start step count
+# values}}, values a dict of quantity to a list over bodies of a list over
+# drains of the curve. The grid is empty when the gate voltages are not
+# evenly spaced, and per_um then reads the table itself.
+proc karlatch::model::grid {table l w nf} {
+    variable grids
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : [dict size [dict get $table curves]]}]
+    set key [list [dict get $table file] $stamp $l $w $nf]
+    if {[dict exists $grids $key]} {
+        return [dict get $grids $key]
+    }
+    if {[dict size $grids] > 500} {
+        set grids [dict create]
+    }
+
+    set column [width_column $table [expr {$w / double($nf)}]]
+    set length [karlatch::tables::nearest $table sizes l 0 $l]
+    set drains [karlatch::tables::axis $table 3]
+    set bodies [karlatch::tables::axis $table 2]
+    set names [lrange $karlatch::tables::columns 5 end]
+    set values [dict create]
+    set gates {}
+    foreach body $bodies {
+        set across [dict create]
+        foreach drain $drains {
+            set rows [karlatch::tables::curve $table sizes $length $column $body $drain]
+            set here [lmap row $rows {lindex $row 0}]
+            if {$gates eq {}} {
+                set gates $here
+            } elseif {$here ne $gates} {
+                set gates {}
+                break
+            }
+            set index 1
+            foreach name $names {
+                dict lappend across $name [lmap row $rows {lindex $row $index}]
+                incr index
+            }
+        }
+        if {$gates eq {}} {
+            break
+        }
+        dict for {name curves} $across {
+            dict lappend values $name $curves
+        }
+    }
+
+    set result [list $column {}]
+    set count [llength $gates]
+    if {$count >= 2} {
+        set start [lindex $gates 0]
+        set step [expr {([lindex $gates end] - $start) / ($count - 1)}]
+        set even 1
+        for {set i 0} {$i < $count} {incr i} {
+            if {abs([lindex $gates $i] - $start - $i * $step) > 1e-6} {
+                set even 0
+            }
+        }
+        if {$even} {
+            set result [list $column [list $drains $bodies $start $step $count $values]]
+        }
+    }
+    dict set grids $key $result
+    return $result
+}
+
+# per_um on a grid, or empty where a voltage lies outside it, so that
+# per_um reports the error itself.
+proc karlatch::model::on_grid {grid quantity vgs vds vsb} {
+    lassign $grid drains bodies start step count values
+    if {![string is double -strict $vgs] || ![string is double -strict $vds] ||
+            ![string is double -strict $vsb] || $vds < 0 || $vsb < -1e-9 ||
+            $vds > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9} {
+        return {}
+    }
+    set x [expr {($vgs - $start) / $step}]
+    if {$x < -1e-9 / $step || $x > $count - 1 + 1e-9 / $step} {
+        return {}
+    }
+    set i [expr {min($count - 2, max(0, int($x)))}]
+    set u [expr {$x - $i}]
+    set bottom [lindex $drains 0]
+    set scale 1.0
+    if {$vds < $bottom} {
+        if {$quantity eq "id"} {
+            set scale [expr {$vds / $bottom}]
+        }
+        set vds $bottom
+    }
+
+    # the two tabulated drain and body voltages around the bias
+    set d1 0
+    while {[lindex $drains $d1] < $vds - 1e-12} {incr d1}
+    set d0 [expr {max(0, $d1 - 1)}]
+    set p [expr {$d1 == $d0 ? 0.0 : ($vds - [lindex $drains $d0]) / ([lindex $drains $d1] - [lindex $drains $d0])}]
+    set b1 0
+    while {[lindex $bodies $b1] < $vsb - 1e-12} {incr b1}
+    set b0 [expr {max(0, $b1 - 1)}]
+    set q [expr {$b1 == $b0 ? 0.0 : ($vsb - [lindex $bodies $b0]) / ([lindex $bodies $b1] - [lindex $bodies $b0])}]
+
+    set curves [dict get $values $quantity]
+    set j [expr {$i + 1}]
+    set a [lindex $curves $b0 $d0]
+    set b [lindex $curves $b1 $d0]
+    set c [lindex $curves $b0 $d1]
+    set d [lindex $curves $b1 $d1]
+    set v00 [expr {[lindex $a $i] + $u * ([lindex $a $j] - [lindex $a $i])}]
+    set v01 [expr {[lindex $b $i] + $u * ([lindex $b $j] - [lindex $b $i])}]
+    set v10 [expr {[lindex $c $i] + $u * ([lindex $c $j] - [lindex $c $i])}]
+    set v11 [expr {[lindex $d $i] + $u * ([lindex $d $j] - [lindex $d $i])}]
+    return [expr {$scale * ((1 - $p) * ((1 - $q) * $v00 + $q * $v01) + $p * ((1 - $q) * $v10 + $q * $v11))}]
+}
+
 # A quantity of a whole device of the sizes at its bias. Voltages are VGS,
 # VDS and VSB of an NMOS and VSG, VSD and VBS of a PMOS. The tables hold the
 # junctions of one finger, so the drain and source junctions are scaled to
@@ -125,20 +244,28 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
     set w  [dict get $entry w]
     set l  [dict get $entry l]
     set nf [dict get $entry nf]
-    set column [width_column $table [expr {$w / double($nf)}]]
-
-    set value [per_um $table $quantity $l $column $vsb $vds $vgs]
+    lassign [grid $table $l $w $nf] column grid
+    set value {}
+    if {$grid ne {} && [dict exists [lindex $grid 5] $quantity]} {
+        set value [on_grid $grid $quantity $vgs $vds $vsb]
+    }
+    if {$value eq {}} {
+        set grid {}
+        set value [per_um $table $quantity $l $column $vsb $vds $vgs]
+    }
     switch -- $quantity {
         vth {
             return $value
         }
         cdd {
-            set junction [per_um $table cjd $l $column $vsb $vds $vgs]
+            set junction [expr {$grid ne {} ? [on_grid $grid cjd $vgs $vds $vsb] :
+                [per_um $table cjd $l $column $vsb $vds $vgs]}]
             set share [expr {int(($nf + 1) / 2) / double($nf)}]
             set value [expr {$value - $junction + $junction * $share}]
         }
         css {
-            set junction [per_um $table cjs $l $column $vsb $vds $vgs]
+            set junction [expr {$grid ne {} ? [on_grid $grid cjs $vgs $vds $vsb] :
+                [per_um $table cjs $l $column $vsb $vds $vgs]}]
             set share [expr {int(($nf + 2) / 2) / double($nf)}]
             set value [expr {$value - $junction + $junction * $share}]
         }
