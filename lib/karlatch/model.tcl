@@ -23,7 +23,7 @@ namespace eval karlatch::model {
     variable step 2e-12
     variable ramp_steps 200
 
-    # curves of each table, length and width column, and the bias of the
+    # width columns and curves of each table, and the bias of the
     # double-tail forms, which both inputs share
     variable grids  [dict create]
     variable biases [dict create]
@@ -40,6 +40,13 @@ proc karlatch::model::number {value} {
 # ==============================================================================
 # Device figures
 # ==============================================================================
+
+# Cached biases are dropped, so that the next prediction solves afresh. The
+# curves read from the tables are kept.
+proc karlatch::model::forget {} {
+    variable biases
+    set biases [dict create]
+}
 
 # A quantity per um at any drain and body voltage within the tables, linear
 # between the tabulated ones. Below the lowest drain voltage the current falls
@@ -115,15 +122,21 @@ proc karlatch::model::width_column {table finger} {
 proc karlatch::model::grid {table l w nf} {
     variable grids
     set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : [dict size [dict get $table curves]]}]
-    set key [list [dict get $table file] $stamp $l $w $nf]
-    if {[dict exists $grids $key]} {
-        return [dict get $grids $key]
+    set file [dict get $table file]
+    set finger [expr {$w / double($nf)}]
+    if {[dict exists $grids $file $stamp width $finger]} {
+        set column [dict get $grids $file $stamp width $finger]
+    } else {
+        set column [width_column $table $finger]
+        dict set grids $file $stamp width $finger $column
     }
-    if {[dict size $grids] > 500} {
-        set grids [dict create]
+    if {[dict exists $grids $file $stamp curves $l $column]} {
+        return [list $column [dict get $grids $file $stamp curves $l $column]]
+    }
+    if {[dict exists $grids $file $stamp width] && [dict size [dict get $grids $file $stamp width]] > 5000} {
+        dict set grids $file $stamp width [dict create]
     }
 
-    set column [width_column $table [expr {$w / double($nf)}]]
     set length [karlatch::tables::nearest $table sizes l 0 $l]
     set drains [karlatch::tables::axis $table 3]
     set bodies [karlatch::tables::axis $table 2]
@@ -155,7 +168,7 @@ proc karlatch::model::grid {table l w nf} {
         }
     }
 
-    set result [list $column {}]
+    set result {}
     set count [llength $gates]
     if {$count >= 2} {
         set start [lindex $gates 0]
@@ -167,11 +180,11 @@ proc karlatch::model::grid {table l w nf} {
             }
         }
         if {$even} {
-            set result [list $column [list $drains $bodies $start $step $count $values]]
+            set result [list $drains $bodies $start $step $count $values]
         }
     }
-    dict set grids $key $result
-    return $result
+    dict set grids $file $stamp curves $l $column $result
+    return [list $column $result]
 }
 
 # per_um on a grid, or empty where a voltage lies outside it, so that
@@ -226,25 +239,7 @@ proc karlatch::model::on_grid {grid quantity vgs vds vsb} {
 # junctions of one finger, so the drain and source junctions are scaled to
 # the diffusions that nf fingers share.
 proc karlatch::model::device {context name quantity vgs vds vsb} {
-    set sizes [dict get $context sizes]
-    if {![dict exists $sizes $name]} {
-        fail "no device $name in the sizes"
-    }
-    set entry [dict get $sizes $name]
-    set model [dict get $entry model]
-    if {![dict exists $context tables $model]} {
-        fail "no table of $model"
-    }
-    set table [dict get $context tables $model]
-    foreach key {w l nf} {
-        if {![dict exists $entry $key] || ![number [dict get $entry $key]] || [dict get $entry $key] <= 0} {
-            fail "$name: $key is missing or not a positive number"
-        }
-    }
-    set w  [dict get $entry w]
-    set l  [dict get $entry l]
-    set nf [dict get $entry nf]
-    lassign [grid $table $l $w $nf] column grid
+    lassign [sized $context $name] table l w nf column grid
     set value {}
     if {$grid ne {} && [dict exists [lindex $grid 5] $quantity]} {
         set value [on_grid $grid $quantity $vgs $vds $vsb]
@@ -271,6 +266,49 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
         }
     }
     return [expr {$value * $w}]
+}
+
+# A device of the sizes for the stepped loops: {context name grid width}.
+proc karlatch::model::handle {context name} {
+    lassign [sized $context $name] table l w nf column grid
+    return [list $context $name $grid $w]
+}
+
+# id, gm or gds of a handle's device, as device gives it.
+proc karlatch::model::signal {handle quantity vgs vds vsb} {
+    lassign $handle context name grid w
+    if {$grid ne {}} {
+        set value [on_grid $grid $quantity $vgs $vds $vsb]
+        if {$value ne {}} {
+            return [expr {$value * $w}]
+        }
+    }
+    return [device $context $name $quantity $vgs $vds $vsb]
+}
+
+# Table, length, width, fingers, width column and grid of a device of the
+# sizes.
+proc karlatch::model::sized {context name} {
+    set sizes [dict get $context sizes]
+    if {![dict exists $sizes $name]} {
+        fail "no device $name in the sizes"
+    }
+    set entry [dict get $sizes $name]
+    set model [dict get $entry model]
+    if {![dict exists $context tables $model]} {
+        fail "no table of $model"
+    }
+    set table [dict get $context tables $model]
+    foreach key {w l nf} {
+        if {![dict exists $entry $key] || ![number [dict get $entry $key]] || [dict get $entry $key] <= 0} {
+            fail "$name: $key is missing or not a positive number"
+        }
+    }
+    set w  [dict get $entry w]
+    set l  [dict get $entry l]
+    set nf [dict get $entry nf]
+    lassign [grid $table $l $w $nf] column grid
+    return [list $table $l $w $nf $column $grid]
 }
 
 # Wiring capacitance of an extracted netlist on a node, or between two nodes
@@ -457,8 +495,28 @@ proc karlatch::model::second_stage {context tail latch level} {
 # ==============================================================================
 
 # Figures common to the double-tail forms: first stage, latch supply, node
-# capacitances and the thresholds of eq. 8 and eq. 11.
+# capacitances and the thresholds of eq. 8 and eq. 11. They do not depend on
+# the input, so each is solved once for both inputs.
 proc karlatch::model::double_tail_bias {context modified} {
+    variable biases
+    set key [list $modified [dict get $context sizes] [dict get $context vdd] [dict get $context vcm] \
+        [dict get $context extra] [expr {[dict exists $context edge] ? [dict get $context edge] : {}}] \
+        [lmap {model table} [dict get $context tables] {
+            list $model [dict get $table file] [expr {[dict exists $table stamp] ?
+                [dict get $table stamp] : [dict size [dict get $table curves]]}]
+        }]]
+    if {[dict exists $biases $key]} {
+        return [dict get $biases $key]
+    }
+    if {[dict size $biases] > 200} {
+        set biases [dict create]
+    }
+    set bias [solve_double_tail $context $modified]
+    dict set biases $key $bias
+    return $bias
+}
+
+proc karlatch::model::solve_double_tail {context modified} {
     set vdd [dict get $context vdd]
     set switch [expr {$modified ? "MSWN" : ""}]
     set first [first_stage $context MINP $switch MTAIL1]
@@ -603,6 +661,13 @@ proc karlatch::model::release {context bias first} {
     set c_ground [expr {$c_out - $c_cross}]
     set c_diff [expr {$c_out + $c_cross}]
     set reach [lindex [karlatch::tables::axis [table_of $context MLP1] 2] end]
+    foreach name {MLP1 MLP2 MTAIL2 MRP MRN MLN1 MLN2} {
+        set handles($name) [handle $context $name]
+    }
+    set control [dict get $first control]
+    if {$control ne ""} {
+        set handles(control) [handle $context $control]
+    }
     while {max($lp, $ln) < $vthn} {
         if {$time > 20e-9} {
             fail "the latch outputs never reach the threshold of [format %.3f $vthn] V"
@@ -611,9 +676,9 @@ proc karlatch::model::release {context bias first} {
         # the control PMOS sees the common fall of fn and fp
         if {$time >= $settle} {
             set gain 0.0
-            if {[dict get $first control] ne "" && $fall > 0} {
+            if {$control ne "" && $fall > 0} {
                 set vsg [expr {min($fall, $vdd)}]
-                set gain [device $context [dict get $first control] gm $vsg $vsg 0]
+                set gain [signal $handles(control) gm $vsg $vsg 0]
             }
             set spread [expr {$spread + ([dict get $first difference] + $gain * $spread) * $step / [dict get $first capacitance]}]
         }
@@ -621,11 +686,11 @@ proc karlatch::model::release {context bias first} {
         set fn [expr {max(0.0, min($vdd, $vdd - $fall - $spread / 2))}]
         set fp [expr {max(0.0, min($vdd, $vdd - $fall + $spread / 2))}]
         set body [expr {min($vdd - $node, $reach)}]
-        set up_lp [device $context MLP1 id [expr {max(0.0, $node - $ln)}] [expr {max(0.0, $node - $lp)}] $body]
-        set up_ln [device $context MLP2 id [expr {max(0.0, $node - $lp)}] [expr {max(0.0, $node - $ln)}] $body]
-        set feed [device $context MTAIL2 id $vdd [expr {$vdd - $node}] 0]
-        set into_lp [expr {$up_lp - [device $context MRP id $fn $lp 0] - [device $context MLN1 id $ln $lp 0]}]
-        set into_ln [expr {$up_ln - [device $context MRN id $fp $ln 0] - [device $context MLN2 id $lp $ln 0]}]
+        set up_lp [signal $handles(MLP1) id [expr {max(0.0, $node - $ln)}] [expr {max(0.0, $node - $lp)}] $body]
+        set up_ln [signal $handles(MLP2) id [expr {max(0.0, $node - $lp)}] [expr {max(0.0, $node - $ln)}] $body]
+        set feed [signal $handles(MTAIL2) id $vdd [expr {$vdd - $node}] 0]
+        set into_lp [expr {$up_lp - [signal $handles(MRP) id $fn $lp 0] - [signal $handles(MLN1) id $ln $lp 0]}]
+        set into_ln [expr {$up_ln - [signal $handles(MRN) id $fp $ln 0] - [signal $handles(MLN2) id $lp $ln 0]}]
         set sum [expr {$lp + $ln + ($into_lp + $into_ln) * $step / $c_ground}]
         set difference [expr {$lp - $ln + ($into_lp - $into_ln) * $step / $c_diff}]
         set lp [expr {max(0.0, ($sum + $difference) / 2)}]
