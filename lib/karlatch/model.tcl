@@ -121,7 +121,7 @@ proc karlatch::model::width_column {table finger} {
 # evenly spaced, and per_um then reads the table itself.
 proc karlatch::model::grid {table l w nf} {
     variable grids
-    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : [dict size [dict get $table curves]]}]
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
     set file [dict get $table file]
     set finger [expr {$w / double($nf)}]
     if {[dict exists $grids $file $stamp width $finger]} {
@@ -274,7 +274,8 @@ proc karlatch::model::handle {context name} {
     return [list $context $name $grid $w]
 }
 
-# id, gm or gds of a handle's device, as device gives it.
+# A quantity of a handle's device as device gives it, for every quantity
+# but cdd and css, whose junctions it does not share.
 proc karlatch::model::signal {handle quantity vgs vds vsb} {
     lassign $handle context name grid w
     if {$grid ne {}} {
@@ -337,10 +338,11 @@ proc karlatch::model::injection {context reset node_capacitance} {
     set overlap [device $context $reset cgd 0 0.05 0]
     set off [device $context $reset cgg 0 0.05 0]
     set lift 0.0
+    set handle [handle $context $reset]
     for {set i 0} {$i < $ramp_steps} {incr i} {
         set vsg [expr {$vdd - ($i + 0.5) * $dt * $slope}]
-        set channel [expr {max(0.0, [device $context $reset cgg $vsg 0.05 0] - $off)}]
-        set conductance [device $context $reset gds $vsg 0.05 0]
+        set channel [expr {max(0.0, [signal $handle cgg $vsg 0.05 0] - $off)}]
+        set conductance [signal $handle gds $vsg 0.05 0]
         set charge [expr {($channel / 2 + $overlap) * $slope * $dt - $conductance * $lift * $dt}]
         set lift [expr {$lift + $charge / $node_capacitance}]
     }
@@ -367,6 +369,18 @@ proc karlatch::model::gate_charge {context name low high vsb} {
         set charge [expr {$charge + [device $context $name cgg $vgs 0.05 $vsb] * $step}]
     }
     return $charge
+}
+
+# Highest source-body voltage of the table of a device, read once a table.
+proc karlatch::model::reach {context name} {
+    variable grids
+    set table [table_of $context $name]
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
+    set file [dict get $table file]
+    if {![dict exists $grids $file $stamp reach]} {
+        dict set grids $file $stamp reach [lindex [karlatch::tables::axis $table 2] end]
+    }
+    return [dict get $grids $file $stamp reach]
 }
 
 proc karlatch::model::table_of {context name} {
@@ -413,6 +427,49 @@ proc karlatch::model::solve {function low high {count {}}} {
     return [expr {($low + $high) / 2}]
 }
 
+# Root of a rising function between low and high by regula falsi with the
+# Illinois step, to 1e-12 V. Where the function does not change sign the end
+# nearer to the root is returned, as the bisection returns it.
+proc karlatch::model::root {function low high} {
+    set f_low [{*}$function $low]
+    if {$f_low >= 0} {
+        return $low
+    }
+    set f_high [{*}$function $high]
+    if {$f_high < 0} {
+        return $high
+    }
+    set side 0
+    set x $low
+    for {set i 0} {$i < 100 && $high - $low > 1e-12} {incr i} {
+        set last $x
+        set x [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
+        if {$x <= $low || $x >= $high} {
+            set x [expr {($low + $high) / 2}]
+        }
+        set f [{*}$function $x]
+        if {$f < 0} {
+            set low $x
+            set f_low $f
+            if {$side < 0} {
+                set f_high [expr {$f_high / 2}]
+            }
+            set side -1
+        } else {
+            set high $x
+            set f_high $f
+            if {$side > 0} {
+                set f_low [expr {$f_low / 2}]
+            }
+            set side 1
+        }
+        if {abs($x - $last) < 1e-13 || $f == 0} {
+            break
+        }
+    }
+    return $x
+}
+
 # ==============================================================================
 # Bias at the start of evaluation
 # ==============================================================================
@@ -420,9 +477,9 @@ proc karlatch::model::solve {function low high {count {}}} {
 # Tail node voltage at which the tail switch carries a current.
 proc karlatch::model::tail_node {context tail current} {
     set vdd [dict get $context vdd]
-    return [solve [list apply {{context tail current vdd v} {
-        expr {[karlatch::model::device $context $tail id $vdd $v 0] - $current}
-    }} $context $tail $current $vdd] 0.0 [expr {$vdd / 2}]]
+    return [root [list apply {{handle current vdd v} {
+        expr {[karlatch::model::signal $handle id $vdd $v 0] - $current}
+    }} [handle $context $tail] $current $vdd] 0.0 [expr {$vdd / 2}]]
 }
 
 # First stage with fn and fp at VDD: each input device carries i1 with its
@@ -434,17 +491,20 @@ proc karlatch::model::first_stage {context input switch tail} {
 
     # source voltage at which the stack below carries what the input device does
     set balance [list apply {{context input switch tail vdd vcm vs} {
-        set i1 [karlatch::model::device $context $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
+        set i1 [karlatch::model::signal $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
         set vt [karlatch::model::tail_node $context $tail [expr {2 * $i1}]]
-        if {$switch eq {}} {
+        if {[llength $switch] == 0} {
             return [expr {$vs - $vt}]
         }
-        set below [karlatch::model::device $context $switch id [expr {$vdd - $vt}] [expr {max($vs - $vt, 0)}] $vt]
+        set below [karlatch::model::signal $switch id [expr {$vdd - $vt}] [expr {max($vs - $vt, 0)}] $vt]
         return [expr {$below - $i1}]
-    }} $context $input $switch $tail $vdd $vcm]
+    }} $context [handle $context $input] {} $tail $vdd $vcm]
+    if {$switch ne {}} {
+        lset balance 4 [handle $context $switch]
+    }
     # the tables reach a source-body voltage of 0.2 V
-    set top [lindex [karlatch::tables::axis [table_of $context $input] 2] end]
-    set vs [solve $balance 0.0 $top]
+    set top [reach $context $input]
+    set vs [root $balance 0.0 $top]
     if {$vs > $top - 1e-3} {
         fail [format "the source of %s sits above the tables' %s V" $input $top]
     }
@@ -458,13 +518,13 @@ proc karlatch::model::first_stage {context input switch tail} {
 proc karlatch::model::reset_source {context {tail MTAIL1}} {
     set vdd [dict get $context vdd]
     set vcm [dict get $context vcm]
-    set reach [lindex [karlatch::tables::axis [table_of $context MINP] 2] end]
-    set balance [list apply {{context tail vdd vcm v} {
-        expr {[karlatch::model::device $context $tail id 0 $v 0] -
-            [karlatch::model::device $context MINP id [expr {$vcm - $v}] [expr {$vdd - $v}] $v]}
-    }} $context $tail $vdd $vcm]
+    set reach [reach $context MINP]
+    set balance [list apply {{tail input vdd vcm v} {
+        expr {[karlatch::model::signal $tail id 0 $v 0] -
+            [karlatch::model::signal $input id [expr {$vcm - $v}] [expr {$vdd - $v}] $v]}
+    }} [handle $context $tail] [handle $context MINP] $vdd $vcm]
     set top [expr {min($vcm, $reach)}]
-    set level [solve $balance 0.0 $top]
+    set level [root $balance 0.0 $top]
     if {$level > $top - 1e-3} {
         fail [format "the input sources sit above %.3f V in reset" $top]
     }
@@ -475,14 +535,14 @@ proc karlatch::model::reset_source {context {tail MTAIL1}} {
 # the top node, which the second tail feeds. Returns ib and the top voltage.
 proc karlatch::model::second_stage {context tail latch level} {
     set vdd [dict get $context vdd]
-    set balance [list apply {{context tail latch level vdd top} {
-        set through [karlatch::model::device $context $tail id $vdd [expr {$vdd - $top}] 0]
-        set down [karlatch::model::device $context $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
+    set balance [list apply {{tail latch level vdd top} {
+        set through [karlatch::model::signal $tail id $vdd [expr {$vdd - $top}] 0]
+        set down [karlatch::model::signal $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
         expr {2 * $down - $through}
-    }} $context $tail $latch $level $vdd]
-    set reach [lindex [karlatch::tables::axis [table_of $context $latch] 2] end]
+    }} [handle $context $tail] [handle $context $latch] $level $vdd]
+    set reach [reach $context $latch]
     set low [expr {max($level, $vdd - $reach)}]
-    set top [solve $balance $low $vdd]
+    set top [root $balance $low $vdd]
     if {$top < $low + 1e-3} {
         fail [format "the top node of %s sits below the tables' reach of %.3f V" $latch $low]
     }
@@ -501,9 +561,10 @@ proc karlatch::model::double_tail_bias {context modified} {
     variable biases
     set key [list $modified [dict get $context sizes] [dict get $context vdd] [dict get $context vcm] \
         [dict get $context extra] [expr {[dict exists $context edge] ? [dict get $context edge] : {}}] \
-        [lmap {model table} [dict get $context tables] {
-            list $model [dict get $table file] [expr {[dict exists $table stamp] ?
-                [dict get $table stamp] : [dict size [dict get $table curves]]}]
+        [lmap model {nfet_01v8_lvt pfet_01v8_lvt} {
+            if {![dict exists $context tables $model]} continue
+            set table [dict get $context tables $model]
+            list [dict get $table file] [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
         }]]
     if {[dict exists $biases $key]} {
         return [dict get $biases $key]
@@ -660,7 +721,7 @@ proc karlatch::model::release {context bias first} {
     set spread 0.0
     set c_ground [expr {$c_out - $c_cross}]
     set c_diff [expr {$c_out + $c_cross}]
-    set reach [lindex [karlatch::tables::axis [table_of $context MLP1] 2] end]
+    set reach [reach $context MLP1]
     foreach name {MLP1 MLP2 MTAIL2 MRP MRN MLN1 MLN2} {
         set handles($name) [handle $context $name]
     }
@@ -825,7 +886,7 @@ proc karlatch::model::predict_conventional {context} {
     set i1 [dict get $first i1]
     set vthn [device $context MLN1 vth 0.6 0.6 0]
     set vthp [device $context MLP1 vth 0.6 0.6 0]
-    set reach [lindex [karlatch::tables::axis [table_of $context MLN1] 2] end]
+    set reach [reach $context MLN1]
 
     # In reset dp and dn creep up until the latch NMOS carry no more than
     # the tail leaks, at the body voltage the tables reach.
