@@ -275,16 +275,47 @@ proc karlatch::model::handle {context name} {
 }
 
 # A quantity of a handle's device as device gives it, for every quantity
-# but cdd and css, whose junctions it does not share.
+# but cdd and css, whose junctions it does not share. The loops call it
+# with computed voltages, so it skips the number checks of on_grid and
+# leaves every voltage off the grid to device.
 proc karlatch::model::signal {handle quantity vgs vds vsb} {
     lassign $handle context name grid w
-    if {$grid ne {}} {
-        set value [on_grid $grid $quantity $vgs $vds $vsb]
-        if {$value ne {}} {
-            return [expr {$value * $w}]
-        }
+    lassign $grid drains bodies start step count values
+    set x [expr {($vgs - $start) / $step}]
+    if {$grid eq {} || $vds < 0 || $vsb < -1e-9 || $x < -1e-9 / $step || $x > $count - 1 + 1e-9 / $step ||
+            $vds > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9} {
+        return [device $context $name $quantity $vgs $vds $vsb]
     }
-    return [device $context $name $quantity $vgs $vds $vsb]
+    set i [expr {min($count - 2, max(0, int($x)))}]
+    set u [expr {$x - $i}]
+    set j [expr {$i + 1}]
+    set scale $w
+    if {$vds < [lindex $drains 0]} {
+        if {$quantity eq "id"} {
+            set scale [expr {$w * $vds / [lindex $drains 0]}]
+        }
+        set vds [lindex $drains 0]
+    }
+    set d1 0
+    while {[lindex $drains $d1] < $vds - 1e-12} {incr d1}
+    set d0 [expr {max(0, $d1 - 1)}]
+    set curves [dict get $values $quantity]
+    if {$d1 == $d0} {
+        set p 0.0
+    } else {
+        set low [lindex $drains $d0]
+        set p [expr {($vds - $low) / ([lindex $drains $d1] - $low)}]
+    }
+    if {$vsb <= 1e-12} {
+        set a [lindex $curves 0 $d0]
+        set c [lindex $curves 0 $d1]
+        set ai [lindex $a $i]
+        set ci [lindex $c $i]
+        return [expr {$scale * ((1 - $p) * ($ai + $u * ([lindex $a $j] - $ai)) +
+            $p * ($ci + $u * ([lindex $c $j] - $ci)))}]
+    }
+    set value [on_grid $grid $quantity $vgs $vds $vsb]
+    return [expr {$value * $scale}]
 }
 
 # Table, length, width, fingers, width column and grid of a device of the

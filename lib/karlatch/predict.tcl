@@ -66,12 +66,18 @@ proc karlatch::predict::resize {context entries} {
 
 # Every figure of the corner: the delay terms of the cell at both inputs,
 # the offset sigma at the noise bench's common mode, the window margins at
-# both ends and the noise. The offset takes the trajectory that the noise
-# follows, because up to the start of regeneration the two are the same.
-proc karlatch::predict::corner {context} {
+# both ends and the noise, and in timesVar the milliseconds of each. The
+# offset takes the trajectory that the noise follows, because up to the
+# start of regeneration the two are the same.
+proc karlatch::predict::corner {context {timesVar {}}} {
     variable inputs
+    if {$timesVar ne ""} {
+        upvar 1 $timesVar times
+    }
+    set times [dict create]
     set noise [dict get $context noise]
     set result [dict create corner [dict get $context corner]]
+    set start [clock microseconds]
 
     set delay [dict create sizes [dict get $noise sizes] tables [dict get $noise tables] \
         vdd [dict get $noise vdd] vcm [dict get $noise vcm] extra [dict get $noise extra]]
@@ -81,11 +87,13 @@ proc karlatch::predict::corner {context} {
         dict set result delay $dvin [dict create discharge [dict get $terms discharge] \
             latch [dict get $terms latch] total [dict get $terms total]]
     }
+    lap times delay start
 
     set figures [karlatch::noise::figures $noise]
     dict set result noise [dict create rms_mv [dict get $figures rms_mv] \
         bench_mv [dict get $figures bench_mv] density_nv [dict get $figures static density_nv] \
         greatest [dict get $figures greatest]]
+    lap times noise start
     # Where the noise's decision comes before the start of regeneration (at
     # ss_cold), the offset needs its own trajectory.
     set shared $noise
@@ -95,12 +103,22 @@ proc karlatch::predict::corner {context} {
     set sigma [karlatch::offset::sigma $shared [dict get $context coefficients]]
     dict set result offset [dict create vcm [dict get $noise vcm] total [dict get $sigma total] \
         worst [karlatch::offset::worst [dict remove $sigma total]]]
+    lap times offset start
 
     dict for {vcm end} [dict get $context ends] {
         set point [karlatch::window::point $end]
         dict set result window $vcm [dict filter $point key low high source_margin decision plateau call]
+        lap times "window $vcm" start
     }
     return $result
+}
+
+# Milliseconds since a start into a dict of times, and a new start.
+proc karlatch::predict::lap {timesVar name startVar} {
+    upvar 1 $timesVar times $startVar start
+    set now [clock microseconds]
+    dict set times $name [expr {($now - $start) / 1000.0}]
+    set start $now
 }
 
 # Cached trajectories and biases are dropped, so that the next prediction
