@@ -567,8 +567,9 @@ proc karlatch::noise::weights {steps} {
 proc karlatch::noise::step_densities {context step} {
     lassign [lrange $step 23 34] gm_i gds_i gm_s gds_s gm_c gds_c gm_r gds_r gm_ln gds_ln gm_lp gds_lp
     lassign [lrange $step 38 42] fn sn vt l top
-    dict with context {}
-    lassign [lindex [dict get $devices MINP] 0] drains bodies start step_v count
+    set vdd [dict get $context vdd]
+    set vcm [dict get $context vcm]
+    lassign [lindex [dict get $context devices MINP] 0] drains bodies start step_v count
     set gate_top [expr {$start + ($count - 1) * $step_v}]
     set drain_top [lindex $drains end]
     set high [expr {min($fn, $vdd)}]

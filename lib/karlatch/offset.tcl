@@ -286,8 +286,14 @@ proc karlatch::offset::figures {device vgs vds vsb} {
         fail [format "VDS %.4f V or VSB %.4f V above the table's %s V and %s V" $vds $vsb \
             [lindex $drains end] [lindex $bodies end]]
     }
-    lassign [interval $drains $read] d0 p
-    set d1 [expr {$d0 + 1}]
+
+    # interval written out, as it is called here most
+    set d1 1
+    set last [expr {[llength $drains] - 1}]
+    while {$d1 < $last && [lindex $drains $d1] < $read} {incr d1}
+    set d0 [expr {$d1 - 1}]
+    set low [lindex $drains $d0]
+    set p [expr {min(1.0, max(0.0, ($read - $low) / ([lindex $drains $d1] - $low)))}]
     if {$vsb <= 0} {
         set b0 0
         set q 0.0
