@@ -296,26 +296,51 @@ proc karlatch::model::signal {handle quantity vgs vds vsb} {
         }
         set vds [lindex $drains 0]
     }
-    set d1 0
-    while {[lindex $drains $d1] < $vds - 1e-12} {incr d1}
-    set d0 [expr {max(0, $d1 - 1)}]
+    # first tabulated drain voltage at or above vds, and the one below it
+    set d1 [expr {min([llength $drains] - 1, [lsearch -bisect -real -increasing $drains [expr {$vds - 1e-12}]] + 1)}]
+    if {$d1 > 0 && [lindex $drains $d1-1] >= $vds - 1e-12} {
+        incr d1 -1
+    }
     set curves [dict get $values $quantity]
-    if {$d1 == $d0} {
+    if {$d1 == 0} {
+        set d0 0
         set p 0.0
     } else {
+        set d0 [expr {$d1 - 1}]
         set low [lindex $drains $d0]
         set p [expr {($vds - $low) / ([lindex $drains $d1] - $low)}]
     }
+    set a [lindex $curves 0 $d0]
+    set c [lindex $curves 0 $d1]
+    set ai [lindex $a $i]
+    set ci [lindex $c $i]
+    set v00 [expr {$ai + $u * ([lindex $a $j] - $ai)}]
+    set v10 [expr {$ci + $u * ([lindex $c $j] - $ci)}]
     if {$vsb <= 1e-12} {
-        set a [lindex $curves 0 $d0]
-        set c [lindex $curves 0 $d1]
+        return [expr {$scale * ((1 - $p) * $v00 + $p * $v10)}]
+    }
+    set b1 [expr {min([llength $bodies] - 1, [lsearch -bisect -real -increasing $bodies [expr {$vsb - 1e-12}]] + 1)}]
+    if {[lindex $bodies $b1-1] >= $vsb - 1e-12} {
+        incr b1 -1
+    }
+    set b0 [expr {$b1 - 1}]
+    set low [lindex $bodies $b0]
+    set q [expr {($vsb - $low) / ([lindex $bodies $b1] - $low)}]
+    if {$b0 > 0} {
+        set a [lindex $curves $b0 $d0]
+        set c [lindex $curves $b0 $d1]
         set ai [lindex $a $i]
         set ci [lindex $c $i]
-        return [expr {$scale * ((1 - $p) * ($ai + $u * ([lindex $a $j] - $ai)) +
-            $p * ($ci + $u * ([lindex $c $j] - $ci)))}]
+        set v00 [expr {$ai + $u * ([lindex $a $j] - $ai)}]
+        set v10 [expr {$ci + $u * ([lindex $c $j] - $ci)}]
     }
-    set value [on_grid $grid $quantity $vgs $vds $vsb]
-    return [expr {$value * $scale}]
+    set b [lindex $curves $b1 $d0]
+    set d [lindex $curves $b1 $d1]
+    set bi [lindex $b $i]
+    set di [lindex $d $i]
+    set v01 [expr {$bi + $u * ([lindex $b $j] - $bi)}]
+    set v11 [expr {$di + $u * ([lindex $d $j] - $di)}]
+    return [expr {$scale * ((1 - $p) * ((1 - $q) * $v00 + $q * $v01) + $p * ((1 - $q) * $v10 + $q * $v11))}]
 }
 
 # Table, length, width, fingers, width column and grid of a device of the
@@ -395,9 +420,10 @@ proc karlatch::model::gate_charge {context name low high vsb} {
     set steps 50
     set step [expr {($high - $low) / $steps}]
     set charge 0.0
+    set handle [handle $context $name]
     for {set i 0} {$i < $steps} {incr i} {
         set vgs [expr {$low + ($i + 0.5) * $step}]
-        set charge [expr {$charge + [device $context $name cgg $vgs 0.05 $vsb] * $step}]
+        set charge [expr {$charge + [signal $handle cgg $vgs 0.05 $vsb] * $step}]
     }
     return $charge
 }
@@ -425,13 +451,14 @@ proc karlatch::model::gate_for_current {context name current vds vsb} {
     variable steps
     set low 0.0
     set high 1.2
-    if {[device $context $name id $high $vds $vsb] < $current} {
+    set handle [handle $context $name]
+    if {[signal $handle id $high $vds $vsb] < $current} {
         fail [format "%s cannot carry %.1f uA at a drain voltage of %.3f V" \
             $name [expr {$current * 1e6}] $vds]
     }
     for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[device $context $name id $middle $vds $vsb] < $current} {
+        if {[signal $handle id $middle $vds $vsb] < $current} {
             set low $middle
         } else {
             set high $middle

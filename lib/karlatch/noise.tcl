@@ -393,9 +393,14 @@ proc karlatch::noise::density {context name vgs vds gm gds} {
     lassign [dict get $context noise_curves $name] drains factors
     set step $karlatch::tables::gate_step
     set read [expr {max($vds, [lindex $drains 0])}]
-    lassign [karlatch::offset::interval $drains $read] d0 p
+    set d1 1
+    set last [expr {[llength $drains] - 1}]
+    while {$d1 < $last && [lindex $drains $d1] < $read} {incr d1}
+    set d0 [expr {$d1 - 1}]
+    set bottom [lindex $drains $d0]
+    set p [expr {min(1.0, max(0.0, ($read - $bottom) / ([lindex $drains $d1] - $bottom)))}]
     set curve0 [lindex $factors $d0]
-    set curve1 [lindex $factors [expr {$d0 + 1}]]
+    set curve1 [lindex $factors $d1]
     set x [expr {max(0.0, min([llength $curve0] - 1, $vgs / $step))}]
     set i [expr {min([llength $curve0] - 2, int($x))}]
     set u [expr {$x - $i}]

@@ -352,18 +352,24 @@ proc karlatch::offset::charge {device quantity vgs vds vsb} {
     }
     lassign [interval $drains $read] d0 p
     set d1 [expr {$d0 + 1}]
-    lassign [interval $bodies $vsb] b0 q
+    if {$vsb <= 0} {
+        set b0 0
+        set q 0.0
+    } else {
+        lassign [interval $bodies $vsb] b0 q
+    }
     set b1 [expr {$b0 + 1}]
 
     set value 0.0
     set share 0.0
+    set high [expr {$column + 8}]
     foreach b [list $b0 $b1] wb [list [expr {1 - $q}] $q] {
         if {$wb == 0} continue
         foreach d [list $d0 $d1] wd [list [expr {1 - $p}] $p] {
             if {$wd == 0} continue
             set row [lindex $rows $b $d $i]
             set low [lindex $row $column]
-            set value [expr {$value + $wb * $wd * ($low + $u * ([lindex $row $column+8] - $low))}]
+            set value [expr {$value + $wb * $wd * ($low + $u * ([lindex $row $high] - $low))}]
             if {$junction >= 0} {
                 set low [lindex $row $junction]
                 set share [expr {$share + $wb * $wd * ($low + $u * ([lindex $row $junction+8] - $low))}]
