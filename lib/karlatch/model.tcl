@@ -241,7 +241,7 @@ proc karlatch::model::on_grid {grid quantity vgs vds vsb} {
 proc karlatch::model::device {context name quantity vgs vds vsb} {
     lassign [sized $context $name] table l w nf column grid
     set value {}
-    if {$grid ne {} && [dict exists [lindex $grid 5] $quantity]} {
+    if {[llength $grid] > 0 && [dict exists [lindex $grid 5] $quantity]} {
         set value [on_grid $grid $quantity $vgs $vds $vsb]
     }
     if {$value eq {}} {
@@ -253,13 +253,13 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
             return $value
         }
         cdd {
-            set junction [expr {$grid ne {} ? [on_grid $grid cjd $vgs $vds $vsb] :
+            set junction [expr {[llength $grid] > 0 ? [on_grid $grid cjd $vgs $vds $vsb] :
                 [per_um $table cjd $l $column $vsb $vds $vgs]}]
             set share [expr {int(($nf + 1) / 2) / double($nf)}]
             set value [expr {$value - $junction + $junction * $share}]
         }
         css {
-            set junction [expr {$grid ne {} ? [on_grid $grid cjs $vgs $vds $vsb] :
+            set junction [expr {[llength $grid] > 0 ? [on_grid $grid cjs $vgs $vds $vsb] :
                 [per_um $table cjs $l $column $vsb $vds $vgs]}]
             set share [expr {int(($nf + 2) / 2) / double($nf)}]
             set value [expr {$value - $junction + $junction * $share}]
@@ -268,10 +268,18 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
     return [expr {$value * $w}]
 }
 
-# A device of the sizes for the stepped loops: {context name grid width}.
+# A device of the sizes for the stepped loops: its context, name and width,
+# and the grid with its limits worked out, or no grid.
 proc karlatch::model::handle {context name} {
     lassign [sized $context $name] table l w nf column grid
-    return [list $context $name $grid $w]
+    if {[llength $grid] == 0} {
+        return [list $context $name $w 0]
+    }
+    lassign $grid drains bodies start step count values
+    return [list $context $name $w 1 $start $step [expr {-1e-9 / $step}] \
+        [expr {$count - 1 + 1e-9 / $step}] [expr {$count - 2}] [expr {[lindex $drains end] + 1e-9}] \
+        [expr {[lindex $bodies end] + 1e-9}] [lindex $drains 0] [expr {[llength $drains] - 1}] \
+        [expr {[llength $bodies] - 1}] $drains $bodies $values]
 }
 
 # A quantity of a handle's device as device gives it, for every quantity
@@ -279,25 +287,27 @@ proc karlatch::model::handle {context name} {
 # with computed voltages, so it skips the number checks of on_grid and
 # leaves every voltage off the grid to device.
 proc karlatch::model::signal {handle quantity vgs vds vsb} {
-    lassign $handle context name grid w
-    lassign $grid drains bodies start step count values
-    set x [expr {($vgs - $start) / $step}]
-    if {$grid eq {} || $vds < 0 || $vsb < -1e-9 || $x < -1e-9 / $step || $x > $count - 1 + 1e-9 / $step ||
-            $vds > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9} {
+    lassign $handle context name w gridded start step x_low x_high i_top d_high b_high bottom d_last b_last \
+        drains bodies values
+    if {!$gridded} {
         return [device $context $name $quantity $vgs $vds $vsb]
     }
-    set i [expr {min($count - 2, max(0, int($x)))}]
+    set x [expr {($vgs - $start) / $step}]
+    if {$vds < 0 || $vsb < -1e-9 || $x < $x_low || $x > $x_high || $vds > $d_high || $vsb > $b_high} {
+        return [device $context $name $quantity $vgs $vds $vsb]
+    }
+    set i [expr {min($i_top, max(0, int($x)))}]
     set u [expr {$x - $i}]
     set j [expr {$i + 1}]
     set scale $w
-    if {$vds < [lindex $drains 0]} {
+    if {$vds < $bottom} {
         if {$quantity eq "id"} {
-            set scale [expr {$w * $vds / [lindex $drains 0]}]
+            set scale [expr {$w * $vds / $bottom}]
         }
-        set vds [lindex $drains 0]
+        set vds $bottom
     }
     # first tabulated drain voltage at or above vds, and the one below it
-    set d1 [expr {min([llength $drains] - 1, [lsearch -bisect -real -increasing $drains [expr {$vds - 1e-12}]] + 1)}]
+    set d1 [expr {min($d_last, [lsearch -bisect -real -increasing $drains [expr {$vds - 1e-12}]] + 1)}]
     if {$d1 > 0 && [lindex $drains $d1-1] >= $vds - 1e-12} {
         incr d1 -1
     }
@@ -319,7 +329,7 @@ proc karlatch::model::signal {handle quantity vgs vds vsb} {
     if {$vsb <= 1e-12} {
         return [expr {$scale * ((1 - $p) * $v00 + $p * $v10)}]
     }
-    set b1 [expr {min([llength $bodies] - 1, [lsearch -bisect -real -increasing $bodies [expr {$vsb - 1e-12}]] + 1)}]
+    set b1 [expr {min($b_last, [lsearch -bisect -real -increasing $bodies [expr {$vsb - 1e-12}]] + 1)}]
     if {[lindex $bodies $b1-1] >= $vsb - 1e-12} {
         incr b1 -1
     }
