@@ -265,7 +265,7 @@ Every sign agrees with the bench. Eight of the eighteen figures lie within 1.3x,
 | 0.6 V | ss_cold | 10.3 mV | release | exceeds | exceeds |
 | 1.1 V | ss_cold | 42.8 mV | latch_p | exceeds | exceeds |
 
-Against 40 schematic samples of the bench at every corner the totals at 0.6 V lie within three standard errors at tt, ss_cold and ss_hot and 2.3 and 3.2 times too high at ff_cold and ff_hot, where the first stage overrides the latch side (doc/offset.md, section 4). At 0.6 V tt (6.43 mV) and ff_cold (5.44 mV) meet both 8.0 and 6.5 mV, ff_hot (6.53 mV) meets 8.0 mV only, and ss_hot comes out at 8.02 mV. `taskset -c 2 tclsh tests/bench_offset.tcl` times the figures of one corner and common mode at 8 to 16 ms with the tables already read (tests/bench_offset.txt, which records the cores and the load). The first evaluations of a process run about 1.7 times slower, and a busy machine doubles some figures: one run during the same work gave a worst median of 21.2 ms, past the 20 ms budget, against 15.6 and 15.4 ms in the runs before and after it.
+Against 40 schematic samples of the bench at every corner the totals at 0.6 V lie within three standard errors at tt, ss_cold and ss_hot and 2.3 and 3.2 times too high at ff_cold and ff_hot, where the first stage overrides the latch side (doc/offset.md, section 4). At 0.6 V tt (6.43 mV) and ff_cold (5.44 mV) meet both 8.0 and 6.5 mV, ff_hot (6.53 mV) meets 8.0 mV only, and ss_hot comes out at 8.02 mV. `taskset -c 2 tclsh tests/bench_offset.tcl` times the figures of one corner and common mode at 8 to 16 ms with the tables already read (tests/bench_offset.txt, which records the cores and the load). The first evaluations of a process run about 1.7 times slower, and a busy machine doubles some figures: one run during the same work gave a worst median of 21.2 ms, past the 20 ms budget, against 15.6 and 15.4 ms in the runs before and after it. Section 9.3 gives the times of every term of a corner together.
 
 ### 6.4 Pairs outside 1.3x
 
@@ -362,7 +362,7 @@ A cubic between the tabulated drain voltages that meets the tabulated output con
 1. The decision is three times too sensitive to the capacitance of fn. 17 fF added to fn and fp of the schematic moves the 20 ns transient at ss_cold from 3.78 to 4.29 ns (+13.6 %) and the model from 3.40 to 4.89 ns (+44 %). On the bench the added capacitance also dilutes the lift of fn at the edge (+33 mV against +46 mV), and the last 0.9 ns of the decision is spent while lp climbs from 0.58 to 0.80 V against MRP as fn falls, with the output inverter near its switching level. The model ends the latch at VDD/2 of lp - ln and adds an inverter with its gate at VDD.
 2. The start of the balanced fn is wrong at the low end. At ss_cold and 0.45 V the bench's sources sit at 0.30 V at the operating point and fn rises to 1.25 V after the edge, while the model starts the sources at 0.42 V, where MINP carries what MTAIL1 leaks, takes the charge of the gate of MSWP for the whole fall of the tail, and dips fn to 1.17 V.
 
-`taskset -c 7 tclsh tests/bench_window.tcl` times the window figures of one corner, both ends, at 41 to 51 ms with the tables already read (tests/bench_window.txt), against the 20 ms budget of the sizer. Each end follows the trajectory to the decision, 13 to 15 ms, and the reset-phase stepping of the source nodes adds 3 ms.
+`taskset -c 7 tclsh tests/bench_window.tcl` times the window figures of one corner, both ends, at 41 to 51 ms with the tables already read (tests/bench_window.txt), against the 20 ms budget of the sizer. Each end follows the trajectory to the decision, 13 to 15 ms, and the reset-phase stepping of the source nodes adds 3 ms. Section 9.3 gives the times of every term of a corner together, without wiring.
 
 ## 8 Noise
 
@@ -439,7 +439,7 @@ Each pair's share of the input-referred variance is listed in the table below (`
 
 The input pair is the largest share at every corner. The two pairs of eq. 17 together carry 6 to 45 %, most at ss_cold, where MRP lets go of lp slowly. The paper's claim that they are the main sources does not hold for this cell in the model. The bench cannot test it, because it carries the input-referred density alone. Every total lies well below the 1.0 mV of noise_rms.
 
-`taskset -c 7 tclsh tests/bench_noise.tcl` times the figures of one corner at medians of 10.1 to 15.7 ms with the tables already read (tests/bench_noise.txt), against the 20 ms budget, and one run in 105 took 20.8 ms. The trajectory takes 7 to 8.5 ms of it and the static preamp 0.6 ms. Reading the tables and curves of a corner takes 0.6 s once.
+`taskset -c 7 tclsh tests/bench_noise.tcl` times the figures of one corner at medians of 10.1 to 15.7 ms with the tables already read (tests/bench_noise.txt), against the 20 ms budget, and one run in 105 took 20.8 ms. The trajectory takes 7 to 8.5 ms of it and the static preamp 0.6 ms. Reading the tables and curves of a corner takes 0.6 s once. Section 9.3 gives the times of every term of a corner together.
 
 ### 8.6 Check against the noise bench
 
@@ -485,6 +485,51 @@ The extracted figures are listed in the table below. They come from `signoff sim
 
 The model's density lies within 0.91 to 1.01 times the bench's. The resistance of the extracted nets is not in the model and adds noise of its own. The three sigmas outside three standard errors are the corners where the bench repeats its previous decision well beyond chance. At ss_hot it gave the same decision in 35 of 39 neighbouring pairs at the level where INP won half the time. Pulses into the extracted netlist at tt, as in tests/probe_noise_window.tcl (run during this work on the netlist of that signoff sim, 22 min on one core), give a window of 338 to 408 ps read 0.6 to 1.2 ns after the edge, against the model's 421 ps. The constant-input runs of that probe did not evaluate, so its linear range was not checked. There too the fit lies below what the transistor-level weights give for the bench's density. The noise bench therefore reads low wherever the cell keeps a memory of its previous decision, which is a weakness of noise_rms on the extracted layout at the slow corners as much as a miss of the model.
 
-## 9 Limits
+## 9 Speed
+
+### 9.1 One call per corner
+
+`karlatch::predict::corner CONTEXT` (lib/karlatch/predict.tcl) returns every figure of one corner, as the sizer needs them. The figures are listed in the table below.
+
+| Figure | Taken from |
+|---|---|
+| Discharge, latch and total time at 10 and 50 mV | karlatch::model::predict of the shipped cell, V_cm 0.6 V |
+| Offset sigma and its largest pair at V_cm 0.6 V | karlatch::offset::sigma |
+| Low-end, plateau and source-node margins, decision time and call at 0.45 and 1.1 V | karlatch::window::point |
+| Noise rms, bench figure, static density and largest pair | karlatch::noise::figures |
+
+`karlatch::predict::context ROOT CORNER ?SIZES? ?NETLIST?` reads the sizes, the tables, the noise tables and the mismatch coefficients once and holds one context of the corner, with the wiring of an extracted netlist when one is given. `karlatch::predict::resize CONTEXT ENTRIES` puts other sizes into it, and `karlatch::predict::forget` drops the cached biases and trajectories. An optional variable name given to corner receives the milliseconds of each term.
+
+### 9.2 What is cached
+
+The device curves of each table are read once per length and width column into lists along the gate grid, and each lookup of the delay model interpolates in them directly. The tables' own lookup searched every axis of the table on each call, which took most of the 1.4 to 2.5 s of one delay prediction. A table whose gate voltages are not evenly spaced, and any bias outside the grid, is still read by the table lookup, so its errors are unchanged. The loops of the release interval, the clock edge and the solves read their devices through handles that hold the curves and their limits.
+
+The bias of the double-tail forms does not depend on the input, so it is solved once for both inputs and kept until the sizes, the corner, the common mode or the wiring change. The first-stage source node, whose solve held a second solve of the tail node, the reset level of the sources and the latch supply are found by regula falsi with the Illinois step to 1e-12 V in place of 40 bisection steps. The first stage took 1600 device lookups and now takes about 60.
+
+The offset at 0.6 V reads the trajectory that the noise follows at the same common mode. Up to the start of regeneration the two are the same trajectory, and the offset takes its figures there. At ss_cold the noise's decision (0.3 mV parted by VDD/2) comes before the start of regeneration, so the offset solves its own trajectory at that corner. The two window ends follow trajectories of their own common modes, and nothing is shared between them.
+
+tests/predict.test holds the cached curves to the table lookup at four biases of each of four devices for id, gm, gds and cgg, and every figure of corner to the procedure that it calls, including the offset at ss_cold.
+
+### 9.3 Times
+
+`taskset -c 3 tclsh tests/bench_predict.tcl` times 21 predictions at each corner after 40 untimed ones, with every bias and trajectory solved afresh and the curves already read (tests/bench_predict.txt). It uses the schematic without wiring, because this clone holds no sign-off extraction. The medians of the run at commit 6113620 are listed in the table below beside the same terms of the model of commit 90ed270, which were timed during this work with the same sizes, corners and common modes (medians of 3 runs of the delay and 11 of the others, on core 3).
+
+| Corner | Delay, before / after | Noise, before / after | Offset, before / after | Window 0.45 V, before / after | Window 1.1 V, before / after | Prediction, before / after |
+|---|---|---|---|---|---|---|
+| tt | 3808 / 30.2 ms | 10.8 / 17.6 ms | 5.4 / 0.2 ms | 5.4 / 9.6 ms | 7.2 / 12.2 ms | 3836 / 69.8 ms |
+| ss_cold | 3124 / 43.9 ms | 17.6 / 18.6 ms | 11.4 / 12.5 ms | 10.6 / 11.4 ms | 12.3 / 13.1 ms | 3176 / 99.4 ms |
+| ss_hot | 5009 / 34.8 ms | 10.7 / 19.5 ms | 5.3 / 0.2 ms | 5.8 / 10.5 ms | 10.8 / 13.1 ms | 5041 / 77.8 ms |
+| ff_cold | 2755 / 18.4 ms | 17.8 / 10.6 ms | 10.6 / 0.1 ms | 11.9 / 6.3 ms | 13.4 / 7.7 ms | 2809 / 43.8 ms |
+| ff_hot | 3052 / 24.8 ms | 9.6 / 17.3 ms | 8.4 / 0.2 ms | 5.5 / 10.2 ms | 11.6 / 13.0 ms | 3087 / 65.3 ms |
+
+The delay terms came down about 100 times. The noise and window figures did not change beyond the spread of the machine, whose fastest and median runs of one corner differ by up to 1.7 times in the same benchmark. Counted in Tcl commands, which do not depend on the load, the trajectories became 3 % cheaper. The same benchmark ran the timing bench of the shipped cell at tt and 10 mV once through karlatch::agree::bench. It took 4.21 s against the prediction's 69.8 ms at tt, a ratio of 60.
+
+The budget of 20 ms a corner is not met. The worst median is 99 ms at ss_cold. What remains is the stepping itself. The release interval of the delay model takes 2 ps steps (176 at tt and 10 mV) with seven device lookups each, once for each input. The noise trajectory takes 55 steps at tt, at 130 to 200 us a step for five device lookups, four line lookups, two coupled node solves, the responses of seven sources and the capacitance sums that follow the nodes. Each window end takes one such trajectory and the reset-phase stepping of the sources (1.3 ms). A longer release step would move the discharge time, which is counted in whole steps, by up to 1.6 %, past what the agreement tables allow, and was not tried.
+
+### 9.4 Agreement before and after
+
+`karlatch agree schematic`, `karlatch window-check schematic`, `karlatch noise` and `karlatch offset` were run on commit 90ed270 and on commit 6113620 with the same tables. Every printed figure is the same in both runs, and the agreement and window checks pass in both. The second agreement run prints a ratio of 1.000 to the first for every term. A script run during this work printed 444 figures of the delay model (all three cells at tt and the shipped cell at every corner, both inputs), the offset at three common modes, the window at four and the noise, at every corner, to ten digits. The largest change between the two commits is a relative 1.7e-10, in the latch time of the shipped cell at ss_cold and 10 mV, which comes from the root solves.
+
+## 10 Limits
 
 The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time of the double-tail forms takes one transconductance at the start of regeneration, which would fail where the latch devices open up during regeneration. The conventional dynamic cell is stepped through regeneration instead, with the capacitance of each output read as if the other were at the same level (except for the latch PMOS gated by it) and the latch PMOS read without the forward body bias it has while it conducts back from an output above VDD, which understates that current by about half at 50 mV. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V. The window model follows the latch to VDD/2 of its difference and leaves out the ratioed climb of the winner's output against MRP and the output inverter's slow edge at the low end (section 7.5). The tables hold no drain voltage between 0.05 and 0.3 V, which puts the plateau of fn 33 to 55 mV high. The noise model reads channel noise alone, from tables at VSB 0 scaled by g_m + g_ds to the bias, and it leaves out flicker noise, the diffusion resistances, the input before the clock edge and any memory of the previous decision.
