@@ -502,7 +502,7 @@ The model's density lies within 0.91 to 1.01 times the bench's. The resistance o
 
 ### 9.2 What is cached
 
-The device curves of each table are read once per length and width column into lists along the gate grid, and each lookup of the delay model interpolates in them directly. The tables' own lookup searched every axis of the table on each call, which took most of the 1.4 to 2.5 s of one delay prediction. A table whose gate voltages are not evenly spaced, and any bias outside the grid, is still read by the table lookup, so its errors are unchanged. The loops of the release interval, the clock edge and the solves read their devices through handles that hold the curves and their limits.
+The device curves of each table are read once per length and width column into lists along the gate grid, and each lookup of the delay model interpolates in them directly. The tables' own lookup searched every axis of the table on each call, which took most of the 1.4 to 2.5 s of one delay prediction. A table whose gate voltages are not evenly spaced, and any bias outside the grid, is still read by the table lookup, so its errors are unchanged. The loops of the release interval, the clock edge and the solves read their devices through handles that hold the curves and their limits. The curves are kept by table file, and by the file's time and size where the table carries them (karlatch::offset::table stamps it, karlatch::tables::load does not). A table rewritten in place and read again with karlatch::tables::load in the same process therefore keeps its old curves.
 
 The bias of the double-tail forms does not depend on the input, so it is solved once for both inputs and kept until the sizes, the corner, the common mode or the wiring change. The first-stage source node, whose solve held a second solve of the tail node, the reset level of the sources and the latch supply are found by regula falsi with the Illinois step to 1e-12 V in place of 40 bisection steps. The first stage took 1600 device lookups and now takes about 60.
 
