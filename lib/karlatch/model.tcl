@@ -22,6 +22,11 @@ namespace eval karlatch::model {
     # time step of the release interval, s, and steps of the clock edge
     variable step 2e-12
     variable ramp_steps 200
+
+    # width columns and curves of each table, and the bias of the
+    # double-tail forms, which both inputs share
+    variable grids  [dict create]
+    variable biases [dict create]
 }
 
 proc karlatch::model::fail {message} {
@@ -35,6 +40,13 @@ proc karlatch::model::number {value} {
 # ==============================================================================
 # Device figures
 # ==============================================================================
+
+# Cached biases are dropped, so that the next prediction solves afresh. The
+# curves read from the tables are kept.
+proc karlatch::model::forget {} {
+    variable biases
+    set biases [dict create]
+}
 
 # A quantity per um at any drain and body voltage within the tables, linear
 # between the tabulated ones. Below the lowest drain voltage the current falls
@@ -102,11 +114,248 @@ proc karlatch::model::width_column {table finger} {
     return $best
 }
 
+# Width column of a device and every quantity of its length and column as
+# curves along an even gate grid: {column {drains bodies start step count
+# values}}, values a dict of quantity to a list over bodies of a list over
+# drains of the curve. The grid is empty when the gate voltages are not
+# evenly spaced, and per_um then reads the table itself.
+proc karlatch::model::grid {table l w nf} {
+    variable grids
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
+    set file [dict get $table file]
+    set finger [expr {$w / double($nf)}]
+    if {[dict exists $grids $file $stamp width $finger]} {
+        set column [dict get $grids $file $stamp width $finger]
+    } else {
+        set column [width_column $table $finger]
+        dict set grids $file $stamp width $finger $column
+    }
+    if {[dict exists $grids $file $stamp curves $l $column]} {
+        return [list $column [dict get $grids $file $stamp curves $l $column]]
+    }
+    if {[dict exists $grids $file $stamp width] && [dict size [dict get $grids $file $stamp width]] > 5000} {
+        dict set grids $file $stamp width [dict create]
+    }
+
+    set length [karlatch::tables::nearest $table sizes l 0 $l]
+    set drains [karlatch::tables::axis $table 3]
+    set bodies [karlatch::tables::axis $table 2]
+    set names [lrange $karlatch::tables::columns 5 end]
+    set values [dict create]
+    set gates {}
+    foreach body $bodies {
+        set across [dict create]
+        foreach drain $drains {
+            set rows [karlatch::tables::curve $table sizes $length $column $body $drain]
+            set here [lmap row $rows {lindex $row 0}]
+            if {$gates eq {}} {
+                set gates $here
+            } elseif {$here ne $gates} {
+                set gates {}
+                break
+            }
+            set index 1
+            foreach name $names {
+                dict lappend across $name [lmap row $rows {lindex $row $index}]
+                incr index
+            }
+        }
+        if {$gates eq {}} {
+            break
+        }
+        dict for {name curves} $across {
+            dict lappend values $name $curves
+        }
+    }
+
+    set result {}
+    set count [llength $gates]
+    if {$count >= 2} {
+        set start [lindex $gates 0]
+        set step [expr {([lindex $gates end] - $start) / ($count - 1)}]
+        set even 1
+        for {set i 0} {$i < $count} {incr i} {
+            if {abs([lindex $gates $i] - $start - $i * $step) > 1e-6} {
+                set even 0
+            }
+        }
+        if {$even} {
+            set result [list $drains $bodies $start $step $count $values]
+        }
+    }
+    dict set grids $file $stamp curves $l $column $result
+    return [list $column $result]
+}
+
+# per_um on a grid, or empty where a voltage lies outside it, so that
+# per_um reports the error itself.
+proc karlatch::model::on_grid {grid quantity vgs vds vsb} {
+    lassign $grid drains bodies start step count values
+    if {![string is double -strict $vgs] || ![string is double -strict $vds] ||
+            ![string is double -strict $vsb] || $vds < 0 || $vsb < -1e-9 ||
+            $vds > [lindex $drains end] + 1e-9 || $vsb > [lindex $bodies end] + 1e-9} {
+        return {}
+    }
+    set x [expr {($vgs - $start) / $step}]
+    if {$x < -1e-9 / $step || $x > $count - 1 + 1e-9 / $step} {
+        return {}
+    }
+    set i [expr {min($count - 2, max(0, int($x)))}]
+    set u [expr {$x - $i}]
+    set bottom [lindex $drains 0]
+    set scale 1.0
+    if {$vds < $bottom} {
+        if {$quantity eq "id"} {
+            set scale [expr {$vds / $bottom}]
+        }
+        set vds $bottom
+    }
+
+    # the two tabulated drain and body voltages around the bias
+    set d1 0
+    while {[lindex $drains $d1] < $vds - 1e-12} {incr d1}
+    set d0 [expr {max(0, $d1 - 1)}]
+    set p [expr {$d1 == $d0 ? 0.0 : ($vds - [lindex $drains $d0]) / ([lindex $drains $d1] - [lindex $drains $d0])}]
+    set b1 0
+    while {[lindex $bodies $b1] < $vsb - 1e-12} {incr b1}
+    set b0 [expr {max(0, $b1 - 1)}]
+    set q [expr {$b1 == $b0 ? 0.0 : ($vsb - [lindex $bodies $b0]) / ([lindex $bodies $b1] - [lindex $bodies $b0])}]
+
+    set curves [dict get $values $quantity]
+    set j [expr {$i + 1}]
+    set a [lindex $curves $b0 $d0]
+    set b [lindex $curves $b1 $d0]
+    set c [lindex $curves $b0 $d1]
+    set d [lindex $curves $b1 $d1]
+    set v00 [expr {[lindex $a $i] + $u * ([lindex $a $j] - [lindex $a $i])}]
+    set v01 [expr {[lindex $b $i] + $u * ([lindex $b $j] - [lindex $b $i])}]
+    set v10 [expr {[lindex $c $i] + $u * ([lindex $c $j] - [lindex $c $i])}]
+    set v11 [expr {[lindex $d $i] + $u * ([lindex $d $j] - [lindex $d $i])}]
+    return [expr {$scale * ((1 - $p) * ((1 - $q) * $v00 + $q * $v01) + $p * ((1 - $q) * $v10 + $q * $v11))}]
+}
+
 # A quantity of a whole device of the sizes at its bias. Voltages are VGS,
 # VDS and VSB of an NMOS and VSG, VSD and VBS of a PMOS. The tables hold the
 # junctions of one finger, so the drain and source junctions are scaled to
 # the diffusions that nf fingers share.
 proc karlatch::model::device {context name quantity vgs vds vsb} {
+    lassign [sized $context $name] table l w nf column grid
+    set value {}
+    if {[llength $grid] > 0 && [dict exists [lindex $grid 5] $quantity]} {
+        set value [on_grid $grid $quantity $vgs $vds $vsb]
+    }
+    if {$value eq {}} {
+        set grid {}
+        set value [per_um $table $quantity $l $column $vsb $vds $vgs]
+    }
+    switch -- $quantity {
+        vth {
+            return $value
+        }
+        cdd {
+            set junction [expr {[llength $grid] > 0 ? [on_grid $grid cjd $vgs $vds $vsb] :
+                [per_um $table cjd $l $column $vsb $vds $vgs]}]
+            set share [expr {int(($nf + 1) / 2) / double($nf)}]
+            set value [expr {$value - $junction + $junction * $share}]
+        }
+        css {
+            set junction [expr {[llength $grid] > 0 ? [on_grid $grid cjs $vgs $vds $vsb] :
+                [per_um $table cjs $l $column $vsb $vds $vgs]}]
+            set share [expr {int(($nf + 2) / 2) / double($nf)}]
+            set value [expr {$value - $junction + $junction * $share}]
+        }
+    }
+    return [expr {$value * $w}]
+}
+
+# A device of the sizes for the stepped loops: its context, name and width,
+# and the grid with its limits worked out, or no grid.
+proc karlatch::model::handle {context name} {
+    lassign [sized $context $name] table l w nf column grid
+    if {[llength $grid] == 0} {
+        return [list $context $name $w 0]
+    }
+    lassign $grid drains bodies start step count values
+    return [list $context $name $w 1 $start $step [expr {-1e-9 / $step}] \
+        [expr {$count - 1 + 1e-9 / $step}] [expr {$count - 2}] [expr {[lindex $drains end] + 1e-9}] \
+        [expr {[lindex $bodies end] + 1e-9}] [lindex $drains 0] [expr {[llength $drains] - 1}] \
+        [expr {[llength $bodies] - 1}] $drains $bodies $values]
+}
+
+# A quantity of a handle's device as device gives it, for every quantity
+# but cdd and css, whose junctions it does not share. The loops call it
+# with computed voltages, so it skips the number checks of on_grid and
+# leaves every voltage off the grid to device.
+proc karlatch::model::signal {handle quantity vgs vds vsb} {
+    lassign $handle context name w gridded start step x_low x_high i_top d_high b_high bottom d_last b_last \
+        drains bodies values
+    if {!$gridded} {
+        return [device $context $name $quantity $vgs $vds $vsb]
+    }
+    set x [expr {($vgs - $start) / $step}]
+    if {$vds < 0 || $vsb < -1e-9 || $x < $x_low || $x > $x_high || $vds > $d_high || $vsb > $b_high} {
+        return [device $context $name $quantity $vgs $vds $vsb]
+    }
+    set i [expr {min($i_top, max(0, int($x)))}]
+    set u [expr {$x - $i}]
+    set j [expr {$i + 1}]
+    set scale $w
+    if {$vds < $bottom} {
+        if {$quantity eq "id"} {
+            set scale [expr {$w * $vds / $bottom}]
+        }
+        set vds $bottom
+    }
+    # first tabulated drain voltage at or above vds, and the one below it
+    set d1 [expr {min($d_last, [lsearch -bisect -real -increasing $drains [expr {$vds - 1e-12}]] + 1)}]
+    if {$d1 > 0 && [lindex $drains $d1-1] >= $vds - 1e-12} {
+        incr d1 -1
+    }
+    set curves [dict get $values $quantity]
+    if {$d1 == 0} {
+        set d0 0
+        set p 0.0
+    } else {
+        set d0 [expr {$d1 - 1}]
+        set low [lindex $drains $d0]
+        set p [expr {($vds - $low) / ([lindex $drains $d1] - $low)}]
+    }
+    set a [lindex $curves 0 $d0]
+    set c [lindex $curves 0 $d1]
+    set ai [lindex $a $i]
+    set ci [lindex $c $i]
+    set v00 [expr {$ai + $u * ([lindex $a $j] - $ai)}]
+    set v10 [expr {$ci + $u * ([lindex $c $j] - $ci)}]
+    if {$vsb <= 1e-12} {
+        return [expr {$scale * ((1 - $p) * $v00 + $p * $v10)}]
+    }
+    set b1 [expr {min($b_last, [lsearch -bisect -real -increasing $bodies [expr {$vsb - 1e-12}]] + 1)}]
+    if {[lindex $bodies $b1-1] >= $vsb - 1e-12} {
+        incr b1 -1
+    }
+    set b0 [expr {$b1 - 1}]
+    set low [lindex $bodies $b0]
+    set q [expr {($vsb - $low) / ([lindex $bodies $b1] - $low)}]
+    if {$b0 > 0} {
+        set a [lindex $curves $b0 $d0]
+        set c [lindex $curves $b0 $d1]
+        set ai [lindex $a $i]
+        set ci [lindex $c $i]
+        set v00 [expr {$ai + $u * ([lindex $a $j] - $ai)}]
+        set v10 [expr {$ci + $u * ([lindex $c $j] - $ci)}]
+    }
+    set b [lindex $curves $b1 $d0]
+    set d [lindex $curves $b1 $d1]
+    set bi [lindex $b $i]
+    set di [lindex $d $i]
+    set v01 [expr {$bi + $u * ([lindex $b $j] - $bi)}]
+    set v11 [expr {$di + $u * ([lindex $d $j] - $di)}]
+    return [expr {$scale * ((1 - $p) * ((1 - $q) * $v00 + $q * $v01) + $p * ((1 - $q) * $v10 + $q * $v11))}]
+}
+
+# Table, length, width, fingers, width column and grid of a device of the
+# sizes.
+proc karlatch::model::sized {context name} {
     set sizes [dict get $context sizes]
     if {![dict exists $sizes $name]} {
         fail "no device $name in the sizes"
@@ -125,25 +374,8 @@ proc karlatch::model::device {context name quantity vgs vds vsb} {
     set w  [dict get $entry w]
     set l  [dict get $entry l]
     set nf [dict get $entry nf]
-    set column [width_column $table [expr {$w / double($nf)}]]
-
-    set value [per_um $table $quantity $l $column $vsb $vds $vgs]
-    switch -- $quantity {
-        vth {
-            return $value
-        }
-        cdd {
-            set junction [per_um $table cjd $l $column $vsb $vds $vgs]
-            set share [expr {int(($nf + 1) / 2) / double($nf)}]
-            set value [expr {$value - $junction + $junction * $share}]
-        }
-        css {
-            set junction [per_um $table cjs $l $column $vsb $vds $vgs]
-            set share [expr {int(($nf + 2) / 2) / double($nf)}]
-            set value [expr {$value - $junction + $junction * $share}]
-        }
-    }
-    return [expr {$value * $w}]
+    lassign [grid $table $l $w $nf] column grid
+    return [list $table $l $w $nf $column $grid]
 }
 
 # Wiring capacitance of an extracted netlist on a node, or between two nodes
@@ -172,10 +404,11 @@ proc karlatch::model::injection {context reset node_capacitance} {
     set overlap [device $context $reset cgd 0 0.05 0]
     set off [device $context $reset cgg 0 0.05 0]
     set lift 0.0
+    set handle [handle $context $reset]
     for {set i 0} {$i < $ramp_steps} {incr i} {
         set vsg [expr {$vdd - ($i + 0.5) * $dt * $slope}]
-        set channel [expr {max(0.0, [device $context $reset cgg $vsg 0.05 0] - $off)}]
-        set conductance [device $context $reset gds $vsg 0.05 0]
+        set channel [expr {max(0.0, [signal $handle cgg $vsg 0.05 0] - $off)}]
+        set conductance [signal $handle gds $vsg 0.05 0]
         set charge [expr {($channel / 2 + $overlap) * $slope * $dt - $conductance * $lift * $dt}]
         set lift [expr {$lift + $charge / $node_capacitance}]
     }
@@ -197,11 +430,24 @@ proc karlatch::model::gate_charge {context name low high vsb} {
     set steps 50
     set step [expr {($high - $low) / $steps}]
     set charge 0.0
+    set handle [handle $context $name]
     for {set i 0} {$i < $steps} {incr i} {
         set vgs [expr {$low + ($i + 0.5) * $step}]
-        set charge [expr {$charge + [device $context $name cgg $vgs 0.05 $vsb] * $step}]
+        set charge [expr {$charge + [signal $handle cgg $vgs 0.05 $vsb] * $step}]
     }
     return $charge
+}
+
+# Highest source-body voltage of the table of a device, read once a table.
+proc karlatch::model::reach {context name} {
+    variable grids
+    set table [table_of $context $name]
+    set stamp [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
+    set file [dict get $table file]
+    if {![dict exists $grids $file $stamp reach]} {
+        dict set grids $file $stamp reach [lindex [karlatch::tables::axis $table 2] end]
+    }
+    return [dict get $grids $file $stamp reach]
 }
 
 proc karlatch::model::table_of {context name} {
@@ -215,13 +461,14 @@ proc karlatch::model::gate_for_current {context name current vds vsb} {
     variable steps
     set low 0.0
     set high 1.2
-    if {[device $context $name id $high $vds $vsb] < $current} {
+    set handle [handle $context $name]
+    if {[signal $handle id $high $vds $vsb] < $current} {
         fail [format "%s cannot carry %.1f uA at a drain voltage of %.3f V" \
             $name [expr {$current * 1e6}] $vds]
     }
     for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[device $context $name id $middle $vds $vsb] < $current} {
+        if {[signal $handle id $middle $vds $vsb] < $current} {
             set low $middle
         } else {
             set high $middle
@@ -248,6 +495,49 @@ proc karlatch::model::solve {function low high {count {}}} {
     return [expr {($low + $high) / 2}]
 }
 
+# Root of a rising function between low and high by regula falsi with the
+# Illinois step, to 1e-12 V. Where the function does not change sign the end
+# nearer to the root is returned, as the bisection returns it.
+proc karlatch::model::root {function low high} {
+    set f_low [{*}$function $low]
+    if {$f_low >= 0} {
+        return $low
+    }
+    set f_high [{*}$function $high]
+    if {$f_high < 0} {
+        return $high
+    }
+    set side 0
+    set x $low
+    for {set i 0} {$i < 100 && $high - $low > 1e-12} {incr i} {
+        set last $x
+        set x [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
+        if {$x <= $low || $x >= $high} {
+            set x [expr {($low + $high) / 2}]
+        }
+        set f [{*}$function $x]
+        if {$f < 0} {
+            set low $x
+            set f_low $f
+            if {$side < 0} {
+                set f_high [expr {$f_high / 2}]
+            }
+            set side -1
+        } else {
+            set high $x
+            set f_high $f
+            if {$side > 0} {
+                set f_low [expr {$f_low / 2}]
+            }
+            set side 1
+        }
+        if {abs($x - $last) < 1e-13 || $f == 0} {
+            break
+        }
+    }
+    return $x
+}
+
 # ==============================================================================
 # Bias at the start of evaluation
 # ==============================================================================
@@ -255,9 +545,9 @@ proc karlatch::model::solve {function low high {count {}}} {
 # Tail node voltage at which the tail switch carries a current.
 proc karlatch::model::tail_node {context tail current} {
     set vdd [dict get $context vdd]
-    return [solve [list apply {{context tail current vdd v} {
-        expr {[karlatch::model::device $context $tail id $vdd $v 0] - $current}
-    }} $context $tail $current $vdd] 0.0 [expr {$vdd / 2}]]
+    return [root [list apply {{handle current vdd v} {
+        expr {[karlatch::model::signal $handle id $vdd $v 0] - $current}
+    }} [handle $context $tail] $current $vdd] 0.0 [expr {$vdd / 2}]]
 }
 
 # First stage with fn and fp at VDD: each input device carries i1 with its
@@ -269,17 +559,20 @@ proc karlatch::model::first_stage {context input switch tail} {
 
     # source voltage at which the stack below carries what the input device does
     set balance [list apply {{context input switch tail vdd vcm vs} {
-        set i1 [karlatch::model::device $context $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
+        set i1 [karlatch::model::signal $input id [expr {$vcm - $vs}] [expr {$vdd - $vs}] $vs]
         set vt [karlatch::model::tail_node $context $tail [expr {2 * $i1}]]
-        if {$switch eq {}} {
+        if {[llength $switch] == 0} {
             return [expr {$vs - $vt}]
         }
-        set below [karlatch::model::device $context $switch id [expr {$vdd - $vt}] [expr {max($vs - $vt, 0)}] $vt]
+        set below [karlatch::model::signal $switch id [expr {$vdd - $vt}] [expr {max($vs - $vt, 0)}] $vt]
         return [expr {$below - $i1}]
-    }} $context $input $switch $tail $vdd $vcm]
+    }} $context [handle $context $input] {} $tail $vdd $vcm]
+    if {$switch ne {}} {
+        lset balance 4 [handle $context $switch]
+    }
     # the tables reach a source-body voltage of 0.2 V
-    set top [lindex [karlatch::tables::axis [table_of $context $input] 2] end]
-    set vs [solve $balance 0.0 $top]
+    set top [reach $context $input]
+    set vs [root $balance 0.0 $top]
     if {$vs > $top - 1e-3} {
         fail [format "the source of %s sits above the tables' %s V" $input $top]
     }
@@ -293,13 +586,13 @@ proc karlatch::model::first_stage {context input switch tail} {
 proc karlatch::model::reset_source {context {tail MTAIL1}} {
     set vdd [dict get $context vdd]
     set vcm [dict get $context vcm]
-    set reach [lindex [karlatch::tables::axis [table_of $context MINP] 2] end]
-    set balance [list apply {{context tail vdd vcm v} {
-        expr {[karlatch::model::device $context $tail id 0 $v 0] -
-            [karlatch::model::device $context MINP id [expr {$vcm - $v}] [expr {$vdd - $v}] $v]}
-    }} $context $tail $vdd $vcm]
+    set reach [reach $context MINP]
+    set balance [list apply {{tail input vdd vcm v} {
+        expr {[karlatch::model::signal $tail id 0 $v 0] -
+            [karlatch::model::signal $input id [expr {$vcm - $v}] [expr {$vdd - $v}] $v]}
+    }} [handle $context $tail] [handle $context MINP] $vdd $vcm]
     set top [expr {min($vcm, $reach)}]
-    set level [solve $balance 0.0 $top]
+    set level [root $balance 0.0 $top]
     if {$level > $top - 1e-3} {
         fail [format "the input sources sit above %.3f V in reset" $top]
     }
@@ -310,14 +603,14 @@ proc karlatch::model::reset_source {context {tail MTAIL1}} {
 # the top node, which the second tail feeds. Returns ib and the top voltage.
 proc karlatch::model::second_stage {context tail latch level} {
     set vdd [dict get $context vdd]
-    set balance [list apply {{context tail latch level vdd top} {
-        set through [karlatch::model::device $context $tail id $vdd [expr {$vdd - $top}] 0]
-        set down [karlatch::model::device $context $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
+    set balance [list apply {{tail latch level vdd top} {
+        set through [karlatch::model::signal $tail id $vdd [expr {$vdd - $top}] 0]
+        set down [karlatch::model::signal $latch id [expr {$top - $level}] [expr {$top - $level}] [expr {$vdd - $top}]]
         expr {2 * $down - $through}
-    }} $context $tail $latch $level $vdd]
-    set reach [lindex [karlatch::tables::axis [table_of $context $latch] 2] end]
+    }} [handle $context $tail] [handle $context $latch] $level $vdd]
+    set reach [reach $context $latch]
     set low [expr {max($level, $vdd - $reach)}]
-    set top [solve $balance $low $vdd]
+    set top [root $balance $low $vdd]
     if {$top < $low + 1e-3} {
         fail [format "the top node of %s sits below the tables' reach of %.3f V" $latch $low]
     }
@@ -330,8 +623,29 @@ proc karlatch::model::second_stage {context tail latch level} {
 # ==============================================================================
 
 # Figures common to the double-tail forms: first stage, latch supply, node
-# capacitances and the thresholds of eq. 8 and eq. 11.
+# capacitances and the thresholds of eq. 8 and eq. 11. They do not depend on
+# the input, so each is solved once for both inputs.
 proc karlatch::model::double_tail_bias {context modified} {
+    variable biases
+    set key [list $modified [dict get $context sizes] [dict get $context vdd] [dict get $context vcm] \
+        [dict get $context extra] [expr {[dict exists $context edge] ? [dict get $context edge] : {}}] \
+        [lmap model {nfet_01v8_lvt pfet_01v8_lvt} {
+            if {![dict exists $context tables $model]} continue
+            set table [dict get $context tables $model]
+            list [dict get $table file] [expr {[dict exists $table stamp] ? [dict get $table stamp] : {}}]
+        }]]
+    if {[dict exists $biases $key]} {
+        return [dict get $biases $key]
+    }
+    if {[dict size $biases] > 200} {
+        set biases [dict create]
+    }
+    set bias [solve_double_tail $context $modified]
+    dict set biases $key $bias
+    return $bias
+}
+
+proc karlatch::model::solve_double_tail {context modified} {
     set vdd [dict get $context vdd]
     set switch [expr {$modified ? "MSWN" : ""}]
     set first [first_stage $context MINP $switch MTAIL1]
@@ -475,7 +789,14 @@ proc karlatch::model::release {context bias first} {
     set spread 0.0
     set c_ground [expr {$c_out - $c_cross}]
     set c_diff [expr {$c_out + $c_cross}]
-    set reach [lindex [karlatch::tables::axis [table_of $context MLP1] 2] end]
+    set reach [reach $context MLP1]
+    foreach name {MLP1 MLP2 MTAIL2 MRP MRN MLN1 MLN2} {
+        set handles($name) [handle $context $name]
+    }
+    set control [dict get $first control]
+    if {$control ne ""} {
+        set handles(control) [handle $context $control]
+    }
     while {max($lp, $ln) < $vthn} {
         if {$time > 20e-9} {
             fail "the latch outputs never reach the threshold of [format %.3f $vthn] V"
@@ -484,9 +805,9 @@ proc karlatch::model::release {context bias first} {
         # the control PMOS sees the common fall of fn and fp
         if {$time >= $settle} {
             set gain 0.0
-            if {[dict get $first control] ne "" && $fall > 0} {
+            if {$control ne "" && $fall > 0} {
                 set vsg [expr {min($fall, $vdd)}]
-                set gain [device $context [dict get $first control] gm $vsg $vsg 0]
+                set gain [signal $handles(control) gm $vsg $vsg 0]
             }
             set spread [expr {$spread + ([dict get $first difference] + $gain * $spread) * $step / [dict get $first capacitance]}]
         }
@@ -494,11 +815,11 @@ proc karlatch::model::release {context bias first} {
         set fn [expr {max(0.0, min($vdd, $vdd - $fall - $spread / 2))}]
         set fp [expr {max(0.0, min($vdd, $vdd - $fall + $spread / 2))}]
         set body [expr {min($vdd - $node, $reach)}]
-        set up_lp [device $context MLP1 id [expr {max(0.0, $node - $ln)}] [expr {max(0.0, $node - $lp)}] $body]
-        set up_ln [device $context MLP2 id [expr {max(0.0, $node - $lp)}] [expr {max(0.0, $node - $ln)}] $body]
-        set feed [device $context MTAIL2 id $vdd [expr {$vdd - $node}] 0]
-        set into_lp [expr {$up_lp - [device $context MRP id $fn $lp 0] - [device $context MLN1 id $ln $lp 0]}]
-        set into_ln [expr {$up_ln - [device $context MRN id $fp $ln 0] - [device $context MLN2 id $lp $ln 0]}]
+        set up_lp [signal $handles(MLP1) id [expr {max(0.0, $node - $ln)}] [expr {max(0.0, $node - $lp)}] $body]
+        set up_ln [signal $handles(MLP2) id [expr {max(0.0, $node - $lp)}] [expr {max(0.0, $node - $ln)}] $body]
+        set feed [signal $handles(MTAIL2) id $vdd [expr {$vdd - $node}] 0]
+        set into_lp [expr {$up_lp - [signal $handles(MRP) id $fn $lp 0] - [signal $handles(MLN1) id $ln $lp 0]}]
+        set into_ln [expr {$up_ln - [signal $handles(MRN) id $fp $ln 0] - [signal $handles(MLN2) id $lp $ln 0]}]
         set sum [expr {$lp + $ln + ($into_lp + $into_ln) * $step / $c_ground}]
         set difference [expr {$lp - $ln + ($into_lp - $into_ln) * $step / $c_diff}]
         set lp [expr {max(0.0, ($sum + $difference) / 2)}]
@@ -633,7 +954,7 @@ proc karlatch::model::predict_conventional {context} {
     set i1 [dict get $first i1]
     set vthn [device $context MLN1 vth 0.6 0.6 0]
     set vthp [device $context MLP1 vth 0.6 0.6 0]
-    set reach [lindex [karlatch::tables::axis [table_of $context MLN1] 2] end]
+    set reach [reach $context MLN1]
 
     # In reset dp and dn creep up until the latch NMOS carry no more than
     # the tail leaks, at the body voltage the tables reach.

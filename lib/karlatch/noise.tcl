@@ -393,9 +393,14 @@ proc karlatch::noise::density {context name vgs vds gm gds} {
     lassign [dict get $context noise_curves $name] drains factors
     set step $karlatch::tables::gate_step
     set read [expr {max($vds, [lindex $drains 0])}]
-    lassign [karlatch::offset::interval $drains $read] d0 p
+    set d1 1
+    set last [expr {[llength $drains] - 1}]
+    while {$d1 < $last && [lindex $drains $d1] < $read} {incr d1}
+    set d0 [expr {$d1 - 1}]
+    set bottom [lindex $drains $d0]
+    set p [expr {min(1.0, max(0.0, ($read - $bottom) / ([lindex $drains $d1] - $bottom)))}]
     set curve0 [lindex $factors $d0]
-    set curve1 [lindex $factors [expr {$d0 + 1}]]
+    set curve1 [lindex $factors $d1]
     set x [expr {max(0.0, min([llength $curve0] - 1, $vgs / $step))}]
     set i [expr {min([llength $curve0] - 2, int($x))}]
     set u [expr {$x - $i}]
@@ -567,8 +572,9 @@ proc karlatch::noise::weights {steps} {
 proc karlatch::noise::step_densities {context step} {
     lassign [lrange $step 23 34] gm_i gds_i gm_s gds_s gm_c gds_c gm_r gds_r gm_ln gds_ln gm_lp gds_lp
     lassign [lrange $step 38 42] fn sn vt l top
-    dict with context {}
-    lassign [lindex [dict get $devices MINP] 0] drains bodies start step_v count
+    set vdd [dict get $context vdd]
+    set vcm [dict get $context vcm]
+    lassign [lindex [dict get $context devices MINP] 0] drains bodies start step_v count
     set gate_top [expr {$start + ($count - 1) * $step_v}]
     set drain_top [lindex $drains end]
     set high [expr {min($fn, $vdd)}]

@@ -24,3 +24,4 @@ package ifneeded karlatch::netcompare 0.1 [list source [file join $dir netcompar
 package ifneeded karlatch::noise 0.1 [list source [file join $dir noise.tcl]]
 package ifneeded karlatch::energy 0.1 [list source [file join $dir energy.tcl]]
 package ifneeded karlatch::sizer 0.1 [list source [file join $dir sizer.tcl]]
+package ifneeded karlatch::predict 0.1 [list source [file join $dir predict.tcl]]
