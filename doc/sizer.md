@@ -4,7 +4,7 @@
 
 `karlatch size` sizes the modified double-tail comparator from a specification against the delay, offset, noise and common-mode window models of doc/model.md (lib/karlatch/sizer.tcl). It starts from design/comparator/sizes.tcl and moves one group of devices at a time, a pair always together. A move changes the width by a step, the length to the next tabulated length, or the finger count by one. Widths snap to 5 nm. The step starts at 5 % of the width, doubles after each accepted move of the same group up to 40 %, and returns to 5 % after a refused one. An accepted move is tried again in the same direction with the larger step. The search ends when a whole pass over every group, kind and direction accepts nothing, or when it has used the evaluation count of the specification.
 
-Every pair of row and corner that the start meets with its guard band is a hard constraint. The pairs that the start misses form the objective, which is the sum of their shortfalls, each over the row's limit. A pair that a later move meets becomes hard from then on. A move is accepted when every hard pair holds and the objective falls, or when the objective is unchanged and the gate area (the sum of W L) falls. Energy would come before the area as a tie-break, but it has no model yet (section 8).
+Every pair of row and corner that the start meets with its guard band is a hard constraint. The pairs that the start misses form the objective, which is the sum of their shortfalls, each over the row's limit. A pair that a later move meets becomes hard from then on. A move is accepted when every hard pair holds and the objective falls, or when the objective is unchanged and the gate area (the sum of W L) falls. Energy would come before the area as a tie-break, but the sizer does not read the energy model yet (section 8).
 
 A trial evaluates each hard row only at its binding corner, which is the corner of its least margin at the present sizes, and each unmet pair at its own corner. A trial that passes is then evaluated at every corner, and it is accepted only if every hard pair holds there too. The result is printed with every margin at every corner. An unmet pair is printed with its best margin, and the sizes are still written.
 
@@ -46,7 +46,7 @@ Each row's margin is its limit less the model's figure times the guard band of t
 | common_mode_high | decision time at 50 mV, Vcm 1.1 V | 2 ns phase less band times decision |
 | common_mode_source | source-node difference at Vcm 1.1 V | 50 mV less band times difference |
 | common_mode_plateau | plateau of fn above the MRP threshold at 1.1 V | printed only |
-| energy, standby_current | none yet | printed as no model |
+| energy, standby_current | not read by the sizer yet (the model of doc/model.md, section 9, landed after this run) | printed as no model |
 
 The plateau margin is kept out of the constraints and the objective, because the window check shows that it does not predict the decide bench (doc/model.md, section 7.4). The high end is held by the source margin and the 1.1 V decision time, which together with the low end make up the window model's call.
 
@@ -143,7 +143,7 @@ tests/sizer.test holds the default specification's limits, corners, supply and c
 
 The known weaknesses of the sizer are listed below.
 
-1. Energy and standby current have no model in the present API, so the search neither holds nor raises them. The result doubles the input pair and widens MTAIL2, which adds switched capacitance and, through MTAIL2, leakage at ff_hot. Both rows must be measured before the result is used, and the adapter takes the energy model when it exists.
+1. The sizer does not read the energy and standby model (lib/karlatch/energy.tcl, doc/model.md section 9, with its ratios in lib/karlatch/bands.tcl), which landed after this work, so the search neither holds nor raises them. The result doubles the input pair and widens MTAIL2, which adds switched capacitance and, through MTAIL2, leakage at ff_hot. Both rows must be measured before the result is used, and the adapter is the one place to add the energy model and the fast entry point karlatch::predict::corner.
 2. Offset is held at Vcm 0.6 V only, although the model gives 15.6 and 13.8 mV at 0.45 and 1.1 V at tt (the sizing item offset_ends of signoff/pending). The middle of the window (Vcm 0.6 and 0.8 V) is not a row of the search either.
 3. The offset bands compare the model without wiring with the extracted bench, and the model runs 2.3 to 3.2 times high at ff. The bands are therefore loose at ff and may be tight elsewhere once the model reads the wiring.
 4. The layout generator was tested at MTAIL2 lengths of 0.5 and 1.0 um and at the widths of section 4 for the release pair, MTAIL2, the control pair and the inputs, but not at other lengths, at two fingers of the release pair or at any size of the output inverters, all of which the search may choose.
