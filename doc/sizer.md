@@ -92,7 +92,7 @@ The default specification was sized on one core with the present models and the 
     taskset -c 6 tclsh bin/karlatch size spec/comparator.tcl \
         --netlist build/signoff/comparator/netlists/comparator.spice --out build/size/run/sizes.tcl
 
-The run took 330 s and 430 evaluations (a second run of the same commit took 328 s with the same figures), and it ended because no move helped. Of the evaluations, 154 included the delay, whose prediction takes about 1.8 s a corner and so most of the time. The other figures of one corner take about 0.25 s when new. At 20 ms for all figures of a corner, the same 430 evaluations would take about 9 s, within the 60 s target. The moved sizes are listed in the table below. The other devices keep the committed sizes.
+The run took 330 s and 430 evaluations (a second run of the same commit took 328 s with the same figures), and it ended because no move helped. Of the evaluations, 154 included the delay, whose prediction takes about 1.8 s a corner and so most of the time. The other figures of one corner take about 0.25 s when new. After the delay model's speed work (doc/model.md, section 10) the same run took 19.6 s on one core, with the same 430 evaluations and the same result (`taskset -c 7 tclsh bin/karlatch size spec/comparator.tcl --netlist EXTRACTED --out /tmp/size/sizes.tcl` at commit 53c83bf, with the extracted netlist of the CI run of commit 1e90925), within the 60 s target. The moved sizes are listed in the table below. The other devices keep the committed sizes.
 
 | Device | Before | After |
 |---|---|---|
