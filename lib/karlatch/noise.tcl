@@ -290,40 +290,13 @@ proc karlatch::noise::load {folder device corner} {
         return [dict get $loaded $key]
     }
     set text [karlatch::tables::slurp $file "noise table"]
-    set table [dict create file $file stamp [lrange $key 1 2] curves [dict create]]
-    set count 0
-    set ended 0
+    if {[catch {karlatch::tables::parse $file $text $columns} parsed]} {
+        fail $parsed
+    }
+    lassign $parsed header lines
+    set table [dict merge [dict create file $file stamp [lrange $key 1 2] curves [dict create]] $header]
     set step $karlatch::tables::gate_step
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set head [lindex $line 0]
-        if {$head in {device corner process temp units}} {
-            dict set table $head [lrange $line 1 end]
-            continue
-        }
-        if {$head eq "columns"} {
-            if {[lrange $line 1 end] ne $columns} {
-                fail "$file: columns [lrange $line 1 end], not $columns"
-            }
-            continue
-        }
-        if {$head eq "end"} {
-            if {[lindex $line 1] != $count} {
-                fail "$file: truncated, [lindex $line 1] rows announced and $count read"
-            }
-            set ended 1
-            continue
-        }
-        if {[llength $line] != [llength $columns]} {
-            fail "$file: unreadable row: $line"
-        }
-        foreach value $line {
-            if {![number $value]} {
-                fail "$file: unreadable row: $line"
-            }
-        }
+    foreach line $lines {
         lassign $line l w vds vgs sid
         set curve [list $l $w $vds]
         set index [expr {[dict exists $table curves $curve] ? [llength [dict get $table curves $curve]] : 0}]
@@ -333,10 +306,6 @@ proc karlatch::noise::load {folder device corner} {
         dict update table curves curves {
             dict lappend curves $curve $sid
         }
-        incr count
-    }
-    if {!$ended} {
-        fail "$file: truncated, no end line"
     }
     foreach name {device corner} value [list $device $corner] {
         if {![dict exists $table $name] || [dict get $table $name] ne $value} {

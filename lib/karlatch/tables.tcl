@@ -361,6 +361,51 @@ proc karlatch::tables::build {pdk limits folder {only {}}} {
 # Reading
 # ==============================================================================
 
+# Header and rows of a table file. The header lines (device, corner, process,
+# temp, units) come back as a dict, every row must hold a number in each of
+# the columns, and the end line must count the rows.
+proc karlatch::tables::parse {file text columns} {
+    set header [dict create]
+    set lines {}
+    set ended 0
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex $line 0]
+        if {$key in {device corner process temp units}} {
+            dict set header $key [lrange $line 1 end]
+            continue
+        }
+        if {$key eq "columns"} {
+            if {[lrange $line 1 end] ne $columns} {
+                fail "$file: columns [lrange $line 1 end], not $columns"
+            }
+            continue
+        }
+        if {$key eq "end"} {
+            if {[lindex $line 1] != [llength $lines]} {
+                fail "$file: truncated, [lindex $line 1] rows announced and [llength $lines] read"
+            }
+            set ended 1
+            continue
+        }
+        if {[llength $line] != [llength $columns]} {
+            fail "$file: unreadable row: $line"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail "$file: unreadable row: $line"
+            }
+        }
+        lappend lines $line
+    }
+    if {!$ended} {
+        fail "$file: truncated, no end line"
+    }
+    return [list $header $lines]
+}
+
 # A table file as a dict: device, corner, temp, columns and rows keyed by
 # "l w vsb vds" with a list of rows in rising vgs.
 proc karlatch::tables::load {folder device corner} {
@@ -373,46 +418,12 @@ proc karlatch::tables::load {folder device corner} {
     set text [read $channel]
     close $channel
 
-    set table [dict create file $file curves [dict create]]
-    set count 0
-    set ended 0
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set key [lindex $line 0]
-        if {$key in {device corner process temp units}} {
-            dict set table $key [lrange $line 1 end]
-            continue
-        }
-        if {$key eq "columns"} {
-            if {[lrange $line 1 end] ne $columns} {
-                fail "$file: columns [lrange $line 1 end], not $columns"
-            }
-            continue
-        }
-        if {$key eq "end"} {
-            if {[lindex $line 1] != $count} {
-                fail "$file: truncated, [lindex $line 1] rows announced and $count read"
-            }
-            set ended 1
-            continue
-        }
-        if {[llength $line] != [llength $columns]} {
-            fail "$file: unreadable row: $line"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                fail "$file: unreadable row: $line"
-            }
-        }
-        dict update table curves curves {
+    lassign [parse $file $text $columns] header lines
+    set table [dict merge [dict create file $file curves [dict create]] $header]
+    dict update table curves curves {
+        foreach line $lines {
             dict lappend curves [lrange $line 0 3] [lrange $line 4 end]
         }
-        incr count
-    }
-    if {!$ended} {
-        fail "$file: truncated, no end line"
     }
     if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
         fail "$file: holds [dict get $table device] at [dict get $table corner]"
