@@ -400,7 +400,7 @@ findings in the table below, and the offset work brought up findings 26 to
        6.50 mV at 0.6 V, so a cell that meets both rows can still miss its
        budget over the input range of a converter.
      - The offset model prints every corner at 0.45, 0.6 and 1.1 V, and the
-       open item ``karlatch:sizing:offset_ends`` holds the ends for the sizer.
+       open item ``karlatch:sizing:sizer`` holds the ends for the sizer.
        No limit is changed.
      - Open. The model gives 15.6 and 13.8 mV at the two ends (doc/offset.md,
        section 3).
@@ -490,7 +490,8 @@ work brought up findings 31 to 36, all in the table below.
        stepping of the source nodes adds 3 ms.
      - The speed work of the sizer (device curves read once, cached bias
        solves) takes it.
-     - Open as ``karlatch:sizing:model_speed``.
+     - Open in ``karlatch:sizing:sizer``: medians of 44 to 99 ms after the
+       speed work (tests/bench_predict.txt).
    * - 35
      - minor
      - The source-node difference of the extracted cell at 1.1 V is 18 to
@@ -638,7 +639,8 @@ The noise work brought up findings 37 to 47, all in the table below.
      - Not repaired. A comparison of a large input of fixed sign between the
        counted ones would break the memory at the cost of a second period a
        comparison, beyond the noise row's 20 minutes on 2 cores.
-     - Open as ``karlatch:comparator:noise_memory``. Five sigma cases are
+     - Open, recorded here and in doc/noise.md, section 7, because the
+       pending list may only drop or narrow its locked rows. Five sigma cases are
        listed misses (tests/misses, noise).
    * - 47
      - major

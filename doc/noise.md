@@ -97,4 +97,4 @@ The noise model of eq. 17, with the first stage's own noise and the latch device
 
 ## 7 Memory between comparisons
 
-The bench's comparisons are not independent at the slow corners. On the extracted layout at ss_hot one run repeated its previous decision 416 times in 429 against 380 expected for independent comparisons at the counted fractions, and at the level where INP won half the time it gave the same decision in 35 of 39 neighbouring pairs (doc/model.md, section 8.6). A decision that leans towards the previous one steepens the S-curve, so the fitted sigma comes out low, and at ss_cold and ss_hot the fit lies 11 standard errors below the model. The noise_rms row is met at every corner with the fitted figures and with the model's totals, but the bench reads low at the slow corners until it breaks the memory, for example by a comparison of a large input of fixed sign between the counted ones. That costs a second transient period per comparison, which the 20 minutes that the plan gives the noise row on 2 cores do not hold at five corners, so it stays open as karlatch:comparator:noise_memory.
+The bench's comparisons are not independent at the slow corners. On the extracted layout at ss_hot one run repeated its previous decision 416 times in 429 against 380 expected for independent comparisons at the counted fractions, and at the level where INP won half the time it gave the same decision in 35 of 39 neighbouring pairs (doc/model.md, section 8.6). A decision that leans towards the previous one steepens the S-curve, so the fitted sigma comes out low, and at ss_cold and ss_hot the fit lies 11 standard errors below the model. The noise_rms row is met at every corner with the fitted figures and with the model's totals, but the bench reads low at the slow corners until it breaks the memory, for example by a comparison of a large input of fixed sign between the counted ones. That costs a second transient period per comparison, which the 20 minutes that the plan gives the noise row on 2 cores do not hold at five corners, so it stays open, recorded here and as finding 46 of doc/design_review.rst.

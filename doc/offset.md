@@ -45,7 +45,7 @@ The rows are held at the bench's common mode of 0.6 V. At the ends of the input 
 | 0.6 V | 6.50 | -15.8 and 9.1 | 6.43 |
 | 1.1 V | 10.6 | -30.4 and 15.2 | 13.8 |
 
-No row of the specification covers the ends, so the open item karlatch:sizing:offset_ends carries them to the sizer.
+No row of the specification covers the ends, so the open item karlatch:sizing:sizer carries them to the sizer.
 
 ## 4 Model against the bench
 

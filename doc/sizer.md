@@ -144,7 +144,7 @@ tests/sizer.test holds the default specification's limits, corners, supply and c
 The known weaknesses of the sizer are listed below.
 
 1. The sizer does not read the energy and standby model (lib/karlatch/energy.tcl, doc/model.md section 9, with its ratios in lib/karlatch/bands.tcl), which landed after this work, so the search neither holds nor raises them. The result doubles the input pair and widens MTAIL2, which adds switched capacitance and, through MTAIL2, leakage at ff_hot. Both rows must be measured before the result is used, and the adapter is the one place to add the energy model and the fast entry point karlatch::predict::corner.
-2. Offset is held at Vcm 0.6 V only, although the model gives 15.6 and 13.8 mV at 0.45 and 1.1 V at tt (the sizing item offset_ends of signoff/pending). The middle of the window (Vcm 0.6 and 0.8 V) is not a row of the search either.
+2. Offset is held at Vcm 0.6 V only, although the model gives 15.6 and 13.8 mV at 0.45 and 1.1 V at tt (named in the karlatch:sizing:sizer row of signoff/pending). The middle of the window (Vcm 0.6 and 0.8 V) is not a row of the search either.
 3. The offset bands compare the model without wiring with the extracted bench, and the model runs 2.3 to 3.2 times high at ff. The bands are therefore loose at ff and may be tight elsewhere once the model reads the wiring.
 4. The layout generator was tested at MTAIL2 lengths of 0.5 and 1.0 um and at the widths of section 4 for the release pair, MTAIL2, the control pair and the inputs, but not at other lengths, at two fingers of the release pair or at any size of the output inverters, all of which the search may choose.
 5. The search is a local coordinate search. Its objective adds the shortfalls of unlike rows, each over its limit, so a large shortfall at one corner (the low end at ss_cold) weighs most. It stops where no single move helps, which can leave a better point that needs two moves at once.
