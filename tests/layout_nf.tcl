@@ -6,20 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require karlatch::extracted
+package require karlatch::proof
 package require karlatch::schematic
 source [file join $root tests generate.tcl]
 
 set failures 0
 
 # Listed misses of this script, "layout_nf.tcl CASE reason" in tests/misses
-set misses [dict create]
-set handle [open tests/misses r]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^layout_nf\.tcl\s+(\S+)\s+(.+)$} [string trim $line] -> name reason]} {
-        dict set misses $name $reason
-    }
-}
-close $handle
+set misses [karlatch::proof::misses tests/misses layout_nf.tcl]
 set failed_cases {}
 
 # ==============================================================================

@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require karlatch::extracted
+package require karlatch::proof
 package require karlatch::schematic
 source [file join $root tests generate.tcl]
 
@@ -28,14 +29,7 @@ set cases {
 set design design/comparator/sizes.tcl
 
 # Listed misses of this script, "layout_range.tcl CASE reason" in tests/misses
-set misses [dict create]
-set handle [open tests/misses r]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^layout_range\.tcl\s+(\S+)\s+(.+)$} [string trim $line] -> name reason]} {
-        dict set misses $name $reason
-    }
-}
-close $handle
+set misses [karlatch::proof::misses tests/misses layout_range.tcl]
 
 set passed 0
 set failed 0
