@@ -44,7 +44,7 @@ The folders of the project are listed in the table below.
 | design/comparator/ | sizes.tcl, circuit.tcl, schematic, symbol and the script that draws them |
 | design/conventional/, design/double_tail/, design/modified/ | sizes.tcl, schematic, symbol and drawing script of each reference topology, with modified/sizes.tcl generated |
 | layout/ | Magic Tcl layout generator: the comparator's cell script (comparator.tcl, circuit.tcl) and the library of generic procedures it sources (layout/lib) |
-| benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, standby, plateau, offset by trip-point bisection, and noise by the S-curve of 11 levels whose fit `karlatch noise-fit` makes as the bench's post script), the timing bench of `karlatch agree` (timing.sp), and the low-end decision and source-node benches of the window check (lowend.sp, sources.sp) |
+| benches/ | ngspice decks that `signoff` runs on the extracted netlist (delay, energy, decide, decide with the input changed late in reset, standby, plateau, offset by trip-point bisection, and noise by the S-curve of 11 levels whose fit `karlatch noise-fit` makes as the bench's post script), the timing bench of `karlatch agree` (timing.sp), and the low-end decision and source-node benches of the window check (lowend.sp, sources.sp) |
 | studies/ | noise studies outside CI: latch-device noise against input noise (`make latch-noise`) and the run-to-run spread of the noise bench (`make noise-spread`) |
 | signoff/ | comparator.toml, the locked comparator.limits.toml and the open-items list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (deliberate test bugs) |
