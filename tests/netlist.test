@@ -35,10 +35,14 @@ set expected {
     MLN2    {ln      lp    VSS   VSS}
     MRP     {lp      fn    VSS   VSS}
     MRN     {ln      fp    VSS   VSS}
-    MOPN    {OUTP_B  lp    VSS   VSS}
+    MOPN    {OUTP_B  lp    outp_tail  VSS}
     MOPP    {OUTP_B  lp    VDD   VDD}
-    MONN    {OUTN_B  ln    VSS   VSS}
+    MOPF    {outp_tail  CLK  VSS  VSS}
+    MOPR    {OUTP_B  CLK   VDD   VDD}
+    MONN    {OUTN_B  ln    outn_tail  VSS}
     MONP    {OUTN_B  ln    VDD   VDD}
+    MONF    {outn_tail  CLK  VSS  VSS}
+    MONR    {OUTN_B  CLK   VDD   VDD}
     MEQ     {sn      clkb  sp    VSS}
 }
 
@@ -104,7 +108,7 @@ test netlist-3 {every device on its nets} -body {
         }
     }
     list [dict size $devices] $wrong
-} -result {23 {}}
+} -result {27 {}}
 
 test netlist-4 {kit models and sizes from sizes.tcl} -body {
     set devices [devices [slurp $netlist]]
