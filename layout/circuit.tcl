@@ -22,14 +22,10 @@ variable circuit {
     MLN2    nfet  ln       lp    vss
     MRP     nfet  lp       fn    vss
     MRN     nfet  ln       fp    vss
-    MOPN    nfet  outp_b     lp    outp_tail
-    MOPP    pfet  outp_b     lp    vdd
-    MOPF    nfet  outp_tail  clk   vss
-    MOPR    pfet  outp_b     clk   vdd
-    MONN    nfet  outn_b     ln    outn_tail
-    MONP    pfet  outn_b     ln    vdd
-    MONF    nfet  outn_tail  clk   vss
-    MONR    pfet  outn_b     clk   vdd
+    MOPN    nfet  outp_b   lp    vss
+    MOPP    pfet  outp_b   lp    vdd
+    MONN    nfet  outn_b   ln    vss
+    MONP    pfet  outn_b   ln    vdd
     MEQ     nfet  sn       clkb  sp
 }
 

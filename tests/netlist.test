@@ -35,14 +35,10 @@ set expected {
     MLN2    {ln      lp    VSS   VSS}
     MRP     {lp      fn    VSS   VSS}
     MRN     {ln      fp    VSS   VSS}
-    MOPN    {OUTP_B  lp    outp_tail  VSS}
+    MOPN    {OUTP_B  lp    VSS   VSS}
     MOPP    {OUTP_B  lp    VDD   VDD}
-    MOPF    {outp_tail  CLK  VSS  VSS}
-    MOPR    {OUTP_B  CLK   VDD   VDD}
-    MONN    {OUTN_B  ln    outn_tail  VSS}
+    MONN    {OUTN_B  ln    VSS   VSS}
     MONP    {OUTN_B  ln    VDD   VDD}
-    MONF    {outn_tail  CLK  VSS  VSS}
-    MONR    {OUTN_B  CLK   VDD   VDD}
     MEQ     {sn      clkb  sp    VSS}
 }
 
@@ -108,7 +104,7 @@ test netlist-3 {every device on its nets} -body {
         }
     }
     list [dict size $devices] $wrong
-} -result {27 {}}
+} -result {23 {}}
 
 test netlist-4 {kit models and sizes from sizes.tcl} -body {
     set devices [devices [slurp $netlist]]

@@ -74,14 +74,10 @@ set expected {
         MLN2    {ln      lp    VSS   VSS}
         MRP     {lp      fn    VSS   VSS}
         MRN     {ln      fp    VSS   VSS}
-        MOPN    {OUTP_B  lp    outp_tail  VSS}
+        MOPN    {OUTP_B  lp    VSS   VSS}
         MOPP    {OUTP_B  lp    VDD   VDD}
-        MOPF    {outp_tail  CLK  VSS  VSS}
-        MOPR    {OUTP_B  CLK   VDD   VDD}
-        MONN    {OUTN_B  ln    outn_tail  VSS}
+        MONN    {OUTN_B  ln    VSS   VSS}
         MONP    {OUTN_B  ln    VDD   VDD}
-        MONF    {outn_tail  CLK  VSS  VSS}
-        MONR    {OUTN_B  CLK   VDD   VDD}
     }
 }
 
@@ -299,7 +295,7 @@ test netlist-3 {every device on its nets} -body {
         }
         list $cell [dict size $devices] $wrong
     }
-} -result {{conventional 17 {}} {double_tail 18 {}} {modified 26 {}}}
+} -result {{conventional 17 {}} {double_tail 18 {}} {modified 22 {}}}
 
 test netlist-4 {kit models and sizes from each sizes file} -body {
     lmap cell $cells {

@@ -267,50 +267,6 @@ test equation16-op {the input's current and threshold at the eq. 16 bias match a
 } -result {1 1}
 
 # ==============================================================================
-# Output stage
-# ==============================================================================
-
-# MOPN above its foot MOPF, both gates at VDD and 0.6 V across the two, at
-# tt: the current of the stack against an op run of the two devices.
-test stack-op {the output pull-down stack carries the current of an op run} -body {
-    set context [karlatch::window::context $root tt 0.6 $sizes]
-    set devices [dict get $context devices]
-    set stack [karlatch::window::stack [dict get $devices MOPN] [dict get $devices MOPF] 1.2 0.6]
-    set folder [makeDirectory stack]
-    set pdk [file join $::env(PDK_ROOT) sky130A]
-    file copy -force [file join $pdk libs.tech combined spinit] [file join $folder .spiceinit]
-    set deck [file join $folder op.sp]
-    set geometry "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
-    set channel [open $deck w]
-    puts $channel [join [list "* output pull-down stack" \
-        ".lib $pdk/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
-        "Vd d 0 0.6" "Vg g 0 1.2" \
-        "X1 d g m 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 $geometry" \
-        "X2 m g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=2 $geometry" \
-        ".control" "op" "print -i(Vd)" ".endc" ".end"] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set log [exec ngspice -b $deck 2>@1]
-    cd $here
-    if {![regexp {\-i\(vd\)\s*=\s*(\S+)} $log -> current]} {
-        error "no op current in the log"
-    }
-    expr {abs($stack / $current - 1) < 0.1 ? "ok" : "model $stack A against $current A"}
-} -result ok
-
-test stack-below-each {the stack carries less than either device alone} -body {
-    set context [karlatch::window::context $root tt 0.6 $sizes]
-    set devices [dict get $context devices]
-    set pull [dict get $devices MOPN]
-    set foot [dict get $devices MOPF]
-    set stack [karlatch::window::stack $pull $foot 1.2 0.6]
-    set alone_pull [lindex [karlatch::offset::figures $pull 1.2 0.6 0] 0]
-    set alone_foot [lindex [karlatch::offset::figures $foot 1.2 0.6 0] 0]
-    list [expr {$stack < $alone_pull}] [expr {$stack < $alone_foot}]
-} -result {1 1}
-
-# ==============================================================================
 # Report
 # ==============================================================================
 

@@ -24,13 +24,12 @@ namespace eval karlatch::energy {
     variable threshold_current 100e-9
 
     # nets whose extracted wiring is charged every cycle
-    variable nets {fn fp lp ln OUTP_B OUTN_B outp_tail outn_tail clkb CLK top sn sp tail}
+    variable nets {fn fp lp ln OUTP_B OUTN_B clkb CLK top sn sp tail}
 
     # devices the figures read
     variable needed {
         MTAIL1 MSWN MSWP MINP MINN MRSTN MRSTP MCN MCP MCKN MCKP MTAIL2
         MLP1 MLP2 MLN1 MLN2 MRP MRN MOPN MOPP MONN MONP MEQ
-        MOPF MONF MOPR MONR
     }
 
     # per table file: axes, and curves cut into columns
@@ -371,20 +370,11 @@ proc karlatch::energy::nodes {context} {
             [list $out_n   cgg 0 1     $vdd -1  0 0]]
     }
 
-    # outputs, recharged in reset through the reset PMOS
-    foreach {node up reset down} {OUTP_B MOPP MOPR MOPN OUTN_B MONP MONR MONN} {
+    # outputs, recharged in reset through the output PMOS
+    foreach {node up down} {OUTP_B MOPP MOPN OUTN_B MONP MONN} {
         dict set nodes $node [list \
-            [list $up    cdd $vdd 0  $vdd -1  0 0] \
-            [list $reset cdd $vdd 0  $vdd -1  0 0] \
-            [list $down  cdd 0 0     0 1      0 0]]
-    }
-
-    # output pull-down tails, charged through the pull-down in early reset
-    # while the latch output is still high and discharged by the foot
-    foreach {node down foot} {outp_tail MOPN MOPF outn_tail MONN MONF} {
-        dict set nodes $node [list \
-            [list $down css $vdd -1  $vdd -1  0 1] \
-            [list $foot cdd 0 0      0 1      0 0]]
+            [list $up   cdd $vdd 0  $vdd -1  0 0] \
+            [list $down cdd 0 0     0 1      0 0]]
     }
 
     # latch supply, from its reset level up to VDD
@@ -421,11 +411,7 @@ proc karlatch::energy::nodes {context} {
         [list MRSTN  cgg $vdd -1   0.05 0   0 0] \
         [list MRSTP  cgg $vdd -1   0.05 0   0 0] \
         [list MCKN   cgg 0 1       $half 0  0 0] \
-        [list MCKP   cgg $vdd -1   $half 0  0 0] \
-        [list MOPF   cgg 0 1       0.05 0   0 0] \
-        [list MONF   cgg 0 1       0.05 0   0 0] \
-        [list MOPR   cgg $vdd -1   0.05 0   0 0] \
-        [list MONR   cgg $vdd -1   0.05 0   0 0]]
+        [list MCKP   cgg $vdd -1   $half 0  0 0]]
     return $nodes
 }
 
@@ -434,8 +420,7 @@ proc karlatch::energy::nodes {context} {
 # winner's fn falls to ground, the loser's dips until the control PMOS that
 # the winner drives turns on and is pulled back up from VDD. The winner's
 # latch output rises to VDD, the loser's rises to about the latch NMOS
-# threshold and is pulled back down. The winner's pull-down tail follows its
-# output to a threshold below VDD early in reset.
+# threshold and is pulled back down.
 proc karlatch::energy::swings {context} {
     set vdd [dict get $context vdd]
     set source [reset_source $context]
@@ -450,10 +435,6 @@ proc karlatch::energy::swings {context} {
     }
     foreach node {OUTP_B OUTN_B} {
         dict set swings $node [list [list 0 $vdd 0.5]]
-    }
-    foreach {node down} {outp_tail MOPN outn_tail MONN} {
-        set follow [expr {max(0.0, $vdd - [threshold $context $down 0.6])}]
-        dict set swings $node [list [list 0 $follow 0.5]]
     }
     set floor [expr {min([threshold $context MLP1 0.3], [threshold $context MLP2 0.3], $vdd)}]
     dict set swings top [list [list $floor $vdd 1.0]]
@@ -524,8 +505,8 @@ proc karlatch::energy::energy {context} {
 # Supply current with the clock low and both inputs at 0.6 V. fn and fp sit
 # at VDD, lp and ln at ground, clkb and both outputs at VDD. The devices off
 # with a voltage across them leak: MTAIL2 into the top node, which the
-# latch PMOS hold where they carry that leak; the output pull-downs and the
-# clock inverter NMOS; MTAIL1 below the input sources.
+# latch PMOS hold where they carry that leak; the output and clock inverter
+# NMOS; MTAIL1 below the input sources.
 proc karlatch::energy::standby {context} {
     variable steps
     set vdd [dict get $context vdd]
@@ -549,12 +530,10 @@ proc karlatch::energy::standby {context} {
     set top [expr {($low + $high) / 2}]
     set source [reset_source $context]
 
-    # Each output pull-down is a stack of two off NMOS, counted as the one
-    # that leaks less on its own, which bounds the stack from above.
     set leaks [dict create \
         MTAIL2 [device $context MTAIL2 id 0 [expr {$vdd - $top}] 0] \
-        MOPN   [expr {min([device $context MOPN id 0 $vdd 0], [device $context MOPF id 0 $vdd 0])}] \
-        MONN   [expr {min([device $context MONN id 0 $vdd 0], [device $context MONF id 0 $vdd 0])}] \
+        MOPN   [device $context MOPN id 0 $vdd 0] \
+        MONN   [device $context MONN id 0 $vdd 0] \
         MCKN   [device $context MCKN id 0 $vdd 0] \
         MTAIL1 [device $context MTAIL1 id 0 $source 0]]
     set total 0.0

@@ -44,9 +44,6 @@ namespace eval karlatch::window {
     # steps of the reset phase, log spaced from the first one
     variable reset_steps 60
     variable reset_first 1e-13
-
-    # bisection steps of the node between an output pull-down and its foot
-    variable stack_steps 12
 }
 
 proc karlatch::window::fail {message} {
@@ -81,9 +78,8 @@ proc karlatch::window::wiring {netlist} {
 # Figures
 # ==============================================================================
 
-# Output stage: the winner's output falls from VDD to the decide bench's
-# level through MOPN with its gate at VDD and, where the sizes hold it, the
-# foot MOPF below it with its gate on the clock.
+# Output inverter: the winner's output falls from VDD to the decide bench's
+# level through MOPN with its gate at VDD.
 proc karlatch::window::inverter {context} {
     variable winner
     variable load
@@ -94,43 +90,11 @@ proc karlatch::window::inverter {context} {
     set count 8
     for {set k 0} {$k < $count} {incr k} {
         set vds [expr {$vdd - ($vdd - $low) * ($k + 0.5) / $count}]
-        if {[dict exists $devices MOPF]} {
-            set current [stack $pull [dict get $devices MOPF] $vdd $vds]
-        } else {
-            set current [lindex [karlatch::offset::figures $pull $vdd $vds 0] 0]
-        }
-        set sum [expr {$sum + 1.0 / $current}]
+        set sum [expr {$sum + 1.0 / [lindex [karlatch::offset::figures $pull $vdd $vds 0] 0]}]
     }
     set node [expr {$load + [karlatch::offset::charge $pull cdd $vdd [expr {$vdd / 2}] 0] +
         [karlatch::offset::charge [dict get $devices MOPP] cdd 0 [expr {$vdd / 2}] 0]}]
-    if {[dict exists $devices MOPR]} {
-        set node [expr {$node + [karlatch::offset::charge [dict get $devices MOPR] cdd 0 \
-            [expr {$vdd / 2}] 0]}]
-    }
     return [expr {$node * ($vdd - $low) * $sum / $count}]
-}
-
-# Current of a pull-down above a foot, both gates at VDD, with vds across
-# the two. The node between them is bisected until both carry the same
-# current, within the body range of the tables.
-proc karlatch::window::stack {pull foot vdd vds} {
-    variable stack_steps
-    set bodies [lindex $pull 0 1]
-    set low 0.0
-    set high [expr {min($vds, [lindex $bodies end])}]
-    for {set i 0} {$i < $stack_steps} {incr i} {
-        set middle [expr {($low + $high) / 2}]
-        set upper [lindex [karlatch::offset::figures $pull [expr {$vdd - $middle}] \
-            [expr {$vds - $middle}] $middle] 0]
-        set lower [lindex [karlatch::offset::figures $foot $vdd $middle 0] 0]
-        if {$lower > $upper} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    set middle [expr {($low + $high) / 2}]
-    lindex [karlatch::offset::figures $foot $vdd $middle 0] 0
 }
 
 # Source-node difference at the rising edge. In reset the input devices

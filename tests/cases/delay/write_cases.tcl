@@ -17,12 +17,12 @@ close $channel
 # A load inside the cell slows one output stage alone. Narrowing MOPN or MONN
 # does not: the smaller gate unbalances lp and ln, and the other edge slows more.
 
-# name     description                    edit  device  from                        to
+# name     description                    edit  device  from                  to
 set cases {
-    slow_p   {40 fF more load on OUTP_B}    add   .ends   {}                          {Cslow OUTP_B VSS 40f}
-    slow_n   {40 fF more load on OUTN_B}    add   .ends   {}                          {Cslow OUTN_B VSS 40f}
-    stuck_n  {MONN gate tied to VSS}        swap  XMONN   {OUTN_B ln outn_tail VSS}   {OUTN_B VSS outn_tail VSS}
-    garbled  {cut off inside MOPN}          cut   XMOPN   {}                          {}
+    slow_p   {40 fF more load on OUTP_B}    add   .ends   {}                    {Cslow OUTP_B VSS 40f}
+    slow_n   {40 fF more load on OUTN_B}    add   .ends   {}                    {Cslow OUTN_B VSS 40f}
+    stuck_n  {MONN gate tied to VSS}        swap  XMONN   {OUTN_B ln VSS VSS}   {OUTN_B VSS VSS VSS}
+    garbled  {cut off inside MOPN}          cut   XMOPN   {}                    {}
 }
 
 # ==============================================================================

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls. Each latch node drives its active-low output through a clocked output stage, a NAND of the latch node and CLK (section 8.7).
+The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and one inverter on each latch node drives the active-low outputs.
 
 The sizes below are a hand-calculated first cut, tuned with schematic runs of the project's benches. They are held in design/comparator/sizes.tcl, which sets both the schematic and the layout. W is the total width of a device.
 
@@ -19,15 +19,13 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 | MLP1, MLP2 | pfet_01v8_lvt | 4.0 | 0.35 | 1 | latch |
 | MLN1, MLN2 | nfet_01v8_lvt | 1.0 | 0.15 | 1 | latch |
 | MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
-| MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF, above the foot |
-| MOPF, MONF | nfet_01v8_lvt | 5.0 | 0.15 | 2 | foot of the output pull-down, gate on CLK, off in reset (section 8.7) |
-| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | hold the losing output at VDD while CLK is high |
-| MOPR, MONR | pfet_01v8_lvt | 0.42 | 0.35 | 1 | output reset from the falling clock edge, gate on CLK (section 8.7) |
+| MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
+| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset within the clock-low phase |
 | MEQ | nfet_01v8_lvt | 6.0 | 0.15 | 1 | equalises sn and sp during reset, gate on clkb (section 8.1) |
 
 ## 2 Standby current
 
-With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The standby bench gives 0.515 uA at ff_hot on the extracted netlist, within 1 % of the lone device, so the off NMOS devices (output pull-downs, clock inverter, MTAIL1) add little. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
+With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The standby bench gives 0.515 uA at ff_hot on the extracted netlist, within 1 % of the lone device, so the off NMOS devices (output inverters, clock inverter, MTAIL1) add little. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
 
 Note that the kit's models give very different results for fingered devices without `set ngbehavior=hsa` (the kit's spinit), so every ngspice run of the project starts from that file, as `signoff` does.
 

@@ -302,7 +302,7 @@ Neither bound decides the cell. The low end lies above VDD at every corner, beca
 
 ### 7.2 Low end: decision time
 
-The low-end margin is the 2 ns evaluation phase of the decide bench less the model's decision time at ΔV_in 50 mV. The model follows the balanced comparator of section 6.1 past the start of regeneration. fn and fp discharge from the input current at the row's common mode, MRP conducts with its gate at fn, the latch tail lifts lp against it, and the latch loop turns positive once MRP has weakened. The linear response y of lp - ln to the input grows with the loop, and the latch has decided when ΔV_in y reaches VDD/2, the latch-time end of section 1. The output stage then pulls the winner's output from VDD to the decide bench's 0.2 VDD through MOPN and its foot MOPF in series, both gates at VDD, into the 20 fF load and the drains on the output. The node between the two is bisected until both carry the same current.
+The low-end margin is the 2 ns evaluation phase of the decide bench less the model's decision time at ΔV_in 50 mV. The model follows the balanced comparator of section 6.1 past the start of regeneration. fn and fp discharge from the input current at the row's common mode, MRP conducts with its gate at fn, the latch tail lifts lp against it, and the latch loop turns positive once MRP has weakened. The linear response y of lp - ln to the input grows with the loop, and the latch has decided when ΔV_in y reaches VDD/2, the latch-time end of section 1. The output inverter then pulls the winner's output from VDD to the decide bench's 0.2 VDD through MOPN with its gate at VDD, into the 20 fF load and the inverter's own drains, which adds 27 to 45 ps.
 
 ### 7.3 High end: plateau and source-node difference
 
@@ -359,7 +359,7 @@ The decision times lie within 1.25x, ss_cold at the edge of the band (bench over
 
 A cubic between the tabulated drain voltages that meets the tabulated output conductance at both ends reads the same device within 4 % of the op run. It was tried and left out. It moves the plateaus to within 17 to 35 mV of the benches (three of ten still outside 30 mV), but it makes the low end later (5.80 against 4.27 ns at ss_cold and 2.84 against 2.23 ns at ff_cold on the extracted cell, both outside 1.25x) and calls the schematic at ff_cold and 0.45 V wrong (2.08 ns) where the bench is right. The chord's low current in MRP at small V_DS and the low-end faults below offset each other there. The low-end model has two known faults.
 
-1. The decision is three times too sensitive to the capacitance of fn. 17 fF added to fn and fp of the schematic moves the 20 ns transient at ss_cold from 3.78 to 4.29 ns (+13.6 %) and the model from 3.40 to 4.89 ns (+44 %). On the bench the added capacitance also dilutes the lift of fn at the edge (+33 mV against +46 mV), and the last 0.9 ns of the decision is spent while lp climbs from 0.58 to 0.80 V against MRP as fn falls, with the output stage near its switching level. The model ends the latch at VDD/2 of lp - ln and adds the output stage with its gates at VDD.
+1. The decision is three times too sensitive to the capacitance of fn. 17 fF added to fn and fp of the schematic moves the 20 ns transient at ss_cold from 3.78 to 4.29 ns (+13.6 %) and the model from 3.40 to 4.89 ns (+44 %). On the bench the added capacitance also dilutes the lift of fn at the edge (+33 mV against +46 mV), and the last 0.9 ns of the decision is spent while lp climbs from 0.58 to 0.80 V against MRP as fn falls, with the output inverter near its switching level. The model ends the latch at VDD/2 of lp - ln and adds an inverter with its gate at VDD.
 2. The start of the balanced fn is wrong at the low end. At ss_cold and 0.45 V the bench's sources sit at 0.30 V at the operating point and fn rises to 1.25 V after the edge, while the model starts the sources at 0.42 V, where MINP carries what MTAIL1 leaks, takes the charge of the gate of MSWP for the whole fall of the tail, and dips fn to 1.17 V.
 
 `taskset -c 7 tclsh tests/bench_window.tcl` times the window figures of one corner, both ends, at 41 to 51 ms with the tables already read (tests/bench_window.txt), against the 20 ms budget of the sizer. Each end follows the trajectory to the decision, 13 to 15 ms, and the reset-phase stepping of the source nodes adds 3 ms. Section 9.3 gives the times of every term of a corner together, without wiring.
@@ -496,17 +496,16 @@ lib/karlatch/energy.tcl gives the energy that benches/energy.sp measures, the ch
 | fn, fp | winner 0 to VDD, loser dips by the control PMOS threshold and returns, each in half the cycles |
 | lp, ln | winner 0 to VDD, loser up to the latch NMOS threshold and back, each in half the cycles |
 | OUTP_B, OUTN_B | 0 to VDD with the 20 fF load, in half the cycles |
-| outp_tail, outn_tail | 0 to a threshold below VDD, in half the cycles, as the winner's pull-down follows its output in early reset until the foot turns on |
 | top | from the latch PMOS threshold to VDD |
 | clkb | 0 to VDD |
 | sn, sp, tail | 0 to the reset level of the input sources (section 3.3) |
-| CLK | 0 to VDD, from the clock source, on the gates of MTAIL1, the reset pair, the clock inverter, the feet and the output reset PMOS |
+| CLK | 0 to VDD, from the clock source |
 
 A threshold here is the gate voltage at which a device carries 100 nA times W/L, because the vth column of pfet_01v8_lvt falls to 0.03 V at ff_hot. The model leaves out the crowbar currents while MRP and MRN fight the latch tail and the control PMOS fight the input devices, and the lift of fn above VDD at the clock edge.
 
 ### 9.2 Standby current
 
-With CLK low, fn, fp, clkb and both outputs sit at VDD and lp and ln at ground. The model sums the off currents (rows at VGS = 0) of MTAIL2 with VDD less the top node across it, of MCKN at VDS = VDD, of each output pull-down, and of MTAIL1 at the reset level of the sources. An output pull-down is MOPN above its foot MOPF, both off, and is counted as the one of the two that leaks less alone at VDS = VDD, which bounds the stack from above. The top node is solved where the latch PMOS carry the leak of MTAIL2, with their body read at 0.6 V, the top of the tables. Junction leakage and gate leakage are left out.
+With CLK low, fn, fp, clkb and both outputs sit at VDD and lp and ln at ground. The model sums the off currents (rows at VGS = 0) of MTAIL2 with VDD less the top node across it, of MOPN, MONN and MCKN at VDS = VDD, and of MTAIL1 at the reset level of the sources. The top node is solved where the latch PMOS carry the leak of MTAIL2, with their body read at 0.6 V, the top of the tables. Junction leakage and gate leakage are left out.
 
 ### 9.3 Against the benches
 
@@ -571,4 +570,4 @@ The budget of 20 ms a corner is not met. The worst median is 99 ms at ss_cold. W
 
 ## 11 Limits
 
-The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time of the double-tail forms takes one transconductance at the start of regeneration, which would fail where the latch devices open up during regeneration. The conventional dynamic cell is stepped through regeneration instead, with the capacitance of each output read as if the other were at the same level (except for the latch PMOS gated by it) and the latch PMOS read without the forward body bias it has while it conducts back from an output above VDD, which understates that current by about half at 50 mV. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V. The window model follows the latch to VDD/2 of its difference and leaves out the ratioed climb of the winner's output against MRP and the output stage's slow edge at the low end (section 7.5). The tables hold no drain voltage between 0.05 and 0.3 V, which puts the plateau of fn 33 to 55 mV high. The noise model reads channel noise alone, from tables at VSB 0 scaled by g_m + g_ds to the bias, and it leaves out flicker noise, the diffusion resistances, the input before the clock edge and any memory of the previous decision.
+The model is built for the cells here and their sizes. The offset model follows the latch's first decision and leaves out the later decisions of the first stage that section 6.4 describes. The start interval uses the reset level of the input sources, which depends on leakage and on the length of the reset phase. The resistance of the extracted nets is left out. The latch time of the double-tail forms takes one transconductance at the start of regeneration, which would fail where the latch devices open up during regeneration. The conventional dynamic cell is stepped through regeneration instead, with the capacitance of each output read as if the other were at the same level (except for the latch PMOS gated by it) and the latch PMOS read without the forward body bias it has while it conducts back from an output above VDD, which understates that current by about half at 50 mV. The tables reach a source-body voltage of 0.6 V, so the latch PMOS while the top node is low and the conventional cell's latch NMOS while dp is high are read at 0.6 V. The window model follows the latch to VDD/2 of its difference and leaves out the ratioed climb of the winner's output against MRP and the output inverter's slow edge at the low end (section 7.5). The tables hold no drain voltage between 0.05 and 0.3 V, which puts the plateau of fn 33 to 55 mV high. The noise model reads channel noise alone, from tables at VSB 0 scaled by g_m + g_ds to the bias, and it leaves out flicker noise, the diffusion resistances, the input before the clock edge and any memory of the previous decision.

@@ -64,7 +64,7 @@ The offset band compares the model without wiring with the extracted bench, beca
 
 ## 4 Moves
 
-The groups that move and their ranges are listed in the table below. The widths stay inside the range that the layout generator is tested over (doc/layout_range.md). A finger narrower than 0.42 um is refused. MOPN, MONN, MOPP and MONP move only while the delay is unmet, and the feet and output reset PMOS of the clocked output stage keep their sizes.
+The groups that move and their ranges are listed in the table below. The widths stay inside the range that the layout generator is tested over (doc/layout_range.md). A finger narrower than 0.42 um is refused. The output inverters move only while the delay is unmet.
 
 | Group | Devices | W (um) | nf | L |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The run took 330 s and 430 evaluations (a second run of the same commit took 328
 | MTAIL2 | 8/0.5, nf 2 | 8.4/0.5, nf 3 |
 | MCN, MCP | 8/0.35, nf 2 | 4.915/0.35, nf 2 |
 | MINP, MINN | 30/0.5, nf 4 | 60/0.5, nf 4 |
-| output stage | unchanged | unchanged, the delay was met |
+| output inverters | unchanged | unchanged, the delay was met |
 
 The margins of the start and of the result are listed in the table below, with the guard bands of section 3 (ns for delay and the window decisions, mV for the rest).
 
@@ -146,7 +146,7 @@ The known weaknesses of the sizer are listed below.
 1. The sizer does not read the energy and standby model (lib/karlatch/energy.tcl, doc/model.md section 9, with its ratios in lib/karlatch/bands.tcl), which landed after this work, so the search neither holds nor raises them. The result doubles the input pair and widens MTAIL2, which adds switched capacitance and, through MTAIL2, leakage at ff_hot. Both rows must be measured before the result is used, and the adapter is the one place to add the energy model and the fast entry point karlatch::predict::corner.
 2. Offset is held at Vcm 0.6 V only, although the model gives 15.6 and 13.8 mV at 0.45 and 1.1 V at tt (named in the karlatch:sizing:sizer row of signoff/pending). The middle of the window (Vcm 0.6 and 0.8 V) is not a row of the search either.
 3. The offset bands compare the model without wiring with the extracted bench, and the model runs 2.3 to 3.2 times high at ff. The bands are therefore loose at ff and may be tight elsewhere once the model reads the wiring.
-4. The layout generator was tested at MTAIL2 lengths of 0.5 and 1.0 um and at the widths of section 4 for the release pair, MTAIL2, the control pair and the inputs, but not at other lengths, at two fingers of the release pair or at any size of the output stage, all of which the search may choose.
+4. The layout generator was tested at MTAIL2 lengths of 0.5 and 1.0 um and at the widths of section 4 for the release pair, MTAIL2, the control pair and the inputs, but not at other lengths, at two fingers of the release pair or at any size of the output inverters, all of which the search may choose.
 5. The search is a local coordinate search. Its objective adds the shortfalls of unlike rows, each over its limit, so a large shortfall at one corner (the low end at ss_cold) weighs most. It stops where no single move helps, which can leave a better point that needs two moves at once.
 6. The evaluation count is checked before each trial, so a run can pass it by one trial and one full check (at most ten evaluations with five corners).
 7. A refused candidate's margins cover only the corners its trial evaluated, unless it reached the full check.
