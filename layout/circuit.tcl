@@ -22,8 +22,6 @@ variable circuit {
     MLN2    nfet  ln       lp    vss
     MRP     nfet  lp       fn    vss
     MRN     nfet  ln       fp    vss
-    MLRP    nfet  lp       clkb  vss
-    MLRN    nfet  ln       clkb  vss
     MOPN    nfet  outp_b   lp    vss
     MOPP    pfet  outp_b   lp    vdd
     MONN    nfet  outn_b   ln    vss

@@ -35,8 +35,6 @@ set expected {
     MLN2    {ln      lp    VSS   VSS}
     MRP     {lp      fn    VSS   VSS}
     MRN     {ln      fp    VSS   VSS}
-    MLRP    {lp      clkb  VSS   VSS}
-    MLRN    {ln      clkb  VSS   VSS}
     MOPN    {OUTP_B  lp    VSS   VSS}
     MOPP    {OUTP_B  lp    VDD   VDD}
     MONN    {OUTN_B  ln    VSS   VSS}
@@ -106,7 +104,7 @@ test netlist-3 {every device on its nets} -body {
         }
     }
     list [dict size $devices] $wrong
-} -result {25 {}}
+} -result {23 {}}
 
 test netlist-4 {kit models and sizes from sizes.tcl} -body {
     set devices [devices [slurp $netlist]]

@@ -74,8 +74,6 @@ set expected {
         MLN2    {ln      lp    VSS   VSS}
         MRP     {lp      fn    VSS   VSS}
         MRN     {ln      fp    VSS   VSS}
-        MLRP    {lp      clkb  VSS   VSS}
-        MLRN    {ln      clkb  VSS   VSS}
         MOPN    {OUTP_B  lp    VSS   VSS}
         MOPP    {OUTP_B  lp    VDD   VDD}
         MONN    {OUTN_B  ln    VSS   VSS}
@@ -297,7 +295,7 @@ test netlist-3 {every device on its nets} -body {
         }
         list $cell [dict size $devices] $wrong
     }
-} -result {{conventional 17 {}} {double_tail 18 {}} {modified 24 {}}}
+} -result {{conventional 17 {}} {double_tail 18 {}} {modified 22 {}}}
 
 test netlist-4 {kit models and sizes from each sizes file} -body {
     lmap cell $cells {

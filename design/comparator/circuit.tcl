@@ -23,8 +23,6 @@ set devices {
     MLN1    lp      ln    VSS    1960  -300  0
     MLN2    ln      lp    VSS    2360  -300  1
     MRN     ln      fp    VSS    2700  -300  1
-    MLRP    lp      clkb  VSS    1640  -100  0
-    MLRN    ln      clkb  VSS    2700  -100  1
     MOPP    OUTP_B  lp    VDD    3060  -500  0
     MOPN    OUTP_B  lp    VSS    3060  -300  0
     MONP    OUTN_B  ln    VDD    3400  -500  0

@@ -24,8 +24,6 @@ set sizes {
     MLN2    {model nfet_01v8_lvt  w  1.00  l 0.15  nf 1}
     MRP     {model nfet_01v8_lvt  w  0.60  l 0.15  nf 1}
     MRN     {model nfet_01v8_lvt  w  0.60  l 0.15  nf 1}
-    MLRP    {model nfet_01v8_lvt  w  0.42  l 0.15  nf 1}
-    MLRN    {model nfet_01v8_lvt  w  0.42  l 0.15  nf 1}
     MOPN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
     MOPP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
     MONN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}

@@ -29,7 +29,7 @@ namespace eval karlatch::energy {
     # devices the figures read
     variable needed {
         MTAIL1 MSWN MSWP MINP MINN MRSTN MRSTP MCN MCP MCKN MCKP MTAIL2
-        MLP1 MLP2 MLN1 MLN2 MRP MRN MOPN MOPP MONN MONP MEQ MLRP MLRN
+        MLP1 MLP2 MLN1 MLN2 MRP MRN MOPN MOPP MONN MONP MEQ
     }
 
     # per table file: axes, and curves cut into columns
@@ -357,14 +357,13 @@ proc karlatch::energy::nodes {context} {
     }
 
     # latch outputs
-    foreach {node up down release reset gate_p gate_n out_p out_n} {
-            lp MLP1 MLN1 MRP MLRP MLP2 MLN2 MOPP MOPN
-            ln MLP2 MLN2 MRN MLRN MLP1 MLN1 MONP MONN} {
+    foreach {node up down release gate_p gate_n out_p out_n} {
+            lp MLP1 MLN1 MRP MLP2 MLN2 MOPP MOPN
+            ln MLP2 MLN2 MRN MLP1 MLN1 MONP MONN} {
         dict set nodes $node [list \
             [list $up      cdd $vdd 0  $vdd -1  0 0] \
             [list $down    cdd 0 0     0 1      0 0] \
             [list $release cdd 0 0     0 1      0 0] \
-            [list $reset   cdd 0 0     0 1      0 0] \
             [list $gate_p  cgg $vdd -1 $vdd 0   0 0] \
             [list $gate_n  cgg 0 1     0.05 0   0 0] \
             [list $out_p   cgg $vdd -1 0 1      0 0] \
@@ -389,9 +388,7 @@ proc karlatch::energy::nodes {context} {
         [list MCKP   cdd $vdd 0  $vdd -1  0 0] \
         [list MCKN   cdd 0 0     0 1      0 0] \
         [list MTAIL2 cgg $vdd -1 0.05 0   0 0] \
-        [list MEQ    cgg 0 1     0.05 0   0 0] \
-        [list MLRP   cgg 0 1     0.05 0   0 0] \
-        [list MLRN   cgg 0 1     0.05 0   0 0]]
+        [list MEQ    cgg 0 1     0.05 0   0 0]]
 
     # sources and tail, charged in reset through the input devices
     dict set nodes sn [list \

@@ -677,9 +677,6 @@ proc karlatch::model::solve_double_tail {context modified} {
         [device $context MLN2 cgg $half $half 0] +
         [device $context MOPN cgg $half $vdd 0] +
         [device $context MOPP cgg [expr {$vdd - $half}] 0.05 0]}]
-    if {[dict exists $context sizes MLRP]} {
-        set out [expr {$out + [device $context MLRP cdd 0 $half 0]}]
-    }
     set out [expr {$out + [wiring $context lp]}]
     set lf  [expr {$lf + [wiring $context fn]}]
 

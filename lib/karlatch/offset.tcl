@@ -20,10 +20,8 @@ namespace eval karlatch::offset {
         latch_p  {MLP1 MLP2}
     }
 
-    # other devices that the trajectory reads, and MEQ and the latch reset
-    # device when the sizes hold them
+    # other devices that the trajectory reads, and MEQ when the sizes hold it
     variable others {MTAIL1 MTAIL2 MRSTN MCKN MCKP MOPN MOPP}
-    variable optional {MEQ MLRP}
 
     variable commons  {0.45 0.6 1.1}
     variable target   6.5
@@ -498,15 +496,12 @@ proc karlatch::offset::bias_lines {context} {
 proc karlatch::offset::devices {context} {
     variable pairs
     variable others
-    variable optional
     set names $others
     foreach {pair members} $pairs {
         lappend names {*}$members
     }
-    foreach name $optional {
-        if {[dict exists $context sizes $name]} {
-            lappend names $name
-        }
+    if {[dict exists $context sizes MEQ]} {
+        lappend names MEQ
     }
     set devices [dict create]
     foreach name $names {
@@ -632,9 +627,6 @@ proc karlatch::offset::latch_capacitance {context fn l top} {
         [charge [dict get $devices MLN2] cgg $l $l 0] +
         [charge [dict get $devices MOPN] cgg $l $vdd 0] +
         [charge [dict get $devices MOPP] cgg [expr {$vdd - $l}] 0.05 0] + [wiring $context lp]}]
-    if {[dict exists $devices MLRP]} {
-        set node [expr {$node + [charge [dict get $devices MLRP] cdd 0 $l 0]}]
-    }
     set cross [expr {
         [charge [dict get $devices MLP1] cgd $up $up $body] +
         [charge [dict get $devices MLP2] cgd $up $up $body] +

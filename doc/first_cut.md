@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and by MLRP and MLRN while clkb is high, and one inverter on each latch node drives the active-low outputs.
+The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and one inverter on each latch node drives the active-low outputs.
 
 The sizes below are a hand-calculated first cut, tuned with schematic runs of the project's benches. They are held in design/comparator/sizes.tcl, which sets both the schematic and the layout. W is the total width of a device.
 
@@ -19,9 +19,8 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 | MLP1, MLP2 | pfet_01v8_lvt | 4.0 | 0.35 | 1 | latch |
 | MLN1, MLN2 | nfet_01v8_lvt | 1.0 | 0.15 | 1 | latch |
 | MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
-| MLRP, MLRN | nfet_01v8_lvt | 0.42 | 0.15 | 1 | latch reset from the falling clock edge, gate on clkb (section 8.7) |
 | MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
-| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset once MLRP and MLRN have cleared lp and ln (section 8.7) |
+| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset within the clock-low phase |
 | MEQ | nfet_01v8_lvt | 6.0 | 0.15 | 1 | equalises sn and sp during reset, gate on clkb (section 8.1) |
 
 ## 2 Standby current

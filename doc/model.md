@@ -81,7 +81,7 @@ Each node capacitance is the sum of the table capacitances of the devices on the
 
 | Node | Devices | Bias |
 |---|---|---|
-| C_out (lp, double-tail forms) | MLP1, MLN1, MRP and (where the sizes hold it) MLRP drains, MLP2, MLN2, MOPN and MOPP gates | lp and ln at V_thn/2, fn at VDD - 0.3 V |
+| C_out (lp, double-tail forms) | MLP1, MLN1 and MRP drains, MLP2, MLN2, MOPN and MOPP gates | lp and ln at V_thn/2, fn at VDD - 0.3 V |
 | C_Lf (fn) | MINP and MRSTN drains, MRP gate, and in the modified form MCN drain, MCP and MSWP gates | fn at VDD - 0.3 V |
 | C_out (lp, conventional) | MLN1, MLP1 and MRSTP drains, MLN2, MLP2, MBPN and MBPP gates | lp every 0.1 V from 0 V to VDD (section 3.5) |
 | C_d (dp, conventional) | MINP drain, MLN1 source | dp halfway between its reset level and the tail |
