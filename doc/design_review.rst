@@ -721,3 +721,25 @@ below.
      - Covered by input_w60_nf2 of ``tests/layout_range.tcl`` and probe 22 of
        ``tests/layout.test``. Only the first row gets columns, so a tall
        device in the latch or PMOS row is not covered (open).
+
+10 Input changed late in reset
+==============================
+
+One finding came from the decide bench with the input applied late in the
+reset phase (doc/first_cut.md, section 8.7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - 51
+     - major
+     - An input applied 1 ns before the rising edge repeats the previous
+       decision at ss_cold and Vcm 1.1 V, as the outputs reset late.
+     - None yet; three attempts failed other rows.
+     - Row common_mode_late, open.

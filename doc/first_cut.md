@@ -20,7 +20,7 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 | MLN1, MLN2 | nfet_01v8_lvt | 1.0 | 0.15 | 1 | latch |
 | MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
 | MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
-| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset within the clock-low phase |
+| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset in the clock-low phase, not complete by the next rising edge at ss_cold and Vcm 1.1 V (section 8.7) |
 | MEQ | nfet_01v8_lvt | 6.0 | 0.15 | 1 | equalises sn and sp during reset, gate on clkb (section 8.1) |
 
 ## 2 Standby current
@@ -310,6 +310,30 @@ The size sets in the table below were drawn and checked with `tclsh tests/layout
 | sizes_tap_reach_under.tcl, sizes_tap_reach_past.tcl | not drawn before | clean, the second with tap columns |
 
 Only the first row gets tap columns. The latch row has p-taps on the middle rail below it only, and the PMOS row has n-taps on the VDD rail above it only, so a tall device in either row can still fail LU.2 or LU.3, and the generator does not check this.
+
+### 8.7 Input changed late in reset
+
+benches/decide_late.sp drives dVin of +50 and -50 mV in the sign pattern + + - - + - + -, and applies each new input 1 ns before the rising clock edge, in the middle of the reset phase, where the decide bench changes it at the falling edge. A converter's input, or a track-and-hold that tracks while the comparators reset, moves in the same way until shortly before the sampling edge. The decisions are judged by the rule of the decide bench. The project row common_mode_late of signoff/comparator.toml holds the bench at 0 wrong at Vcm 0.6, 0.8 and 1.1 V at every corner, and tests/decide_late.test checks its counting on stand-in netlists (a stand-in that decides on the previous input is wrong 6 times, at the first decision and at the five changes).
+
+The wrong decisions of the bench on the extracted layout are listed in the table below (`signoff sim signoff/comparator.toml decide_late` at commit a5923d8, whose cell is the shipped one). Every case is right on the schematic.
+
+| Corner | 0.6 V | 0.8 V | 1.1 V |
+|---|---|---|---|
+| tt | 0 | 0 | 0 |
+| ss_cold | 0 | 0 | 3 |
+| ss_hot | 0 | 0 | 0 |
+| ff_cold | 0 | 0 | 0 |
+| ff_hot | 0 | 0 | 0 |
+
+tt at -40 C and at 125 C is right at all three common modes (`--corner tt --at temp=-40,125`). At ss_cold and 1.1 V the count depends on how long the new input acts before the edge, as the table below lists (`--at lead_ns=...`).
+
+| Input before the rising edge | 0.2 ns | 0.5 ns | 1.0 ns | 1.2 ns | 1.5 ns | 2.0 ns |
+|---|---|---|---|---|---|---|
+| Wrong of 8 | 3 | 3 | 3 | 3 | 0 | 0 |
+
+Each wrong decision repeats the previous one. After the clock falls at ss_cold, the fn that fell to ground recovers through MRSTN only about 1 ns later, because at 1.1 V it also charges its source node through the input device, MRP then pulls lp down within about 0.5 ns, and only then does MOPP pull its output up into 20 fF. The output that fell in the previous comparison is near 0.77 V at the next rising edge and still rising, and through the gate-drain capacitance of MOPN and MOPP it lifts lp on that side while the latch starts. At 1.1 V fn and fp both fall to a plateau near the threshold of MRP and MRN, so the latch is released with little difference from the first stage, and the lift decides it unless the new input has acted for about 1.5 ns of the reset phase. The decide bench changes its input at the falling edge and stays right, but it already fails at ss_cold and 1.1 V with dVin of 30 mV (4 wrong of 8 in a netlist probe of the extracted cell).
+
+The row is not met. A faster output reset costs delay at ss_cold, where the margin is 20 ps, and the three changes tried each failed another row or the bench itself, as the pending row lists.
 
 ## 9 Device tables
 
