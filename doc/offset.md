@@ -35,7 +35,7 @@ The sigma of the trip point over 40 samples at each corner on the extracted R an
 | ff_cold | 6.72 | -0.80 | -20.97 | 19.36 |
 | ff_hot | 3.15 | -0.31 | -9.75 | 9.14 |
 
-The offset_sigma row (at most 8 mV) and the offset_spread row (within +/-24 mV) are missed at ss_cold and met at the other four corners, so both stay on the pending list. The offset_spread_tt row holds offset_spread at tt alone and gates CI. On the schematic at tt the same 40 samples gave 6.50 mV.
+The offset_sigma row (at most 8 mV) and the offset_spread row (within +/-24 mV) are missed at ss_cold and at tt -40 C, which sign-off does not run, and met at the other four sign-off corners, so both stay on the pending list. The offset_spread_tt row holds offset_spread at tt alone and gates CI. On the schematic at tt the same 40 samples gave 6.50 mV.
 
 The rows are held at the bench's common mode of 0.6 V. At the ends of the input range the offset is much larger, as the table below shows for the schematic at tt with 40 samples (`signoff sim signoff/comparator.toml offset --schematic --corner tt --at vcm=0.45,1.1`, commit ac8ff85).
 
