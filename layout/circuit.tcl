@@ -24,8 +24,10 @@ variable circuit {
     MRN     nfet  ln       fp    vss
     MOPN    nfet  outp_b   lp    vss
     MOPP    pfet  outp_b   lp    vdd
+    MOPR    pfet  outp_b   clk   vdd
     MONN    nfet  outn_b   ln    vss
     MONP    pfet  outn_b   ln    vdd
+    MONR    pfet  outn_b   clk   vdd
     MEQ     nfet  sn       clkb  sp
 }
 

@@ -23,8 +23,10 @@ set devices {
     MLN1    lp      ln    VSS    1960  -300  0
     MLN2    ln      lp    VSS    2360  -300  1
     MRN     ln      fp    VSS    2700  -300  1
+    MOPR    OUTP_B  CLK   VDD    3060  -700  0
     MOPP    OUTP_B  lp    VDD    3060  -500  0
     MOPN    OUTP_B  lp    VSS    3060  -300  0
+    MONR    OUTN_B  CLK   VDD    3400  -700  0
     MONP    OUTN_B  ln    VDD    3400  -500  0
     MONN    OUTN_B  ln    VSS    3400  -300  0
 }
