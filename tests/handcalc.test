@@ -126,9 +126,10 @@ test within-5 {a zero estimate fails} -body {
 # 1 um by 1 um gives 8.325 fF of channel and 0.544 fF of overlap.
 test clock-cap-1 {one square micron on each clocked device} -body {
     set unit {model nfet_01v8_lvt w 1 l 1 nf 1}
-    set one [dict create MTAIL1 $unit MRSTN $unit MRSTP $unit MCKN $unit MCKP $unit]
+    set one [dict create MTAIL1 $unit MRSTN $unit MRSTP $unit MCKN $unit MCKP $unit \
+        MOPR $unit MONR $unit]
     format %.3f [karlatch::handcalc::clock_capacitance_ff $one]
-} -result 44.345
+} -result 62.083
 
 test clock-cap-2 {a missing clocked device fails} -body {
     set unit {model nfet_01v8_lvt w 1 l 1 nf 1}
@@ -138,7 +139,7 @@ test clock-cap-2 {a missing clocked device fails} -body {
 test clock-cap-3 {a garbled width fails} -body {
     set unit {model nfet_01v8_lvt w 1 l 1 nf 1}
     set one [dict create MTAIL1 {model nfet_01v8_lvt w x l 1 nf 1} MRSTN $unit MRSTP $unit \
-        MCKN $unit MCKP $unit]
+        MCKN $unit MCKP $unit MOPR $unit MONR $unit]
     karlatch::handcalc::clock_capacitance_ff $one
 } -returnCodes error -result {sizes: device MTAIL1: no numeric w}
 

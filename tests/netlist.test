@@ -39,6 +39,8 @@ set expected {
     MOPP    {OUTP_B  lp    VDD   VDD}
     MONN    {OUTN_B  ln    VSS   VSS}
     MONP    {OUTN_B  ln    VDD   VDD}
+    MOPR    {OUTP_B  CLK   VDD   VDD}
+    MONR    {OUTN_B  CLK   VDD   VDD}
     MEQ     {sn      clkb  sp    VSS}
 }
 
@@ -104,7 +106,7 @@ test netlist-3 {every device on its nets} -body {
         }
     }
     list [dict size $devices] $wrong
-} -result {23 {}}
+} -result {25 {}}
 
 test netlist-4 {kit models and sizes from sizes.tcl} -body {
     set devices [devices [slurp $netlist]]

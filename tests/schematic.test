@@ -198,10 +198,10 @@ test sizes-9 {sizes files run in a safe interpreter} -setup {
     cd $here
 } -result {1 0}
 
-test sizes-10 {the design sizes read as a dict of 23 devices} -body {
+test sizes-10 {the design sizes read as a dict of 25 devices} -body {
     set sizes [karlatch::schematic::read_sizes $design_sizes]
     list [dict size $sizes] [dict get $sizes MTAIL1]
-} -result {23 {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}}
+} -result {25 {model nfet_01v8_lvt  w 16.00  l 0.15  nf 8}}
 
 # ------------------------------------------------------------------------------
 # Schematic errors

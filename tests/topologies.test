@@ -78,6 +78,8 @@ set expected {
         MOPP    {OUTP_B  lp    VDD   VDD}
         MONN    {OUTN_B  ln    VSS   VSS}
         MONP    {OUTN_B  ln    VDD   VDD}
+        MOPR    {OUTP_B  CLK   VDD   VDD}
+        MONR    {OUTN_B  CLK   VDD   VDD}
     }
 }
 
@@ -295,7 +297,7 @@ test netlist-3 {every device on its nets} -body {
         }
         list $cell [dict size $devices] $wrong
     }
-} -result {{conventional 17 {}} {double_tail 18 {}} {modified 22 {}}}
+} -result {{conventional 17 {}} {double_tail 18 {}} {modified 24 {}}}
 
 test netlist-4 {kit models and sizes from each sizes file} -body {
     lmap cell $cells {

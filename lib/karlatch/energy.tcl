@@ -29,7 +29,7 @@ namespace eval karlatch::energy {
     # devices the figures read
     variable needed {
         MTAIL1 MSWN MSWP MINP MINN MRSTN MRSTP MCN MCP MCKN MCKP MTAIL2
-        MLP1 MLP2 MLN1 MLN2 MRP MRN MOPN MOPP MONN MONP MEQ
+        MLP1 MLP2 MLN1 MLN2 MRP MRN MOPN MOPP MONN MONP MEQ MOPR MONR
     }
 
     # per table file: axes, and curves cut into columns
@@ -370,11 +370,12 @@ proc karlatch::energy::nodes {context} {
             [list $out_n   cgg 0 1     $vdd -1  0 0]]
     }
 
-    # outputs, recharged in reset through the output PMOS
-    foreach {node up down} {OUTP_B MOPP MOPN OUTN_B MONP MONN} {
+    # outputs, recharged in reset through the output and reset PMOS
+    foreach {node up reset down} {OUTP_B MOPP MOPR MOPN OUTN_B MONP MONR MONN} {
         dict set nodes $node [list \
-            [list $up   cdd $vdd 0  $vdd -1  0 0] \
-            [list $down cdd 0 0     0 1      0 0]]
+            [list $up    cdd $vdd 0  $vdd -1  0 0] \
+            [list $reset cdd $vdd 0  $vdd -1  0 0] \
+            [list $down  cdd 0 0     0 1      0 0]]
     }
 
     # latch supply, from its reset level up to VDD
@@ -411,7 +412,9 @@ proc karlatch::energy::nodes {context} {
         [list MRSTN  cgg $vdd -1   0.05 0   0 0] \
         [list MRSTP  cgg $vdd -1   0.05 0   0 0] \
         [list MCKN   cgg 0 1       $half 0  0 0] \
-        [list MCKP   cgg $vdd -1   $half 0  0 0]]
+        [list MCKP   cgg $vdd -1   $half 0  0 0] \
+        [list MOPR   cgg $vdd -1   0.05 0   0 0] \
+        [list MONR   cgg $vdd -1   0.05 0   0 0]]
     return $nodes
 }
 

@@ -14,7 +14,7 @@ namespace eval karlatch::handcalc {
     variable overlap_ff_per_um   0.272
 
     # devices whose gate is CLK
-    variable clocked {MTAIL1 MRSTN MRSTP MCKN MCKP}
+    variable clocked {MTAIL1 MRSTN MRSTP MCKN MCKP MOPR MONR}
 }
 
 # ==============================================================================

@@ -20,8 +20,10 @@ namespace eval karlatch::offset {
         latch_p  {MLP1 MLP2}
     }
 
-    # other devices that the trajectory reads, and MEQ when the sizes hold it
+    # other devices that the trajectory reads, and MEQ and the output reset
+    # PMOS when the sizes hold them
     variable others {MTAIL1 MTAIL2 MRSTN MCKN MCKP MOPN MOPP}
+    variable optional {MEQ MOPR}
 
     variable commons  {0.45 0.6 1.1}
     variable target   6.5
@@ -496,19 +498,22 @@ proc karlatch::offset::bias_lines {context} {
 proc karlatch::offset::devices {context} {
     variable pairs
     variable others
+    variable optional
     set names $others
     foreach {pair members} $pairs {
         lappend names {*}$members
     }
-    if {[dict exists $context sizes MEQ]} {
-        lappend names MEQ
+    foreach name $optional {
+        if {[dict exists $context sizes $name]} {
+            lappend names $name
+        }
     }
     set devices [dict create]
     foreach name $names {
         if {![dict exists $context sizes $name]} {
             fail "no device $name in the sizes"
         }
-        set wanted [expr {$name in {MCN MCP MLP1 MLP2 MTAIL2 MRSTN MCKP MOPP} ?
+        set wanted [expr {$name in {MCN MCP MLP1 MLP2 MTAIL2 MRSTN MCKP MOPP MOPR} ?
             "pfet_01v8_lvt" : "nfet_01v8_lvt"}]
         set model [dict get $context sizes $name model]
         if {$model ne $wanted} {

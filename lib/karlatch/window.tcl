@@ -79,7 +79,8 @@ proc karlatch::window::wiring {netlist} {
 # ==============================================================================
 
 # Output inverter: the winner's output falls from VDD to the decide bench's
-# level through MOPN with its gate at VDD.
+# level through MOPN with its gate at VDD, into the load and the drains of
+# MOPN, MOPP and, where the sizes hold it, the reset PMOS MOPR.
 proc karlatch::window::inverter {context} {
     variable winner
     variable load
@@ -94,6 +95,10 @@ proc karlatch::window::inverter {context} {
     }
     set node [expr {$load + [karlatch::offset::charge $pull cdd $vdd [expr {$vdd / 2}] 0] +
         [karlatch::offset::charge [dict get $devices MOPP] cdd 0 [expr {$vdd / 2}] 0]}]
+    if {[dict exists $devices MOPR]} {
+        set node [expr {$node + [karlatch::offset::charge [dict get $devices MOPR] cdd 0 \
+            [expr {$vdd / 2}] 0]}]
+    }
     return [expr {$node * ($vdd - $low) * $sum / $count}]
 }
 
