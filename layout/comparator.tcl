@@ -44,6 +44,7 @@ variable partners {
     MRSTN  MRSTP
     MCN    MCP
     MOPP   MONP
+    MOPR   MONR
     MLP1   MLP2
 }
 
@@ -98,6 +99,16 @@ proc pmos_row {} {
                 }
 }
 
+# The output reset device stands above the short finger of the output PMOS
+# in its column, so that the row keeps its width. Its drain runs down over
+# the host's drain column and the host's source ends on its source. The
+# reset gate row lies on top, below the clock track above the VDD rail.
+
+#    device  host  pad    gate   drain  source  drain columns
+variable stacks {
+    {MOPR    MOPP  right  top    down   up      even}
+}
+
 # ==============================================================================
 # Floorplan rules
 # ==============================================================================
@@ -109,6 +120,9 @@ set rule(metal2_pitch)    100
 set rule(cross_pitch)     200
 set rule(latch_pitch)     100
 set rule(vertical_gap)    90
+
+# Poly ends of a stacked device and its host 0.21 um apart
+set rule(stack_space)     42
 
 # ==============================================================================
 # Routing
@@ -153,6 +167,7 @@ proc build {} {
     variable partners
     variable pins
     variable probes
+    variable stacks
 
     # Paths
     set sizes_path [file join $root design comparator sizes.tcl]
@@ -180,12 +195,27 @@ proc build {} {
 
     # Devices from the kit generators
     set rows [list [first_stage_row] [latch_row] [pmos_row]]
+
+    # A host keeps its gate row on the pad side only, so that the stacked
+    # device above it faces a bare poly end.
+    set hosts {}
+    foreach stack $stacks {
+        set host [lindex $stack 1]
+        lappend hosts $host [partner_of $partners $host]
+    }
     set geometry [dict create]
     foreach row $rows {
         foreach entry [entries $row $partners] {
             lassign $entry device pad gate
-            dict set geometry $device \
-                [draw_device $device [dict get $devices $device] $gate $scratch]
+            dict set geometry $device [draw_device $device [dict get $devices $device] \
+                $gate $scratch [expr {$device in $hosts}]]
+        }
+    }
+    foreach stack $stacks {
+        set entry [lreplace $stack 1 1]
+        lassign $entry device pad gate
+        foreach name [list $device [partner_of $partners $device]] {
+            dict set geometry $name [draw_device $name [dict get $devices $name] $gate $scratch]
         }
     }
     if {[dict size $geometry] != [dict size $devices]} {
@@ -250,6 +280,46 @@ proc build {} {
     set latch_placed [destinations $latch_placed $devices $rails {}]
     set pmos_placed  [destinations $pmos_placed $devices $rails {}]
 
+    # Stacked devices: first drain columns aligned, poly ends a space apart.
+    # The host's source stops at a joint in the gap, and the stacked drain
+    # runs down over the host's drain column.
+    set stack_placed [dict create]
+    set stack_joints {}
+    set stack_rise {}
+    foreach stack $stacks {
+        set entry [lreplace $stack 1 1]
+        set device [lindex $stack 0]
+        set host [lindex $stack 1]
+        set host_shape [dict get $geometry $host]
+        set shape [dict get $geometry $device]
+        if {[llength [dict get $host_shape columns]] != 2} {
+            error "device $device: its host $host has more than one finger"
+        }
+        if {[dict get $host_shape row_up] > 0 || [dict get $shape row_down] > 0} {
+            error "device $device: a gate row lies between it and its host $host"
+        }
+        set rise [expr {[dict get $host_shape kit_y2] + $rule(stack_space) - [dict get $shape kit_y1]}]
+        set joint [expr {([dict get $host_shape end_up] + $rise - [dict get $shape end_down]) / 2}]
+        lappend stack_rise $rise
+        foreach name [list $device [partner_of $partners $device]] \
+                host_name [list $host [partner_of $partners $host]] mirror {0 1} {
+            set host_form [dict get $pmos_placed $host_name]
+            set form [orient [lreplace $entry 0 0 $name] $shape $mirror]
+            dict set form x [expr {[dict get $host_form x] + [offset $host_form drain] \
+                - [offset $form drain]}]
+            dict set form rise $rise
+            dict set stack_placed $name $form
+            dict set pmos_placed $host_name source_to stripe
+            dict set pmos_placed $host_name source_pin $joint
+            lappend stack_joints [list $name $host_name $joint]
+        }
+    }
+    set stack_placed [destinations $stack_placed $devices $rails {}]
+    dict for {device form} $stack_placed {
+        dict set stack_placed $device drain_to stripe
+        dict set stack_placed $device drain_pin [dict get $form rise]
+    }
+
     # fn and fp rise on verticals through the drain and the gate pad of the
     # cross-coupled PMOS pair
     set keeper  [dict get $pmos_placed MCN]
@@ -297,6 +367,10 @@ proc build {} {
     set y_out      [expr {$y_local + $rule(latch_pitch)}]
     set y_ln       [expr {$y_out + $rule(latch_pitch)}]
     lassign [row_extent $pmos_placed $geometry] lower upper
+    if {[dict size $stack_placed] > 0} {
+        lassign [row_extent $stack_placed $geometry] - stack_upper
+        set upper [expr {max($upper, [tcl::mathfunc::max {*}$stack_rise] + $stack_upper)}]
+    }
     set y3         [expr {$y_ln + $track_half + $rule(metal_space) - $lower}]
     set y_vdd      [expr {$y3 + $upper + $rule(metal_space) + $track_half + $rail_half}]
     set y_top      [expr {$y_vdd - $rail_half}]
@@ -345,6 +419,33 @@ proc build {} {
             if {[dict get $shape type] eq "pfet"} {
                 set well_low [expr {min($well_low, $y + [dict get $shape well_y1])}]
             }
+        }
+    }
+    dict for {device form} $stack_placed {
+        set shape [dict get $geometry $device]
+        dict set form y [expr {$y3 + [dict get $form rise]}]
+        dict set placed $device $form
+        box values 0 0 0 0
+        set flip [expr {[dict get $form mirror] ? "h" : "0"}]
+        getcell [dict get $shape cell] $flip child 0 0 parent [dict get $form x] [dict get $form y]
+        dict set terminals $device [draw_wiring $form $shape $y_vdd]
+    }
+
+    # Source joint of each stacked device and its host in the gap between
+    # them
+    foreach joint $stack_joints {
+        lassign $joint device host joint_y
+        set form [dict get $placed $device]
+        set host_form [dict get $placed $host]
+        set x [expr {[dict get $form x] + [dict get $form source]}]
+        set host_x [expr {[dict get $host_form x] + [dict get $host_form source]}]
+        set y [expr {$y3 + $joint_y}]
+        set stripe [list [expr {$x - $rule(stripe_half)}] $y \
+            [expr {$x + $rule(stripe_half)}] [dict get $form y]]
+        rect metal1 {*}$stripe
+        record metal1 vdd {*}$stripe
+        if {$x != $host_x} {
+            wire metal1 vdd $host_x $y $x $y
         }
     }
 
@@ -409,7 +510,7 @@ proc build {} {
     via1 clk $x_clk $y_clk
     wire metal2 clk $x_clk $y_clk $x_clk $y_reset
     set reset_xs {}
-    foreach device {MRSTN MRSTP} {
+    foreach device [concat {MRSTN MRSTP} [dict keys $stack_placed]] {
         lassign [pin $terminals $device gate] x y
         via1 clk $x $y
         wire metal2 clk $x $y $x $y_reset

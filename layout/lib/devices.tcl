@@ -47,8 +47,9 @@ proc bounds {rects} {
 
 # Kit device in its own cell, read back. Its fingers are contacted at both
 # ends, or alternately at either end where the kit interleaves the contacts
-# of short gates, and each gate contact carries its own metal1.
-proc draw_device {device size gate_side scratch} {
+# of short gates, and each gate contact carries its own metal1. A device
+# drawn with one_row keeps only the gate row on its pad side.
+proc draw_device {device size gate_side scratch {one_row 0}} {
     variable rule
     variable models
 
@@ -59,7 +60,7 @@ proc draw_device {device size gate_side scratch} {
     # gates the second row added more wiring capacitance than it saved
     # resistance, 45 ps of delay at tt. A finger too short for the metal2
     # crossings at both of its ends keeps its row on the pad side only.
-    set both [expr {round([dict get $size l] * 200) >= $rule(long_gate) \
+    set both [expr {!$one_row && round([dict get $size l] * 200) >= $rule(long_gate) \
         && round([dict get $size finger] * 200) >= 2 * $rule(via_size) + $rule(metal_space)}]
     set parameters [dict merge [sky130::${gencell}_defaults] [dict create \
         w           [dict get $size finger] \
