@@ -47,7 +47,7 @@ proc failure {script} {
 
 test design-1 {the design sizes pass with every device of the circuit} -body {
     dict size [check]
-} -result 23
+} -result 25
 
 test design-2 {a checked device carries its finger and nets} -body {
     dict get [check] MTAIL1
