@@ -27,6 +27,6 @@ set sizes {
     MONN    {model nfet_01v8_lvt  w  3.00  l 0.15  nf 1}
     MEQ     {model nfet_01v8_lvt  w  6.00  l 0.15  nf 1}
     MONP    {model pfet_01v8_lvt  w  1.00  l 0.35  nf 1}
-    MOPR    {model pfet_01v8_lvt  w  0.42  l 0.35  nf 1}
-    MONR    {model pfet_01v8_lvt  w  0.42  l 0.35  nf 1}
+    MOPR    {model pfet_01v8_lvt  w  0.50  l 0.35  nf 1}
+    MONR    {model pfet_01v8_lvt  w  0.50  l 0.35  nf 1}
 }
