@@ -739,7 +739,7 @@ reset phase (doc/first_cut.md, section 8.7).
      - Test or run, status
    * - 51
      - major
-     - An input applied 1 ns before the rising edge repeats the previous
+     - An input applied 1 ns before the rising edge repeated the previous
        decision at ss_cold and Vcm 1.1 V, as the outputs reset late.
-     - None yet; three attempts failed other rows.
-     - Row common_mode_late, open.
+     - Output reset PMOS MOPR and MONR on CLK.
+     - Row common_mode_late, met; 0.2 ns still fails.

@@ -1,6 +1,6 @@
 # karlatch
 
-karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, with a source-node equaliser between sn and sp during reset) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
+karlatch sizes low-noise double-tail comparators for the SKY130 PDK. It is proved on a modified double-tail comparator (pMOS control transistors and nMOS switches between fn and fp, after Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, with a source-node equaliser between sn and sp during reset and an output reset PMOS on CLK at each output) that runs from 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt devices, is laid out whole in Magic and is shipped as IP. A 3-bit flash converter built from seven comparators follows in a later release.
 
 The comparator is built from one size file, design/comparator/sizes.tcl. The same file sets the W, L and nf attributes of the xschem schematic and drives the Magic layout generator, so the schematic and the layout cannot drift apart. The present sizes are a hand-calculated first cut, tuned on the extracted layout (doc/first_cut.md). Of the sizing engine that will replace it, the device tables, the mismatch fit, the low-end study, the delay model of the three topologies, the offset model, the common-mode window model and the noise model of the comparator exist (`karlatch tables`, `mismatch-fit`, `lowend`, `agree`, `offset`, `window`, `noise`, doc/model.md). `karlatch size spec/comparator.tcl` searches the sizes from the default specification against these models (doc/sizer.md), and `make size` writes its result into design/comparator/sizes.tcl and the schematics. Its result has not been laid out or signed off, so the committed sizes are still the first cut. `make mismatch` writes the mismatch coefficients that `karlatch offset` reads (build/tables/mismatch.txt), and `make noise-tables` the channel noise tables that `karlatch noise` reads (build/tables/noise_*.tbl).
 
@@ -52,4 +52,4 @@ The folders of the project are listed in the table below.
 
 ## 4 Specification
 
-The limits are locked in signoff/comparator.limits.toml and are never edited in the project. Every binding row must hold on the extracted netlist at tt, ss and ff from -40 C to 125 C. Every figure is measured with a 250 MHz clock of 20 ps edges and ideal input sources. With 1 kohm in series with each input and a 100 ps clock edge through 200 ohm, the delay row fails at ss_cold and ss_hot, offset_sigma fails at tt, ss_hot and ff_cold, and decisions at Vcm 1.1 V fail at ss_hot. Sign-off runs tt at 27 C only. At tt and -40 C the low end of the window (Vcm 0.45 V) and the offset rows also fail. The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with the best figure reached. signoff/comparator.toml adds rows of the project's own. Among them, common_mode_late applies each new input 1 ns before the rising clock edge (benches/decide_late.sp), as a converter's input that moves until shortly before the sampling edge does, and requires every decision right at Vcm 0.6, 0.8 and 1.1 V at every corner. It is missed at ss_cold and 1.1 V and stays on the pending list.
+The limits are locked in signoff/comparator.limits.toml and are never edited in the project. Every binding row must hold on the extracted netlist at tt, ss and ff from -40 C to 125 C. Every figure is measured with a 250 MHz clock of 20 ps edges and ideal input sources. With 1 kohm in series with each input and a 100 ps clock edge through 200 ohm, the delay row fails at ss_cold and ss_hot, offset_sigma fails at tt, ss_hot and ff_cold, and decisions at Vcm 1.1 V fail at ss_hot. Sign-off runs tt at 27 C only. At tt and -40 C the low end of the window (Vcm 0.45 V) and the offset rows also fail. The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with the best figure reached. signoff/comparator.toml adds rows of the project's own. Among them, common_mode_late applies each new input 1 ns before the rising clock edge (benches/decide_late.sp), as a converter's input that moves until shortly before the sampling edge does, and requires every decision right at Vcm 0.6, 0.8 and 1.1 V at every corner (doc/first_cut.md, section 8.7).

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and one inverter on each latch node drives the active-low outputs.
+The comparator is the modified double-tail comparator of Design and Simulation of Low-Power, High-Speed Double-Tail Comparators, section 3, figure 3. The first stage (MTAIL1, MSWN, MSWP, MINP, MINN, the reset pair MRSTN and MRSTP, and the control pair MCN and MCP) discharges fn and fp from VDD when CLK rises. The control pair restores the slower node, and the switch under that branch opens, so the first stage regenerates by itself. The latch (MTAIL2, MLP1, MLP2, MLN1, MLN2) is held low by MRP and MRN until fn or fp falls, and one inverter on each latch node drives the active-low outputs. A PMOS with its gate on CLK (MOPR, MONR) pulls each output up from the falling clock edge (section 8.7).
 
 The sizes below are a hand-calculated first cut, tuned with schematic runs of the project's benches. They are held in design/comparator/sizes.tcl, which sets both the schematic and the layout. W is the total width of a device.
 
@@ -20,12 +20,13 @@ The sizes below are a hand-calculated first cut, tuned with schematic runs of th
 | MLN1, MLN2 | nfet_01v8_lvt | 1.0 | 0.15 | 1 | latch |
 | MRP, MRN | nfet_01v8_lvt | 0.60 | 0.15 | 1 | early latch release at low common mode |
 | MOPN, MONN | nfet_01v8_lvt | 3.0 | 0.15 | 1 | output fall into 20 fF |
-| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | output reset in the clock-low phase, not complete by the next rising edge at ss_cold and Vcm 1.1 V (section 8.7) |
+| MOPP, MONP | pfet_01v8_lvt | 1.0 | 0.35 | 1 | hold the losing output at VDD while its latch node is low |
+| MOPR, MONR | pfet_01v8_lvt | 0.50 | 0.35 | 1 | output reset from the falling clock edge, gate on CLK (section 8.7) |
 | MEQ | nfet_01v8_lvt | 6.0 | 0.15 | 1 | equalises sn and sp during reset, gate on clkb (section 8.1) |
 
 ## 2 Standby current
 
-With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The standby bench gives 0.515 uA at ff_hot on the extracted netlist, within 1 % of the lone device, so the off NMOS devices (output inverters, clock inverter, MTAIL1) add little. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
+With CLK low, fn and fp are at VDD, MRP and MRN hold lp and ln at ground, MOPR and MONR are on and MTAIL2 is off with nearly the whole supply across it. Its off current therefore sets the standby current at ff_hot. A lone pfet_01v8_lvt of 8/0.5 with VSD = 1.2 V and VGS = 0 at ff and 125 C draws 0.51 uA in ngspice with the kit's spinit (tests/handcalc.test, standby-tail), which leaves 0.49 uA of the 1.0 uA limit for the other devices and for margin. The standby bench gives 0.515 uA at ff_hot on the extracted netlist, within 1 % of the lone device, so the off NMOS devices (output inverters, clock inverter, MTAIL1) add little. A longer MTAIL2 (20/1.0 in an earlier trial) leaked less but put about 170 fF of gate on clkb, which cost 0.2 pJ a comparison.
 
 Note that the kit's models give very different results for fingered devices without `set ngbehavior=hsa` (the kit's spinit), so every ngspice run of the project starts from that file, as `signoff` does.
 
@@ -315,25 +316,31 @@ Only the first row gets tap columns. The latch row has p-taps on the middle rail
 
 benches/decide_late.sp drives dVin of +50 and -50 mV in the sign pattern + + - - + - + -, and applies each new input 1 ns before the rising clock edge, in the middle of the reset phase, where the decide bench changes it at the falling edge. A converter's input, or a track-and-hold that tracks while the comparators reset, moves in the same way until shortly before the sampling edge. The decisions are judged by the rule of the decide bench. The project row common_mode_late of signoff/comparator.toml holds the bench at 0 wrong at Vcm 0.6, 0.8 and 1.1 V at every corner, and tests/decide_late.test checks its counting on stand-in netlists (a stand-in that decides on the previous input is wrong 6 times, at the first decision and at the five changes).
 
-The wrong decisions of the bench on the extracted layout are listed in the table below (`signoff sim signoff/comparator.toml decide_late` at commit a5923d8, whose cell is the shipped one). Every case is right on the schematic.
+Through MOPP alone the outputs do not finish their reset in the clock-low phase at ss_cold and Vcm 1.1 V. After the clock falls there, the fn that fell to ground recovers through MRSTN only about 1 ns later, because at 1.1 V it also charges its source node through the input device, MRP then pulls lp down within about 0.5 ns, and only then does MOPP pull its output up into 20 fF. The output that fell in the previous comparison would still be rising at the next rising edge, and through the gate-drain capacitance of MOPN and MOPP it would lift lp on that side while the latch starts. At 1.1 V fn and fp both fall to a plateau near the threshold of MRP and MRN, so the latch is released with little difference from the first stage, and that lift would repeat the previous decision. MOPR and MONR pull the outputs up from the falling clock edge instead, whatever lp does, so both outputs are at VDD when the next evaluation starts. While lp is still high early in reset, MOPR draws current through MOPN, and the energy at ff_hot rises from 0.611 pJ (section 8.5) to 0.648 pJ.
 
-| Corner | 0.6 V | 0.8 V | 1.1 V |
-|---|---|---|---|
-| tt | 0 | 0 | 0 |
-| ss_cold | 0 | 0 | 3 |
-| ss_hot | 0 | 0 | 0 |
-| ff_cold | 0 | 0 | 0 |
-| ff_hot | 0 | 0 | 0 |
+MOPR and MONR sit in the PMOS row above MOPP and MONP, in the same column, and take CLK on one metal2 drop each from the clock track above the VDD rail. The extracted wiring of lp and ln grows by 0.045 fF and that of CLK by 1.4 fF against the cell without them (`karlatch netcompare` of two `signoff extract` runs at 0.42 um).
 
-tt at -40 C and at 125 C is right at all three common modes (`--corner tt --at temp=-40,125`). At ss_cold and 1.1 V the count depends on how long the new input acts before the edge, as the table below lists (`--at lead_ns=...`).
+The figures of `signoff run signoff/comparator.toml` on commit 52d16e7 are listed in the table below. Every late-input case is right at every corner and common mode.
 
-| Input before the rising edge | 0.2 ns | 0.5 ns | 1.0 ns | 1.2 ns | 1.5 ns | 2.0 ns |
+| Corner | Delay, OUTP_B | Delay, OUTN_B | Energy | Standby | Noise | Offset sigma |
 |---|---|---|---|---|---|---|
-| Wrong of 8 | 3 | 3 | 3 | 3 | 0 | 0 |
+| tt | 0.768 ns | 0.745 ns | 0.497 pJ | 0.0007 uA | 0.293 mV | 7.37 mV |
+| ss_cold | 0.987 ns | 0.975 ns | 0.390 pJ | 0.00003 uA | 0.220 mV | 16.12 mV |
+| ss_hot | 0.900 ns | 0.876 ns | 0.531 pJ | 0.021 uA | 0.297 mV | 7.72 mV |
+| ff_cold | 0.652 ns | 0.643 ns | 0.493 pJ | 0.00006 uA | 0.214 mV | 6.98 mV |
+| ff_hot | 0.629 ns | 0.614 ns | 0.648 pJ | 0.525 uA | 0.346 mV | 2.94 mV |
 
-Each wrong decision repeats the previous one. After the clock falls at ss_cold, the fn that fell to ground recovers through MRSTN only about 1 ns later, because at 1.1 V it also charges its source node through the input device, MRP then pulls lp down within about 0.5 ns, and only then does MOPP pull its output up into 20 fF. The output that fell in the previous comparison is near 0.77 V at the next rising edge and still rising, and through the gate-drain capacitance of MOPN and MOPP it lifts lp on that side while the latch starts. At 1.1 V fn and fp both fall to a plateau near the threshold of MRP and MRN, so the latch is released with little difference from the first stage, and the lift decides it unless the new input has acted for about 1.5 ns of the reset phase. The decide bench changes its input at the falling edge and stays right, but it already fails at ss_cold and 1.1 V with dVin of 30 mV (4 wrong of 8 in a netlist probe of the extracted cell).
+The decide bench gives the same counts as in section 8.5 at every corner. With mismatch at tt, 12 of 40 samples decide wrongly at 0.45 V (three with 1 wrong of 8, nine with 4) and none at 1.1 V. At ss_hot the offset spread reaches +23.99 mV against the +/-24 mV limit, and the two delay edges at ss_cold lie 12 ps apart.
 
-The row is not met. A faster output reset costs delay at ss_cold, where the margin is 20 ps, and the three changes tried each failed another row or the bench itself, as the pending row lists.
+tt at -40 C and 125 C was run on the same extracted netlist (`signoff sim ... --corner tt --at temp=-40,125`). Every late-input case and every decision at 0.6, 0.8 and 1.1 V is right at both temperatures, the delay is 0.794 and 0.742 ns, the energy 0.450 and 0.579 pJ and the standby current 0.00003 and 0.109 uA. At -40 C the decide bench makes 8 wrong of 8 at 0.45 V.
+
+At ss_cold and 1.1 V the count still depends on how long the new input acts before the edge, as the table below lists (`--at lead_ns=...` on commit 52d16e7).
+
+| Input before the rising edge | 0.2 ns | 0.5 ns | 0.8 ns | 1.0 ns | 1.2 ns | 1.5 ns | 2.0 ns |
+|---|---|---|---|---|---|---|---|
+| Wrong of 8 | 3 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+An input that changes 0.2 ns before the edge is still decided as the previous one there, and no bench holds that case.
 
 ## 9 Device tables
 

@@ -302,7 +302,7 @@ Neither bound decides the cell. The low end lies above VDD at every corner, beca
 
 ### 7.2 Low end: decision time
 
-The low-end margin is the 2 ns evaluation phase of the decide bench less the model's decision time at ΔV_in 50 mV. The model follows the balanced comparator of section 6.1 past the start of regeneration. fn and fp discharge from the input current at the row's common mode, MRP conducts with its gate at fn, the latch tail lifts lp against it, and the latch loop turns positive once MRP has weakened. The linear response y of lp - ln to the input grows with the loop, and the latch has decided when ΔV_in y reaches VDD/2, the latch-time end of section 1. The output inverter then pulls the winner's output from VDD to the decide bench's 0.2 VDD through MOPN with its gate at VDD, into the 20 fF load and the inverter's own drains, which adds 27 to 45 ps.
+The low-end margin is the 2 ns evaluation phase of the decide bench less the model's decision time at ΔV_in 50 mV. The model follows the balanced comparator of section 6.1 past the start of regeneration. fn and fp discharge from the input current at the row's common mode, MRP conducts with its gate at fn, the latch tail lifts lp against it, and the latch loop turns positive once MRP has weakened. The linear response y of lp - ln to the input grows with the loop, and the latch has decided when ΔV_in y reaches VDD/2, the latch-time end of section 1. The output inverter then pulls the winner's output from VDD to the decide bench's 0.2 VDD through MOPN with its gate at VDD, into the 20 fF load and the drains of the inverter and of the output reset PMOS, which adds 27 to 45 ps.
 
 ### 7.3 High end: plateau and source-node difference
 
@@ -499,9 +499,9 @@ lib/karlatch/energy.tcl gives the energy that benches/energy.sp measures, the ch
 | top | from the latch PMOS threshold to VDD |
 | clkb | 0 to VDD |
 | sn, sp, tail | 0 to the reset level of the input sources (section 3.3) |
-| CLK | 0 to VDD, from the clock source |
+| CLK | 0 to VDD, from the clock source, on the gates of MTAIL1, the reset pair, the clock inverter and the output reset PMOS |
 
-A threshold here is the gate voltage at which a device carries 100 nA times W/L, because the vth column of pfet_01v8_lvt falls to 0.03 V at ff_hot. The model leaves out the crowbar currents while MRP and MRN fight the latch tail and the control PMOS fight the input devices, and the lift of fn above VDD at the clock edge.
+A threshold here is the gate voltage at which a device carries 100 nA times W/L, because the vth column of pfet_01v8_lvt falls to 0.03 V at ff_hot. The model leaves out the crowbar currents while MRP and MRN fight the latch tail and the control PMOS fight the input devices, the current of the output reset PMOS against MOPN while lp is still high early in reset, and the lift of fn above VDD at the clock edge.
 
 ### 9.2 Standby current
 

@@ -64,7 +64,7 @@ The offset band compares the model without wiring with the extracted bench, beca
 
 ## 4 Moves
 
-The groups that move and their ranges are listed in the table below. The widths stay inside the range that the layout generator is tested over (doc/layout_range.md). A finger narrower than 0.42 um is refused. The output inverters move only while the delay is unmet.
+The groups that move and their ranges are listed in the table below. The widths stay inside the range that the layout generator is tested over (doc/layout_range.md). A finger narrower than 0.42 um is refused. The output inverters move only while the delay is unmet, and the output reset PMOS MOPR and MONR keep their sizes.
 
 | Group | Devices | W (um) | nf | L |
 |---|---|---|---|---|
