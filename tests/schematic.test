@@ -67,7 +67,7 @@ test roundtrip-2 {other sizes written into a copy compare clean} -body {
     set changed [karlatch::schematic::write [case sizes_base.tcl] $copy]
     list [expr {[llength $before] > 20}] [llength $changed] \
         [karlatch::schematic::compare [case sizes_base.tcl] $copy]
-} -result {1 23 {}}
+} -result {1 25 {}}
 
 test roundtrip-3 {written values are total widths in the instance} -body {
     set copy [scratch $design_schematic]
