@@ -318,7 +318,7 @@ benches/decide_late.sp drives dVin of +50 and -50 mV in the sign pattern + + - -
 
 Through MOPP alone the outputs do not finish their reset in the clock-low phase at ss_cold and Vcm 1.1 V. After the clock falls there, the fn that fell to ground recovers through MRSTN only about 1 ns later, because at 1.1 V it also charges its source node through the input device, MRP then pulls lp down within about 0.5 ns, and only then does MOPP pull its output up into 20 fF. The output that fell in the previous comparison would still be rising at the next rising edge, and through the gate-drain capacitance of MOPN and MOPP it would lift lp on that side while the latch starts. At 1.1 V fn and fp both fall to a plateau near the threshold of MRP and MRN, so the latch is released with little difference from the first stage, and that lift would repeat the previous decision. MOPR and MONR pull the outputs up from the falling clock edge instead, whatever lp does, so both outputs are at VDD when the next evaluation starts. While lp is still high early in reset, MOPR draws current through MOPN, and the energy at ff_hot rises from 0.611 pJ (section 8.5) to 0.648 pJ.
 
-MOPR and MONR sit in the PMOS row above MOPP and MONP, in the same column, and take CLK on one metal2 drop each from the clock track above the VDD rail. The extracted wiring of lp and ln grows by 0.045 fF and that of CLK by 1.4 fF against the cell without them (`karlatch netcompare` of two `signoff extract` runs at 0.42 um).
+MOPR and MONR sit in the PMOS row above MOPP and MONP, in the same column, and take CLK on one metal2 drop each from the clock track above the VDD rail. The extracted wiring of lp and ln grows by 0.045 fF and that of CLK by 1.4 fF against the cell without them (`karlatch netcompare` of `signoff extract` runs of the layouts of commits c71172f and f3efac4, MOPR at 0.42 um).
 
 The figures of `signoff run signoff/comparator.toml` on commit 52d16e7 are listed in the table below. Every late-input case is right at every corner and common mode.
 
