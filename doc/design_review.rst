@@ -725,7 +725,7 @@ below.
 10 Input changed late in reset
 ==============================
 
-One finding came from the decide bench with the input applied late in the
+Two findings came from the decide bench with the input applied late in the
 reset phase (doc/first_cut.md, section 8.7).
 
 .. list-table::
@@ -743,3 +743,10 @@ reset phase (doc/first_cut.md, section 8.7).
        decision at ss_cold and Vcm 1.1 V, as the outputs reset late.
      - Output reset PMOS MOPR and MONR on CLK.
      - Row common_mode_late, met; 0.2 ns still fails.
+   * - 52
+     - minor
+     - An input that changes 0.2 ns before the rising edge fails at Vcm
+       1.1 V at ss_cold, and at ss_hot with 100 ps input ramps.
+     - None; README section 4 states that decisions hold for inputs applied
+       1 ns or more before the edge.
+     - No bench holds it (open).
