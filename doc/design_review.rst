@@ -745,8 +745,7 @@ reset phase (doc/first_cut.md, section 8.7).
      - Row common_mode_late, met; 0.2 ns still fails.
    * - 52
      - minor
-     - An input that changes 0.2 ns before the rising edge fails at Vcm
-       1.1 V at ss_cold, and at ss_hot with 100 ps input ramps.
-     - None; README section 4 states that decisions hold for inputs applied
-       1 ns or more before the edge.
+     - An input changed 0.2 ns before the edge fails at 1.1 V at ss_cold,
+       and at ss_hot with 100 ps ramps.
+     - None; README states a 1 ns setup.
      - No bench holds it (open).
