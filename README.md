@@ -52,4 +52,4 @@ The folders of the project are listed in the table below.
 
 ## 4 Specification
 
-The limits are locked in signoff/comparator.limits.toml and are never edited in the project. Every binding row must hold on the extracted netlist at tt, ss and ff from -40 C to 125 C. Every figure is measured with a 250 MHz clock of 20 ps edges and ideal input sources. With 1 kohm in series with each input and a 100 ps clock edge through 200 ohm, the delay row fails at ss_cold and ss_hot, offset_sigma fails at tt, ss_hot and ff_cold, decisions at Vcm 1.1 V fail at ss_cold, and the energy row fails at ff_hot. Sign-off runs tt at 27 C only. At tt and -40 C the low end of the window (Vcm 0.45 V) and the offset rows also fail. The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with the best figure reached. signoff/comparator.toml adds rows of the project's own. Among them, common_mode_late applies each new input 1 ns before the rising clock edge (benches/decide_late.sp) and requires every decision right at Vcm 0.6, 0.8 and 1.1 V at every corner (doc/first_cut.md, section 8.7). Every decision figure holds for each new input applied 1 ns or more before the rising clock edge. An input that changes 0.2 ns before the edge is decided as the previous one at Vcm 1.1 V at ss_cold, and at ss_hot one decision of 8 fails when each input ramps over 100 ps.
+The limits are locked in signoff/comparator.limits.toml and are never edited in the project. Every binding row must hold on the extracted netlist at tt, ss and ff from -40 C to 125 C. Every figure is measured with a 250 MHz clock of 20 ps edges and ideal input sources. With 1 kohm in series with each input and a 100 ps clock edge through 200 ohm, the delay row fails at ss_cold and ss_hot, offset_sigma fails at tt, ss_hot and ff_cold, decisions at Vcm 1.1 V fail at ss_cold, and the energy row fails at ff_hot. Sign-off runs tt at 27 C only. At tt and -40 C the low end of the window (Vcm 0.45 V) and the offset rows also fail. The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with the best figure reached. signoff/comparator.toml adds rows of the project's own. Among them, common_mode_late applies each new input 1 ns before the rising clock edge (benches/decide_late.sp) and requires every decision right at Vcm 0.6, 0.8 and 1.1 V at every corner (doc/first_cut.md, section 8.7). Every decision figure holds for each new input applied 1 ns or more before the rising clock edge. An input that changes 0.2 ns before the edge is decided as the previous one at Vcm 1.1 V at ss_cold, and at ss_hot one decision of 8 fails when each input ramps over 100 ps (doc/first_cut.md, section 8.7).

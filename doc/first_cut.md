@@ -340,7 +340,7 @@ At ss_cold and 1.1 V the count still depends on how long the new input acts befo
 |---|---|---|---|---|---|---|---|
 | Wrong of 8 | 3 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-With each new input ramped over 100 ps instead of 20 ps, applied 0.2 ns before the edge at Vcm 1.1 V (the bench's decks of `--at lead_ns=0.2` with their input ramps edited, extracted netlist of commit 1c51f56), 4 of 8 decisions are wrong at ss_cold, each a repeat of the previous one, and 1 of 8 at ss_hot, where the losing output of the fifth comparison dips to 0.54 V before the right output wins. With the bench's 20 ps ramps ss_hot makes none wrong at 0.2 ns. An input that changes 0.2 ns before the edge is still decided as the previous one there and fails at ss_hot, and no bench holds that case.
+With each new input ramped over 100 ps instead of 20 ps and applied 0.2 ns before the edge at Vcm 1.1 V, 4 of 8 decisions are wrong at ss_cold, each a repeat of the previous one, and 1 of 8 at ss_hot, where the losing output of the fifth comparison dips to 0.54 V before the right output wins. With the bench's 20 ps ramps ss_hot makes none wrong at 0.2 ns. These runs used the extracted netlist of commit 1c51f56: `signoff sim signoff/comparator.toml decide_late --corner ss_hot --at lead_ns=0.2,1.0`, and the decks of such runs at ss_cold and ss_hot with their input ramps edited to 100 ps. No bench holds an input that changes 0.2 ns before the edge.
 
 ## 9 Device tables
 
